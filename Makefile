@@ -1,0 +1,20 @@
+# sequencer for d_cosim
+
+COSIM_DIR := build/cosim
+COSIM_SOURCES := rtl/wincyc_seq_cosim.sv rtl/wincyc_seq.sv
+
+.PHONY: cosim
+cosim: $(COSIM_DIR)/wincyc_seq_cosim.so
+
+# vlnggen names its library after a .v source (a bare .so for .sv sources)
+# and stops if an inputs.h is lying in its folder, so it runs in a fresh
+# folder and the library is renamed. ngspice exits 0 even when the build
+# fails, so the library's presence is the check.
+$(COSIM_DIR)/wincyc_seq_cosim.so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/vlnggen
+	mkdir -p $(COSIM_DIR)/vlnggen
+	cd $(COSIM_DIR)/vlnggen && ngspice vlnggen -- --top-module wincyc_seq_cosim \
+		$(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 || true
+	@test -f $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/vlnggen.log; \
+		echo "vlnggen built no library"; exit 1; }
+	cp $(COSIM_DIR)/vlnggen/.so $@

@@ -1,0 +1,133 @@
+import math
+import re
+
+from .levels import FULL_SCALE, LSB, SPAN, VM, parse_label
+
+SPAN_TOLERANCE = 0.01
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasurementError(Exception):
+    """The input cannot give the figure, so the figure must not be printed."""
+
+
+def read_held(text, prefix="v_"):
+    """Held outputs printed by a deck as 'v_p12 = 0.5641' ('p' plus, 'm' minus), keyed by (sign, magnitude)."""
+    held = {}
+    for line in text.splitlines():
+        match = re.match(rf"\s*{prefix}([pm])(\d+)\s*=\s*(\S+)", line, re.I)
+        if not match:
+            continue
+        if not re.fullmatch(NUMBER, match[3]):
+            raise MeasurementError(f"unreadable value in: {line.strip()}")
+        code = parse_label(("+" if match[1].lower() == "p" else "-") + match[2])
+        if code in held:
+            raise MeasurementError(f"code {match[1]}{match[2]} printed twice")
+        held[code] = float(match[3])
+    return held
+
+
+def signed_value(code):
+    sign, magnitude = code
+    return -magnitude if sign else magnitude
+
+
+def check_span(held):
+    """Full-scale span, which must be positive and within 1 % of the ideal 597.7 mV."""
+    for code in ((0, FULL_SCALE), (1, FULL_SCALE)):
+        if code not in held:
+            raise MeasurementError(f"no held output for code {'-' if code[0] else '+'}{FULL_SCALE}")
+    span = held[(0, FULL_SCALE)] - held[(1, FULL_SCALE)]
+    if not span > 0 or abs(span - SPAN) > SPAN_TOLERANCE * SPAN:
+        raise MeasurementError(f"full-scale span {span * 1e3:.2f} mV is not within 1 % of {SPAN * 1e3:.2f} mV")
+    return span
+
+
+def static_figures(held, vm=VM):
+    """Distance of each held output from the line through -255 and +255, in that line's own LSB."""
+    span = check_span(held)
+    for code in ((0, 0), (1, 0)):
+        if code not in held:
+            raise MeasurementError("both signs of zero are needed")
+    if any(not math.isfinite(value) for value in held.values()):
+        raise MeasurementError("a held output is not a number")
+    step = span / (2 * FULL_SCALE)
+    bottom = held[(1, FULL_SCALE)]
+    errors = {code: (value - (bottom + (signed_value(code) + FULL_SCALE) * step)) / step for code, value in held.items()}
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    mirror = [held[(0, magnitude)] + held[(1, magnitude)] - 2 * vm for sign, magnitude in held if sign == 0 and (1, magnitude) in held]
+    return {
+        "max_error_lsb": abs(errors[worst]),
+        "worst_code": worst,
+        "gain_error_lsb": (span - SPAN) / LSB,
+        "offset_mv": ((held[(0, 0)] + held[(1, 0)]) / 2 - vm) * 1e3,
+        "mirror_error_lsb": max(mirror, key=abs) / LSB,
+        "errors": errors,
+    }
+
+
+def read_table(path, columns):
+    """Rows of time and values from ngspice's wrdata with wr_singlescale set."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
+            if len(values) != columns + 1:
+                raise MeasurementError(f"{path}:{number}: {len(values)} numbers, expected {columns + 1}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds no waveform")
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return rows
+
+
+def window_error(times, values, start, stop, reference):
+    """Largest distance from reference over [start, stop], which must lie inside the waveform."""
+    if not start < stop:
+        raise MeasurementError(f"empty window {start} to {stop}")
+    if start < times[0] or stop > times[-1]:
+        raise MeasurementError(f"window {start} to {stop} lies outside the run, {times[0]} to {times[-1]}")
+    inside = [abs(value - reference) for time, value in zip(times, values) if start <= time <= stop]
+    inside += [abs(interpolate(times, values, time) - reference) for time in (start, stop)]
+    return max(inside)
+
+
+def interpolate(times, values, time):
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            left, right = times[index - 1], times[index]
+            share = 0 if right == left else (time - left) / (right - left)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasurementError(f"time {time} is after the run")
+
+
+def edges(times, values, threshold, rising):
+    """Times at which the waveform crosses threshold in one direction, by linear interpolation."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - threshold, values[index] - threshold
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def early_edges(reference_edges, other_edges, window):
+    """Edges that land inside the window before a reference edge that they must follow."""
+    early = 0
+    for other in other_edges:
+        if any(reference - window <= other < reference for reference in reference_edges):
+            early += 1
+    return early
