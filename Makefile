@@ -1,3 +1,5 @@
+.DEFAULT_GOAL := all
+
 # sequencer for d_cosim
 
 COSIM_DIR := build/cosim
@@ -18,3 +20,19 @@ $(COSIM_DIR)/wincyc_seq_cosim.so: $(COSIM_SOURCES)
 	@test -f $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/vlnggen.log; \
 		echo "vlnggen built no library"; exit 1; }
 	cp $(COSIM_DIR)/vlnggen/.so $@
+
+# benches and checks
+
+PYTHON ?= python3
+
+.PHONY: all benches test signoff
+all: cosim
+
+benches:
+	$(PYTHON) -m wincyc.benches benches
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/wincyc.toml

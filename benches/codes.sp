@@ -4,8 +4,8 @@ wincyc codes: 16 codes back to back at 10 MHz, held outputs
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -25,6 +25,10 @@ cbusy busy 0 10f
 * clock, reset, load and code through 100 ohm
 vclk clk_drive 0 pwl(
 + 0 0
++ 9.95e-08 0
++ 1.005e-07 {vdd}
++ 1.495e-07 {vdd}
++ 1.505e-07 0
 + 1.995e-07 0
 + 2.005e-07 {vdd}
 + 2.495e-07 {vdd}
@@ -704,156 +708,160 @@ vclk clk_drive 0 pwl(
 + 1.70995e-05 0
 + 1.71005e-05 {vdd}
 + 1.71495e-05 {vdd}
++ 1.71505e-05 0
++ 1.71995e-05 0
++ 1.72005e-05 {vdd}
++ 1.72495e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
-+ 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
-+ )
-
-vload load_drive 0 pwl(
 + 0 0
 + 2.495e-07 0
 + 2.505e-07 {vdd}
 + )
 
+vload load_drive 0 pwl(
++ 0 0
++ 3.495e-07 0
++ 3.505e-07 {vdd}
++ )
+
 vcode0 code0_drive 0 pwl(
 + 0 0
-+ 1.4995e-06 0
-+ 1.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 1.5995e-06 0
++ 1.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode1 code1_drive 0 pwl(
 + 0 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode2 code2_drive 0 pwl(
 + 0 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode3 code3_drive 0 pwl(
 + 0 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode4 code4_drive 0 pwl(
 + 0 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode5 code5_drive 0 pwl(
 + 0 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode6 code6_drive 0 pwl(
 + 0 0
-+ 7.4995e-06 0
-+ 7.5005e-06 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
++ 7.5995e-06 0
++ 7.6005e-06 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
 + )
 
 vcode7 code7_drive 0 pwl(
 + 0 0
-+ 1.14995e-05 0
-+ 1.15005e-05 {vdd}
++ 1.15995e-05 0
++ 1.16005e-05 {vdd}
 + )
 
 vcode8 code8_drive 0 pwl(
 + 0 0
-+ 4.995e-07 0
-+ 5.005e-07 {vdd}
-+ 1.4995e-06 {vdd}
-+ 1.5005e-06 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
-+ 4.4995e-06 0
-+ 4.5005e-06 {vdd}
-+ 5.4995e-06 {vdd}
-+ 5.5005e-06 0
-+ 6.4995e-06 0
-+ 6.5005e-06 {vdd}
-+ 7.4995e-06 {vdd}
-+ 7.5005e-06 0
-+ 8.4995e-06 0
-+ 8.5005e-06 {vdd}
-+ 9.4995e-06 {vdd}
-+ 9.5005e-06 0
-+ 1.04995e-05 0
-+ 1.05005e-05 {vdd}
-+ 1.14995e-05 {vdd}
-+ 1.15005e-05 0
-+ 1.24995e-05 0
-+ 1.25005e-05 {vdd}
-+ 1.34995e-05 {vdd}
-+ 1.35005e-05 0
-+ 1.44995e-05 0
-+ 1.45005e-05 {vdd}
++ 5.995e-07 0
++ 6.005e-07 {vdd}
++ 1.5995e-06 {vdd}
++ 1.6005e-06 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
++ 4.5995e-06 0
++ 4.6005e-06 {vdd}
++ 5.5995e-06 {vdd}
++ 5.6005e-06 0
++ 6.5995e-06 0
++ 6.6005e-06 {vdd}
++ 7.5995e-06 {vdd}
++ 7.6005e-06 0
++ 8.5995e-06 0
++ 8.6005e-06 {vdd}
++ 9.5995e-06 {vdd}
++ 9.6005e-06 0
++ 1.05995e-05 0
++ 1.06005e-05 {vdd}
++ 1.15995e-05 {vdd}
++ 1.16005e-05 0
++ 1.25995e-05 0
++ 1.26005e-05 {vdd}
++ 1.35995e-05 {vdd}
++ 1.36005e-05 0
++ 1.45995e-05 0
++ 1.46005e-05 {vdd}
 + )
 
 rclk clk_drive clk 100
@@ -869,23 +877,23 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 1.715e-05
+.tran 0.5n 1.725e-05 uic
 .save v(vout)
-.meas tran v_p0 find v(vout) at=2.18004e-06
-.meas tran v_m0 find v(vout) at=3.18004e-06
-.meas tran v_p1 find v(vout) at=4.18004e-06
-.meas tran v_m1 find v(vout) at=5.18004e-06
-.meas tran v_p2 find v(vout) at=6.18004e-06
-.meas tran v_m2 find v(vout) at=7.18004e-06
-.meas tran v_p63 find v(vout) at=8.18004e-06
-.meas tran v_m63 find v(vout) at=9.18004e-06
-.meas tran v_p64 find v(vout) at=1.018e-05
-.meas tran v_m64 find v(vout) at=1.118e-05
-.meas tran v_p127 find v(vout) at=1.218e-05
-.meas tran v_m127 find v(vout) at=1.318e-05
-.meas tran v_p128 find v(vout) at=1.418e-05
-.meas tran v_m128 find v(vout) at=1.518e-05
-.meas tran v_p255 find v(vout) at=1.618e-05
-.meas tran v_m255 find v(vout) at=1.7131e-05
+.meas tran v_p0 find v(vout) at=2.28004e-06
+.meas tran v_m0 find v(vout) at=3.28004e-06
+.meas tran v_p1 find v(vout) at=4.28004e-06
+.meas tran v_m1 find v(vout) at=5.28004e-06
+.meas tran v_p2 find v(vout) at=6.28004e-06
+.meas tran v_m2 find v(vout) at=7.28004e-06
+.meas tran v_p63 find v(vout) at=8.28004e-06
+.meas tran v_m63 find v(vout) at=9.28004e-06
+.meas tran v_p64 find v(vout) at=1.028e-05
+.meas tran v_m64 find v(vout) at=1.128e-05
+.meas tran v_p127 find v(vout) at=1.228e-05
+.meas tran v_m127 find v(vout) at=1.328e-05
+.meas tran v_p128 find v(vout) at=1.428e-05
+.meas tran v_m128 find v(vout) at=1.528e-05
+.meas tran v_p255 find v(vout) at=1.628e-05
+.meas tran v_m255 find v(vout) at=1.7231e-05
 
 .end

@@ -4,8 +4,8 @@ wincyc offset: one conversion of +0, held output against vm
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -25,6 +25,10 @@ cbusy busy 0 10f
 * clock, reset, load and code through 100 ohm
 vclk clk_drive 0 pwl(
 + 0 0
++ 9.95e-08 0
++ 1.005e-07 {vdd}
++ 1.495e-07 {vdd}
++ 1.505e-07 0
 + 1.995e-07 0
 + 2.005e-07 {vdd}
 + 2.495e-07 {vdd}
@@ -69,18 +73,22 @@ vclk clk_drive 0 pwl(
 + 1.2005e-06 {vdd}
 + 1.2495e-06 {vdd}
 + 1.2505e-06 0
++ 1.2995e-06 0
++ 1.3005e-06 {vdd}
++ 1.3495e-06 {vdd}
++ 1.3505e-06 0
 + )
 
 vrst rst_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vload load_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vcode0 code0_drive 0 pwl(
@@ -132,10 +140,10 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 1.3e-06
+.tran 0.5n 1.4e-06 uic
 .save v(vout) v(vm)
-.meas tran held find v(vout) at=1.29604e-06
-.meas tran middle find v(vm) at=1.29604e-06
+.meas tran held find v(vout) at=1.39604e-06
+.meas tran middle find v(vm) at=1.39604e-06
 .meas tran zero_offset_mv param='(held-middle)*1000'
 
 .end

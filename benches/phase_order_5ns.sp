@@ -4,8 +4,8 @@ wincyc phase_order_5ns: switch phases with the sequencer's output delay at 5 ns
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -27,6 +27,10 @@ cbusy busy 0 10f
 * clock, reset, load and code through 100 ohm
 vclk clk_drive 0 pwl(
 + 0 0
++ 9.95e-08 0
++ 1.005e-07 {vdd}
++ 1.495e-07 {vdd}
++ 1.505e-07 0
 + 1.995e-07 0
 + 2.005e-07 {vdd}
 + 2.495e-07 {vdd}
@@ -116,32 +120,36 @@ vclk clk_drive 0 pwl(
 + 2.3495e-06 {vdd}
 + 2.3505e-06 0
 + 2.3995e-06 0
++ 2.4005e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.4995e-06 0
 + )
 
 vrst rst_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vload load_drive 0 pwl(
 + 0 0
-+ 2.495e-07 0
-+ 2.505e-07 {vdd}
++ 3.495e-07 0
++ 3.505e-07 {vdd}
 + )
 
 vcode0 code0_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
 + )
 
 vcode1 code1_drive 0 pwl(
 + 0 0
-+ 4.995e-07 0
-+ 5.005e-07 {vdd}
++ 5.995e-07 0
++ 6.005e-07 {vdd}
 + )
 
 vcode2 code2_drive 0 pwl(
@@ -154,44 +162,44 @@ vcode3 code3_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
 + )
 
 vcode4 code4_drive 0 pwl(
 + 0 0
-+ 4.995e-07 0
-+ 5.005e-07 {vdd}
++ 5.995e-07 0
++ 6.005e-07 {vdd}
 + )
 
 vcode5 code5_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
 + )
 
 vcode6 code6_drive 0 pwl(
 + 0 0
-+ 4.995e-07 0
-+ 5.005e-07 {vdd}
++ 5.995e-07 0
++ 6.005e-07 {vdd}
 + )
 
 vcode7 code7_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
 + )
 
 vcode8 code8_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
 + )
 
 rclk clk_drive clk 100
@@ -207,7 +215,7 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 2.4e-06
+.tran 0.5n 2.5e-06 uic
 .save v(xdut.p2e) v(xdut.selp) v(xdut.selm) v(xdut.ph) v(xdut.pr)
 
 

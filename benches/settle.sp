@@ -4,8 +4,8 @@ wincyc settle: full-scale and half-scale steps at 10 MHz, references at 2.5 MHz
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -25,6 +25,10 @@ cbusy busy 0 10f
 * clock, reset, load and code through 100 ohm
 vclk clk_drive 0 pwl(
 + 0 0
++ 9.95e-08 0
++ 1.005e-07 {vdd}
++ 1.495e-07 {vdd}
++ 1.505e-07 0
 + 1.995e-07 0
 + 2.005e-07 {vdd}
 + 2.495e-07 {vdd}
@@ -271,323 +275,327 @@ vclk clk_drive 0 pwl(
 + 6.2505e-06 0
 + 6.2995e-06 0
 + 6.3005e-06 {vdd}
-+ 6.4995e-06 {vdd}
-+ 6.5005e-06 0
-+ 6.6995e-06 0
-+ 6.7005e-06 {vdd}
-+ 6.8995e-06 {vdd}
-+ 6.9005e-06 0
-+ 7.0995e-06 0
-+ 7.1005e-06 {vdd}
-+ 7.2995e-06 {vdd}
-+ 7.3005e-06 0
-+ 7.4995e-06 0
-+ 7.5005e-06 {vdd}
-+ 7.6995e-06 {vdd}
-+ 7.7005e-06 0
-+ 7.8995e-06 0
-+ 7.9005e-06 {vdd}
-+ 8.0995e-06 {vdd}
-+ 8.1005e-06 0
-+ 8.2995e-06 0
-+ 8.3005e-06 {vdd}
-+ 8.4995e-06 {vdd}
-+ 8.5005e-06 0
-+ 8.6995e-06 0
-+ 8.7005e-06 {vdd}
-+ 8.8995e-06 {vdd}
-+ 8.9005e-06 0
-+ 9.0995e-06 0
-+ 9.1005e-06 {vdd}
-+ 9.2995e-06 {vdd}
-+ 9.3005e-06 0
-+ 9.4995e-06 0
-+ 9.5005e-06 {vdd}
-+ 9.6995e-06 {vdd}
-+ 9.7005e-06 0
-+ 9.8995e-06 0
-+ 9.9005e-06 {vdd}
-+ 1.00995e-05 {vdd}
-+ 1.01005e-05 0
-+ 1.02995e-05 0
-+ 1.03005e-05 {vdd}
-+ 1.04995e-05 {vdd}
-+ 1.05005e-05 0
-+ 1.06995e-05 0
-+ 1.07005e-05 {vdd}
-+ 1.08995e-05 {vdd}
-+ 1.09005e-05 0
-+ 1.10995e-05 0
-+ 1.11005e-05 {vdd}
-+ 1.12995e-05 {vdd}
-+ 1.13005e-05 0
-+ 1.14995e-05 0
-+ 1.15005e-05 {vdd}
-+ 1.16995e-05 {vdd}
-+ 1.17005e-05 0
-+ 1.18995e-05 0
-+ 1.19005e-05 {vdd}
-+ 1.20995e-05 {vdd}
-+ 1.21005e-05 0
-+ 1.22995e-05 0
-+ 1.23005e-05 {vdd}
-+ 1.24995e-05 {vdd}
-+ 1.25005e-05 0
-+ 1.26995e-05 0
-+ 1.27005e-05 {vdd}
-+ 1.28995e-05 {vdd}
-+ 1.29005e-05 0
-+ 1.30995e-05 0
-+ 1.31005e-05 {vdd}
-+ 1.32995e-05 {vdd}
-+ 1.33005e-05 0
-+ 1.34995e-05 0
-+ 1.35005e-05 {vdd}
-+ 1.36995e-05 {vdd}
-+ 1.37005e-05 0
-+ 1.38995e-05 0
-+ 1.39005e-05 {vdd}
-+ 1.40995e-05 {vdd}
-+ 1.41005e-05 0
-+ 1.42995e-05 0
-+ 1.43005e-05 {vdd}
-+ 1.44995e-05 {vdd}
-+ 1.45005e-05 0
-+ 1.46995e-05 0
-+ 1.47005e-05 {vdd}
-+ 1.48995e-05 {vdd}
-+ 1.49005e-05 0
-+ 1.50995e-05 0
-+ 1.51005e-05 {vdd}
-+ 1.52995e-05 {vdd}
-+ 1.53005e-05 0
-+ 1.54995e-05 0
-+ 1.55005e-05 {vdd}
-+ 1.56995e-05 {vdd}
-+ 1.57005e-05 0
-+ 1.58995e-05 0
-+ 1.59005e-05 {vdd}
-+ 1.60995e-05 {vdd}
-+ 1.61005e-05 0
-+ 1.62995e-05 0
-+ 1.63005e-05 {vdd}
-+ 1.64995e-05 {vdd}
-+ 1.65005e-05 0
-+ 1.66995e-05 0
-+ 1.67005e-05 {vdd}
-+ 1.68995e-05 {vdd}
-+ 1.69005e-05 0
-+ 1.70995e-05 0
-+ 1.71005e-05 {vdd}
-+ 1.72995e-05 {vdd}
-+ 1.73005e-05 0
-+ 1.74995e-05 0
-+ 1.75005e-05 {vdd}
-+ 1.76995e-05 {vdd}
-+ 1.77005e-05 0
-+ 1.78995e-05 0
-+ 1.79005e-05 {vdd}
-+ 1.80995e-05 {vdd}
-+ 1.81005e-05 0
-+ 1.82995e-05 0
-+ 1.83005e-05 {vdd}
-+ 1.84995e-05 {vdd}
-+ 1.85005e-05 0
-+ 1.86995e-05 0
-+ 1.87005e-05 {vdd}
-+ 1.88995e-05 {vdd}
-+ 1.89005e-05 0
-+ 1.90995e-05 0
-+ 1.91005e-05 {vdd}
-+ 1.92995e-05 {vdd}
-+ 1.93005e-05 0
-+ 1.94995e-05 0
-+ 1.95005e-05 {vdd}
-+ 1.96995e-05 {vdd}
-+ 1.97005e-05 0
-+ 1.98995e-05 0
-+ 1.99005e-05 {vdd}
-+ 2.00995e-05 {vdd}
-+ 2.01005e-05 0
-+ 2.02995e-05 0
-+ 2.03005e-05 {vdd}
-+ 2.04995e-05 {vdd}
-+ 2.05005e-05 0
-+ 2.06995e-05 0
-+ 2.07005e-05 {vdd}
-+ 2.08995e-05 {vdd}
-+ 2.09005e-05 0
-+ 2.10995e-05 0
-+ 2.11005e-05 {vdd}
-+ 2.12995e-05 {vdd}
-+ 2.13005e-05 0
-+ 2.14995e-05 0
-+ 2.15005e-05 {vdd}
-+ 2.16995e-05 {vdd}
-+ 2.17005e-05 0
-+ 2.18995e-05 0
-+ 2.19005e-05 {vdd}
-+ 2.20995e-05 {vdd}
-+ 2.21005e-05 0
-+ 2.22995e-05 0
-+ 2.23005e-05 {vdd}
-+ 2.24995e-05 {vdd}
-+ 2.25005e-05 0
-+ 2.26995e-05 0
-+ 2.27005e-05 {vdd}
-+ 2.28995e-05 {vdd}
-+ 2.29005e-05 0
-+ 2.30995e-05 0
-+ 2.31005e-05 {vdd}
-+ 2.32995e-05 {vdd}
-+ 2.33005e-05 0
-+ 2.34995e-05 0
-+ 2.35005e-05 {vdd}
-+ 2.36995e-05 {vdd}
-+ 2.37005e-05 0
-+ 2.38995e-05 0
-+ 2.39005e-05 {vdd}
-+ 2.40995e-05 {vdd}
-+ 2.41005e-05 0
-+ 2.42995e-05 0
-+ 2.43005e-05 {vdd}
-+ 2.44995e-05 {vdd}
-+ 2.45005e-05 0
-+ 2.46995e-05 0
-+ 2.47005e-05 {vdd}
-+ 2.48995e-05 {vdd}
-+ 2.49005e-05 0
-+ 2.50995e-05 0
-+ 2.51005e-05 {vdd}
-+ 2.52995e-05 {vdd}
-+ 2.53005e-05 0
-+ 2.54995e-05 0
-+ 2.55005e-05 {vdd}
-+ 2.56995e-05 {vdd}
++ 6.3495e-06 {vdd}
++ 6.3505e-06 0
++ 6.3995e-06 0
++ 6.4005e-06 {vdd}
++ 6.5995e-06 {vdd}
++ 6.6005e-06 0
++ 6.7995e-06 0
++ 6.8005e-06 {vdd}
++ 6.9995e-06 {vdd}
++ 7.0005e-06 0
++ 7.1995e-06 0
++ 7.2005e-06 {vdd}
++ 7.3995e-06 {vdd}
++ 7.4005e-06 0
++ 7.5995e-06 0
++ 7.6005e-06 {vdd}
++ 7.7995e-06 {vdd}
++ 7.8005e-06 0
++ 7.9995e-06 0
++ 8.0005e-06 {vdd}
++ 8.1995e-06 {vdd}
++ 8.2005e-06 0
++ 8.3995e-06 0
++ 8.4005e-06 {vdd}
++ 8.5995e-06 {vdd}
++ 8.6005e-06 0
++ 8.7995e-06 0
++ 8.8005e-06 {vdd}
++ 8.9995e-06 {vdd}
++ 9.0005e-06 0
++ 9.1995e-06 0
++ 9.2005e-06 {vdd}
++ 9.3995e-06 {vdd}
++ 9.4005e-06 0
++ 9.5995e-06 0
++ 9.6005e-06 {vdd}
++ 9.7995e-06 {vdd}
++ 9.8005e-06 0
++ 9.9995e-06 0
++ 1.00005e-05 {vdd}
++ 1.01995e-05 {vdd}
++ 1.02005e-05 0
++ 1.03995e-05 0
++ 1.04005e-05 {vdd}
++ 1.05995e-05 {vdd}
++ 1.06005e-05 0
++ 1.07995e-05 0
++ 1.08005e-05 {vdd}
++ 1.09995e-05 {vdd}
++ 1.10005e-05 0
++ 1.11995e-05 0
++ 1.12005e-05 {vdd}
++ 1.13995e-05 {vdd}
++ 1.14005e-05 0
++ 1.15995e-05 0
++ 1.16005e-05 {vdd}
++ 1.17995e-05 {vdd}
++ 1.18005e-05 0
++ 1.19995e-05 0
++ 1.20005e-05 {vdd}
++ 1.21995e-05 {vdd}
++ 1.22005e-05 0
++ 1.23995e-05 0
++ 1.24005e-05 {vdd}
++ 1.25995e-05 {vdd}
++ 1.26005e-05 0
++ 1.27995e-05 0
++ 1.28005e-05 {vdd}
++ 1.29995e-05 {vdd}
++ 1.30005e-05 0
++ 1.31995e-05 0
++ 1.32005e-05 {vdd}
++ 1.33995e-05 {vdd}
++ 1.34005e-05 0
++ 1.35995e-05 0
++ 1.36005e-05 {vdd}
++ 1.37995e-05 {vdd}
++ 1.38005e-05 0
++ 1.39995e-05 0
++ 1.40005e-05 {vdd}
++ 1.41995e-05 {vdd}
++ 1.42005e-05 0
++ 1.43995e-05 0
++ 1.44005e-05 {vdd}
++ 1.45995e-05 {vdd}
++ 1.46005e-05 0
++ 1.47995e-05 0
++ 1.48005e-05 {vdd}
++ 1.49995e-05 {vdd}
++ 1.50005e-05 0
++ 1.51995e-05 0
++ 1.52005e-05 {vdd}
++ 1.53995e-05 {vdd}
++ 1.54005e-05 0
++ 1.55995e-05 0
++ 1.56005e-05 {vdd}
++ 1.57995e-05 {vdd}
++ 1.58005e-05 0
++ 1.59995e-05 0
++ 1.60005e-05 {vdd}
++ 1.61995e-05 {vdd}
++ 1.62005e-05 0
++ 1.63995e-05 0
++ 1.64005e-05 {vdd}
++ 1.65995e-05 {vdd}
++ 1.66005e-05 0
++ 1.67995e-05 0
++ 1.68005e-05 {vdd}
++ 1.69995e-05 {vdd}
++ 1.70005e-05 0
++ 1.71995e-05 0
++ 1.72005e-05 {vdd}
++ 1.73995e-05 {vdd}
++ 1.74005e-05 0
++ 1.75995e-05 0
++ 1.76005e-05 {vdd}
++ 1.77995e-05 {vdd}
++ 1.78005e-05 0
++ 1.79995e-05 0
++ 1.80005e-05 {vdd}
++ 1.81995e-05 {vdd}
++ 1.82005e-05 0
++ 1.83995e-05 0
++ 1.84005e-05 {vdd}
++ 1.85995e-05 {vdd}
++ 1.86005e-05 0
++ 1.87995e-05 0
++ 1.88005e-05 {vdd}
++ 1.89995e-05 {vdd}
++ 1.90005e-05 0
++ 1.91995e-05 0
++ 1.92005e-05 {vdd}
++ 1.93995e-05 {vdd}
++ 1.94005e-05 0
++ 1.95995e-05 0
++ 1.96005e-05 {vdd}
++ 1.97995e-05 {vdd}
++ 1.98005e-05 0
++ 1.99995e-05 0
++ 2.00005e-05 {vdd}
++ 2.01995e-05 {vdd}
++ 2.02005e-05 0
++ 2.03995e-05 0
++ 2.04005e-05 {vdd}
++ 2.05995e-05 {vdd}
++ 2.06005e-05 0
++ 2.07995e-05 0
++ 2.08005e-05 {vdd}
++ 2.09995e-05 {vdd}
++ 2.10005e-05 0
++ 2.11995e-05 0
++ 2.12005e-05 {vdd}
++ 2.13995e-05 {vdd}
++ 2.14005e-05 0
++ 2.15995e-05 0
++ 2.16005e-05 {vdd}
++ 2.17995e-05 {vdd}
++ 2.18005e-05 0
++ 2.19995e-05 0
++ 2.20005e-05 {vdd}
++ 2.21995e-05 {vdd}
++ 2.22005e-05 0
++ 2.23995e-05 0
++ 2.24005e-05 {vdd}
++ 2.25995e-05 {vdd}
++ 2.26005e-05 0
++ 2.27995e-05 0
++ 2.28005e-05 {vdd}
++ 2.29995e-05 {vdd}
++ 2.30005e-05 0
++ 2.31995e-05 0
++ 2.32005e-05 {vdd}
++ 2.33995e-05 {vdd}
++ 2.34005e-05 0
++ 2.35995e-05 0
++ 2.36005e-05 {vdd}
++ 2.37995e-05 {vdd}
++ 2.38005e-05 0
++ 2.39995e-05 0
++ 2.40005e-05 {vdd}
++ 2.41995e-05 {vdd}
++ 2.42005e-05 0
++ 2.43995e-05 0
++ 2.44005e-05 {vdd}
++ 2.45995e-05 {vdd}
++ 2.46005e-05 0
++ 2.47995e-05 0
++ 2.48005e-05 {vdd}
++ 2.49995e-05 {vdd}
++ 2.50005e-05 0
++ 2.51995e-05 0
++ 2.52005e-05 {vdd}
++ 2.53995e-05 {vdd}
++ 2.54005e-05 0
++ 2.55995e-05 0
++ 2.56005e-05 {vdd}
++ 2.57995e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vload load_drive 0 pwl(
 + 0 0
-+ 2.495e-07 0
-+ 2.505e-07 {vdd}
++ 3.495e-07 0
++ 3.505e-07 {vdd}
 + )
 
 vcode0 code0_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode1 code1_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode2 code2_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode3 code3_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode4 code4_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode5 code5_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode6 code6_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 3.4995e-06 0
-+ 3.5005e-06 {vdd}
-+ 4.4995e-06 {vdd}
-+ 4.5005e-06 0
-+ 5.4995e-06 0
-+ 5.5005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 3.5995e-06 0
++ 3.6005e-06 {vdd}
++ 4.5995e-06 {vdd}
++ 4.6005e-06 0
++ 5.5995e-06 0
++ 5.6005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
 + )
 
 vcode7 code7_drive 0 pwl(
@@ -600,22 +608,22 @@ vcode8 code8_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 1.4995e-06 0
-+ 1.5005e-06 {vdd}
-+ 2.4995e-06 {vdd}
-+ 2.5005e-06 0
-+ 4.4995e-06 0
-+ 4.5005e-06 {vdd}
-+ 5.4995e-06 {vdd}
-+ 5.5005e-06 0
-+ 7.0995e-06 0
-+ 7.1005e-06 {vdd}
-+ 1.10995e-05 {vdd}
-+ 1.11005e-05 0
-+ 1.50995e-05 0
-+ 1.51005e-05 {vdd}
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 1.5995e-06 0
++ 1.6005e-06 {vdd}
++ 2.5995e-06 {vdd}
++ 2.6005e-06 0
++ 4.5995e-06 0
++ 4.6005e-06 {vdd}
++ 5.5995e-06 {vdd}
++ 5.6005e-06 0
++ 7.1995e-06 0
++ 7.2005e-06 {vdd}
++ 1.11995e-05 {vdd}
++ 1.12005e-05 0
++ 1.51995e-05 0
++ 1.52005e-05 {vdd}
 + )
 
 rclk clk_drive clk 100
@@ -631,12 +639,12 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 2.57e-05
+.tran 0.5n 2.58e-05 uic
 .save v(vout) v(xdut.s)
-.meas tran v_p255 find v(vout) at=1.3826e-05
-.meas tran v_m255 find v(vout) at=1.7826e-05
-.meas tran v_p128 find v(vout) at=2.1826e-05
-.meas tran v_m128 find v(vout) at=2.563e-05
+.meas tran v_p255 find v(vout) at=1.3926e-05
+.meas tran v_m255 find v(vout) at=1.7926e-05
+.meas tran v_p128 find v(vout) at=2.1926e-05
+.meas tran v_m128 find v(vout) at=2.573e-05
 
 .control
 set wr_singlescale

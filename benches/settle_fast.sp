@@ -4,8 +4,8 @@ wincyc settle_fast: full-scale and half-scale steps at 20 MHz, references at 2.5
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -271,323 +271,331 @@ vclk clk_drive 0 pwl(
 + 3.2255e-06 0
 + 3.2495e-06 0
 + 3.2505e-06 {vdd}
-+ 3.4495e-06 {vdd}
-+ 3.4505e-06 0
-+ 3.6495e-06 0
-+ 3.6505e-06 {vdd}
-+ 3.8495e-06 {vdd}
-+ 3.8505e-06 0
-+ 4.0495e-06 0
-+ 4.0505e-06 {vdd}
-+ 4.2495e-06 {vdd}
-+ 4.2505e-06 0
-+ 4.4495e-06 0
-+ 4.4505e-06 {vdd}
-+ 4.6495e-06 {vdd}
-+ 4.6505e-06 0
-+ 4.8495e-06 0
-+ 4.8505e-06 {vdd}
-+ 5.0495e-06 {vdd}
-+ 5.0505e-06 0
-+ 5.2495e-06 0
-+ 5.2505e-06 {vdd}
-+ 5.4495e-06 {vdd}
-+ 5.4505e-06 0
-+ 5.6495e-06 0
-+ 5.6505e-06 {vdd}
-+ 5.8495e-06 {vdd}
-+ 5.8505e-06 0
-+ 6.0495e-06 0
-+ 6.0505e-06 {vdd}
-+ 6.2495e-06 {vdd}
-+ 6.2505e-06 0
-+ 6.4495e-06 0
-+ 6.4505e-06 {vdd}
-+ 6.6495e-06 {vdd}
-+ 6.6505e-06 0
-+ 6.8495e-06 0
-+ 6.8505e-06 {vdd}
-+ 7.0495e-06 {vdd}
-+ 7.0505e-06 0
-+ 7.2495e-06 0
-+ 7.2505e-06 {vdd}
-+ 7.4495e-06 {vdd}
-+ 7.4505e-06 0
-+ 7.6495e-06 0
-+ 7.6505e-06 {vdd}
-+ 7.8495e-06 {vdd}
-+ 7.8505e-06 0
-+ 8.0495e-06 0
-+ 8.0505e-06 {vdd}
-+ 8.2495e-06 {vdd}
-+ 8.2505e-06 0
-+ 8.4495e-06 0
-+ 8.4505e-06 {vdd}
-+ 8.6495e-06 {vdd}
-+ 8.6505e-06 0
-+ 8.8495e-06 0
-+ 8.8505e-06 {vdd}
-+ 9.0495e-06 {vdd}
-+ 9.0505e-06 0
-+ 9.2495e-06 0
-+ 9.2505e-06 {vdd}
-+ 9.4495e-06 {vdd}
-+ 9.4505e-06 0
-+ 9.6495e-06 0
-+ 9.6505e-06 {vdd}
-+ 9.8495e-06 {vdd}
-+ 9.8505e-06 0
-+ 1.00495e-05 0
-+ 1.00505e-05 {vdd}
-+ 1.02495e-05 {vdd}
-+ 1.02505e-05 0
-+ 1.04495e-05 0
-+ 1.04505e-05 {vdd}
-+ 1.06495e-05 {vdd}
-+ 1.06505e-05 0
-+ 1.08495e-05 0
-+ 1.08505e-05 {vdd}
-+ 1.10495e-05 {vdd}
-+ 1.10505e-05 0
-+ 1.12495e-05 0
-+ 1.12505e-05 {vdd}
-+ 1.14495e-05 {vdd}
-+ 1.14505e-05 0
-+ 1.16495e-05 0
-+ 1.16505e-05 {vdd}
-+ 1.18495e-05 {vdd}
-+ 1.18505e-05 0
-+ 1.20495e-05 0
-+ 1.20505e-05 {vdd}
-+ 1.22495e-05 {vdd}
-+ 1.22505e-05 0
-+ 1.24495e-05 0
-+ 1.24505e-05 {vdd}
-+ 1.26495e-05 {vdd}
-+ 1.26505e-05 0
-+ 1.28495e-05 0
-+ 1.28505e-05 {vdd}
-+ 1.30495e-05 {vdd}
-+ 1.30505e-05 0
-+ 1.32495e-05 0
-+ 1.32505e-05 {vdd}
-+ 1.34495e-05 {vdd}
-+ 1.34505e-05 0
-+ 1.36495e-05 0
-+ 1.36505e-05 {vdd}
-+ 1.38495e-05 {vdd}
-+ 1.38505e-05 0
-+ 1.40495e-05 0
-+ 1.40505e-05 {vdd}
-+ 1.42495e-05 {vdd}
-+ 1.42505e-05 0
-+ 1.44495e-05 0
-+ 1.44505e-05 {vdd}
-+ 1.46495e-05 {vdd}
-+ 1.46505e-05 0
-+ 1.48495e-05 0
-+ 1.48505e-05 {vdd}
-+ 1.50495e-05 {vdd}
-+ 1.50505e-05 0
-+ 1.52495e-05 0
-+ 1.52505e-05 {vdd}
-+ 1.54495e-05 {vdd}
-+ 1.54505e-05 0
-+ 1.56495e-05 0
-+ 1.56505e-05 {vdd}
-+ 1.58495e-05 {vdd}
-+ 1.58505e-05 0
-+ 1.60495e-05 0
-+ 1.60505e-05 {vdd}
-+ 1.62495e-05 {vdd}
-+ 1.62505e-05 0
-+ 1.64495e-05 0
-+ 1.64505e-05 {vdd}
-+ 1.66495e-05 {vdd}
-+ 1.66505e-05 0
-+ 1.68495e-05 0
-+ 1.68505e-05 {vdd}
-+ 1.70495e-05 {vdd}
-+ 1.70505e-05 0
-+ 1.72495e-05 0
-+ 1.72505e-05 {vdd}
-+ 1.74495e-05 {vdd}
-+ 1.74505e-05 0
-+ 1.76495e-05 0
-+ 1.76505e-05 {vdd}
-+ 1.78495e-05 {vdd}
-+ 1.78505e-05 0
-+ 1.80495e-05 0
-+ 1.80505e-05 {vdd}
-+ 1.82495e-05 {vdd}
-+ 1.82505e-05 0
-+ 1.84495e-05 0
-+ 1.84505e-05 {vdd}
-+ 1.86495e-05 {vdd}
-+ 1.86505e-05 0
-+ 1.88495e-05 0
-+ 1.88505e-05 {vdd}
-+ 1.90495e-05 {vdd}
-+ 1.90505e-05 0
-+ 1.92495e-05 0
-+ 1.92505e-05 {vdd}
-+ 1.94495e-05 {vdd}
-+ 1.94505e-05 0
-+ 1.96495e-05 0
-+ 1.96505e-05 {vdd}
-+ 1.98495e-05 {vdd}
-+ 1.98505e-05 0
-+ 2.00495e-05 0
-+ 2.00505e-05 {vdd}
-+ 2.02495e-05 {vdd}
-+ 2.02505e-05 0
-+ 2.04495e-05 0
-+ 2.04505e-05 {vdd}
-+ 2.06495e-05 {vdd}
-+ 2.06505e-05 0
-+ 2.08495e-05 0
-+ 2.08505e-05 {vdd}
-+ 2.10495e-05 {vdd}
-+ 2.10505e-05 0
-+ 2.12495e-05 0
-+ 2.12505e-05 {vdd}
-+ 2.14495e-05 {vdd}
-+ 2.14505e-05 0
-+ 2.16495e-05 0
-+ 2.16505e-05 {vdd}
-+ 2.18495e-05 {vdd}
-+ 2.18505e-05 0
-+ 2.20495e-05 0
-+ 2.20505e-05 {vdd}
-+ 2.22495e-05 {vdd}
-+ 2.22505e-05 0
-+ 2.24495e-05 0
-+ 2.24505e-05 {vdd}
-+ 2.26495e-05 {vdd}
++ 3.2745e-06 {vdd}
++ 3.2755e-06 0
++ 3.2995e-06 0
++ 3.3005e-06 {vdd}
++ 3.3245e-06 {vdd}
++ 3.3255e-06 0
++ 3.3495e-06 0
++ 3.3505e-06 {vdd}
++ 3.5495e-06 {vdd}
++ 3.5505e-06 0
++ 3.7495e-06 0
++ 3.7505e-06 {vdd}
++ 3.9495e-06 {vdd}
++ 3.9505e-06 0
++ 4.1495e-06 0
++ 4.1505e-06 {vdd}
++ 4.3495e-06 {vdd}
++ 4.3505e-06 0
++ 4.5495e-06 0
++ 4.5505e-06 {vdd}
++ 4.7495e-06 {vdd}
++ 4.7505e-06 0
++ 4.9495e-06 0
++ 4.9505e-06 {vdd}
++ 5.1495e-06 {vdd}
++ 5.1505e-06 0
++ 5.3495e-06 0
++ 5.3505e-06 {vdd}
++ 5.5495e-06 {vdd}
++ 5.5505e-06 0
++ 5.7495e-06 0
++ 5.7505e-06 {vdd}
++ 5.9495e-06 {vdd}
++ 5.9505e-06 0
++ 6.1495e-06 0
++ 6.1505e-06 {vdd}
++ 6.3495e-06 {vdd}
++ 6.3505e-06 0
++ 6.5495e-06 0
++ 6.5505e-06 {vdd}
++ 6.7495e-06 {vdd}
++ 6.7505e-06 0
++ 6.9495e-06 0
++ 6.9505e-06 {vdd}
++ 7.1495e-06 {vdd}
++ 7.1505e-06 0
++ 7.3495e-06 0
++ 7.3505e-06 {vdd}
++ 7.5495e-06 {vdd}
++ 7.5505e-06 0
++ 7.7495e-06 0
++ 7.7505e-06 {vdd}
++ 7.9495e-06 {vdd}
++ 7.9505e-06 0
++ 8.1495e-06 0
++ 8.1505e-06 {vdd}
++ 8.3495e-06 {vdd}
++ 8.3505e-06 0
++ 8.5495e-06 0
++ 8.5505e-06 {vdd}
++ 8.7495e-06 {vdd}
++ 8.7505e-06 0
++ 8.9495e-06 0
++ 8.9505e-06 {vdd}
++ 9.1495e-06 {vdd}
++ 9.1505e-06 0
++ 9.3495e-06 0
++ 9.3505e-06 {vdd}
++ 9.5495e-06 {vdd}
++ 9.5505e-06 0
++ 9.7495e-06 0
++ 9.7505e-06 {vdd}
++ 9.9495e-06 {vdd}
++ 9.9505e-06 0
++ 1.01495e-05 0
++ 1.01505e-05 {vdd}
++ 1.03495e-05 {vdd}
++ 1.03505e-05 0
++ 1.05495e-05 0
++ 1.05505e-05 {vdd}
++ 1.07495e-05 {vdd}
++ 1.07505e-05 0
++ 1.09495e-05 0
++ 1.09505e-05 {vdd}
++ 1.11495e-05 {vdd}
++ 1.11505e-05 0
++ 1.13495e-05 0
++ 1.13505e-05 {vdd}
++ 1.15495e-05 {vdd}
++ 1.15505e-05 0
++ 1.17495e-05 0
++ 1.17505e-05 {vdd}
++ 1.19495e-05 {vdd}
++ 1.19505e-05 0
++ 1.21495e-05 0
++ 1.21505e-05 {vdd}
++ 1.23495e-05 {vdd}
++ 1.23505e-05 0
++ 1.25495e-05 0
++ 1.25505e-05 {vdd}
++ 1.27495e-05 {vdd}
++ 1.27505e-05 0
++ 1.29495e-05 0
++ 1.29505e-05 {vdd}
++ 1.31495e-05 {vdd}
++ 1.31505e-05 0
++ 1.33495e-05 0
++ 1.33505e-05 {vdd}
++ 1.35495e-05 {vdd}
++ 1.35505e-05 0
++ 1.37495e-05 0
++ 1.37505e-05 {vdd}
++ 1.39495e-05 {vdd}
++ 1.39505e-05 0
++ 1.41495e-05 0
++ 1.41505e-05 {vdd}
++ 1.43495e-05 {vdd}
++ 1.43505e-05 0
++ 1.45495e-05 0
++ 1.45505e-05 {vdd}
++ 1.47495e-05 {vdd}
++ 1.47505e-05 0
++ 1.49495e-05 0
++ 1.49505e-05 {vdd}
++ 1.51495e-05 {vdd}
++ 1.51505e-05 0
++ 1.53495e-05 0
++ 1.53505e-05 {vdd}
++ 1.55495e-05 {vdd}
++ 1.55505e-05 0
++ 1.57495e-05 0
++ 1.57505e-05 {vdd}
++ 1.59495e-05 {vdd}
++ 1.59505e-05 0
++ 1.61495e-05 0
++ 1.61505e-05 {vdd}
++ 1.63495e-05 {vdd}
++ 1.63505e-05 0
++ 1.65495e-05 0
++ 1.65505e-05 {vdd}
++ 1.67495e-05 {vdd}
++ 1.67505e-05 0
++ 1.69495e-05 0
++ 1.69505e-05 {vdd}
++ 1.71495e-05 {vdd}
++ 1.71505e-05 0
++ 1.73495e-05 0
++ 1.73505e-05 {vdd}
++ 1.75495e-05 {vdd}
++ 1.75505e-05 0
++ 1.77495e-05 0
++ 1.77505e-05 {vdd}
++ 1.79495e-05 {vdd}
++ 1.79505e-05 0
++ 1.81495e-05 0
++ 1.81505e-05 {vdd}
++ 1.83495e-05 {vdd}
++ 1.83505e-05 0
++ 1.85495e-05 0
++ 1.85505e-05 {vdd}
++ 1.87495e-05 {vdd}
++ 1.87505e-05 0
++ 1.89495e-05 0
++ 1.89505e-05 {vdd}
++ 1.91495e-05 {vdd}
++ 1.91505e-05 0
++ 1.93495e-05 0
++ 1.93505e-05 {vdd}
++ 1.95495e-05 {vdd}
++ 1.95505e-05 0
++ 1.97495e-05 0
++ 1.97505e-05 {vdd}
++ 1.99495e-05 {vdd}
++ 1.99505e-05 0
++ 2.01495e-05 0
++ 2.01505e-05 {vdd}
++ 2.03495e-05 {vdd}
++ 2.03505e-05 0
++ 2.05495e-05 0
++ 2.05505e-05 {vdd}
++ 2.07495e-05 {vdd}
++ 2.07505e-05 0
++ 2.09495e-05 0
++ 2.09505e-05 {vdd}
++ 2.11495e-05 {vdd}
++ 2.11505e-05 0
++ 2.13495e-05 0
++ 2.13505e-05 {vdd}
++ 2.15495e-05 {vdd}
++ 2.15505e-05 0
++ 2.17495e-05 0
++ 2.17505e-05 {vdd}
++ 2.19495e-05 {vdd}
++ 2.19505e-05 0
++ 2.21495e-05 0
++ 2.21505e-05 {vdd}
++ 2.23495e-05 {vdd}
++ 2.23505e-05 0
++ 2.25495e-05 0
++ 2.25505e-05 {vdd}
++ 2.27495e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vload load_drive 0 pwl(
 + 0 0
-+ 2.245e-07 0
-+ 2.255e-07 {vdd}
++ 3.245e-07 0
++ 3.255e-07 {vdd}
 + )
 
 vcode0 code0_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode1 code1_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode2 code2_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode3 code3_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode4 code4_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode5 code5_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode6 code6_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 1.8495e-06 0
-+ 1.8505e-06 {vdd}
-+ 2.3495e-06 {vdd}
-+ 2.3505e-06 0
-+ 2.8495e-06 0
-+ 2.8505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 1.9495e-06 0
++ 1.9505e-06 {vdd}
++ 2.4495e-06 {vdd}
++ 2.4505e-06 0
++ 2.9495e-06 0
++ 2.9505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
 + )
 
 vcode7 code7_drive 0 pwl(
@@ -600,22 +608,22 @@ vcode8 code8_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 3.495e-07 {vdd}
-+ 3.505e-07 0
-+ 8.495e-07 0
-+ 8.505e-07 {vdd}
-+ 1.3495e-06 {vdd}
-+ 1.3505e-06 0
-+ 2.3495e-06 0
-+ 2.3505e-06 {vdd}
-+ 2.8495e-06 {vdd}
-+ 2.8505e-06 0
-+ 4.0495e-06 0
-+ 4.0505e-06 {vdd}
-+ 8.0495e-06 {vdd}
-+ 8.0505e-06 0
-+ 1.20495e-05 0
-+ 1.20505e-05 {vdd}
++ 4.495e-07 {vdd}
++ 4.505e-07 0
++ 9.495e-07 0
++ 9.505e-07 {vdd}
++ 1.4495e-06 {vdd}
++ 1.4505e-06 0
++ 2.4495e-06 0
++ 2.4505e-06 {vdd}
++ 2.9495e-06 {vdd}
++ 2.9505e-06 0
++ 4.1495e-06 0
++ 4.1505e-06 {vdd}
++ 8.1495e-06 {vdd}
++ 8.1505e-06 0
++ 1.21495e-05 0
++ 1.21505e-05 {vdd}
 + )
 
 rclk clk_drive clk 100
@@ -631,12 +639,12 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 2.265e-05
+.tran 0.5n 2.275e-05 uic
 .save v(vout) v(xdut.s)
-.meas tran v_p255 find v(vout) at=1.0776e-05
-.meas tran v_m255 find v(vout) at=1.4776e-05
-.meas tran v_p128 find v(vout) at=1.8776e-05
-.meas tran v_m128 find v(vout) at=2.258e-05
+.meas tran v_p255 find v(vout) at=1.0876e-05
+.meas tran v_m255 find v(vout) at=1.4876e-05
+.meas tran v_p128 find v(vout) at=1.8876e-05
+.meas tran v_m128 find v(vout) at=2.268e-05
 
 .control
 set wr_singlescale

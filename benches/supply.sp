@@ -4,8 +4,8 @@ wincyc supply: mean supply current over whole conversions
 
 .include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -25,6 +25,10 @@ cbusy busy 0 10f
 * clock, reset, load and code through 100 ohm
 vclk clk_drive 0 pwl(
 + 0 0
++ 9.95e-08 0
++ 1.005e-07 {vdd}
++ 1.495e-07 {vdd}
++ 1.505e-07 0
 + 1.995e-07 0
 + 2.005e-07 {vdd}
 + 2.495e-07 {vdd}
@@ -230,124 +234,128 @@ vclk clk_drive 0 pwl(
 + 5.2495e-06 {vdd}
 + 5.2505e-06 0
 + 5.2995e-06 0
++ 5.3005e-06 {vdd}
++ 5.3495e-06 {vdd}
++ 5.3505e-06 0
++ 5.3995e-06 0
 + )
 
 vrst rst_drive 0 pwl(
 + 0 0
-+ 1.495e-07 0
-+ 1.505e-07 {vdd}
++ 2.495e-07 0
++ 2.505e-07 {vdd}
 + )
 
 vload load_drive 0 pwl(
 + 0 0
-+ 2.495e-07 0
-+ 2.505e-07 {vdd}
++ 3.495e-07 0
++ 3.505e-07 {vdd}
 + )
 
 vcode0 code0_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
 + )
 
 vcode1 code1_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode2 code2_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode3 code3_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode4 code4_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode5 code5_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode6 code6_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 4.995e-07 {vdd}
-+ 5.005e-07 0
-+ 1.4995e-06 0
-+ 1.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 {vdd}
++ 6.005e-07 0
++ 1.5995e-06 0
++ 1.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode7 code7_drive 0 pwl(
 + 0 0
 + 1.95e-08 0
 + 2.05e-08 {vdd}
-+ 1.4995e-06 {vdd}
-+ 1.5005e-06 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 1.5995e-06 {vdd}
++ 1.6005e-06 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 vcode8 code8_drive 0 pwl(
 + 0 0
-+ 4.995e-07 0
-+ 5.005e-07 {vdd}
-+ 1.4995e-06 {vdd}
-+ 1.5005e-06 0
-+ 2.4995e-06 0
-+ 2.5005e-06 {vdd}
-+ 3.4995e-06 {vdd}
-+ 3.5005e-06 0
++ 5.995e-07 0
++ 6.005e-07 {vdd}
++ 1.5995e-06 {vdd}
++ 1.6005e-06 0
++ 2.5995e-06 0
++ 2.6005e-06 {vdd}
++ 3.5995e-06 {vdd}
++ 3.6005e-06 0
 + )
 
 rclk clk_drive clk 100
@@ -363,9 +371,9 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 5.3e-06
+.tran 0.5n 5.4e-06 uic
 .save i(vsupply)
-.meas tran supply_mean avg i(vsupply) from=1.3e-06 to=4.3e-06
+.meas tran supply_mean avg i(vsupply) from=1.4e-06 to=4.4e-06
 .meas tran idd_ua param='-supply_mean*1e6'
 
 .end

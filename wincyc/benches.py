@@ -40,8 +40,8 @@ TITLES = {
 def fixture():
     return """.include ../design/wincyc.spice
 
-* supply and references, each reference through 200 ohm with 20 pF at the pin
-vsupply vdd 0 {vdd}
+* supply ramped from zero, references through 200 ohm with 20 pF at the pin
+vsupply vdd 0 pwl(0 0 50n {vdd})
 vvm vm_drive 0 {vm}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -95,7 +95,7 @@ def deck(name):
     if name == "phase_order_0ns":
         parts.append(".param seqdelay=1p")
     parts.append("* clock, reset, load and code through 100 ohm\n" + stimulus.stimulus(plan))
-    parts.append(f".tran 0.5n {plan.stop:.6g}\n.save {saves}\n" + "\n".join(measures(name, plan)))
+    parts.append(f".tran 0.5n {plan.stop:.6g} uic\n.save {saves}\n" + "\n".join(measures(name, plan)))
     if control(name):
         parts.append(".control\n" + "\n".join(control(name)) + "\n.endc")
     return "\n\n".join(parts) + "\n\n.end\n"

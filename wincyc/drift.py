@@ -40,7 +40,7 @@ def deck(header, netlist, root, vdd, temp):
         top_level(root),
         body,
         stimulus.stimulus(schedule),
-        f".tran 0.5n {schedule.stop:.6g}\n.save v(vout)\n" + "\n".join(_held_measures(schedule)),
+        f".tran 0.5n {schedule.stop:.6g} uic\n.save v(vout)\n" + "\n".join(_held_measures(schedule)),
     ]) + "\n.end\n"
 
 

@@ -3,8 +3,9 @@ import dataclasses
 from .levels import label
 
 EDGE = 1e-9
-RESET_RELEASE = 150e-9
-FIRST_EDGE = 200e-9
+RESET_RELEASE = 250e-9
+FIRST_EDGE = 300e-9
+WARM_UP_EDGES = 2
 CYCLES = 10
 
 
@@ -43,9 +44,12 @@ class Schedule:
 
 
 def schedule(segments, lead_edges=1, tail_periods=8.5):
-    """segments: (period, [codes]). The first load edge comes lead_edges clock edges after FIRST_EDGE."""
-    edges, conversions = [FIRST_EDGE], []
+    """segments: (period, [codes]). The first load edge comes lead_edges clock edges after FIRST_EDGE.
+
+    The clock runs during reset, so the phase generator's latches hold known levels before the first conversion.
+    """
     period = segments[0][0]
+    edges, conversions = [FIRST_EDGE - count * period for count in range(WARM_UP_EDGES, -1, -1)], []
     for _ in range(lead_edges):
         edges.append(edges[-1] + period)
     for period, codes in segments:
