@@ -27,12 +27,11 @@ xmxss xs p2e s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xmrsv rs p1e vsum vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrss rs p2e s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* half-size dummies
-* only the plate side of the vsum switches and the s side of the s switches keep their charge
+* half-size dummies on the sampled plates
+* they take back the charge that the vsum switches leave on the floating plate.
+* a dummy on s moved the held +0 by -3.4 mV, because it switches while p2e is still partly on
 xdxs xs p1eb xs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdrs rs p1eb rs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdsx s p2eb s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdsr s p2eb s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset short
 * both ends sit at vsum while it conducts, so an nmos alone serves
