@@ -25,8 +25,16 @@ $(COSIM_DIR)/wincyc_seq_cosim.so: $(COSIM_SOURCES)
 
 PYTHON ?= python3
 
-.PHONY: all benches test signoff
+.PHONY: all setup codes benches test signoff
 all: cosim
+
+# apt for the build tools, pip for the test runner
+setup:
+	if command -v apt-get >/dev/null; then apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
+	$(PYTHON) -m pip install -q pytest
+
+codes: cosim
+	signoff sim signoff/wincyc.toml codes --corner tt
 
 benches:
 	$(PYTHON) -m wincyc.benches benches

@@ -106,3 +106,32 @@ def test_drift_refuses_a_missing_point():
         drift.spreads({"a": {(0, 255): 0.85, (1, 255): 0.25, (0, 0): 0.55}})
     with pytest.raises(measure.MeasurementError):
         drift.spreads({"a": {(0, 255): 0.85}, "b": {(0, 255): 0.85}})
+
+
+def test_injection_recovers_a_known_per_cycle_offset(tmp_path, capsys):
+    errors, lines = [0.0], []
+    for _ in range(6):
+        errors.append(errors[-1] / 2 + 0.2e-3)
+    lines = [f"o_{cycle} = {0.55 + error:.9f}" for cycle, error in enumerate(errors, 1)] + ["o_vm = 0.55"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert post.main(["injection", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["injection_per_cycle_mv"]) == pytest.approx(0.2, rel=1e-3)
+    (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
+    assert post.main(["injection", str(tmp_path)]) == 1
+
+
+def test_refresh_reports_a_droop_and_refuses_a_stuck_output(tmp_path, capsys):
+    plan = benches.plans()["refresh"]
+    start, rows, time = plan.conversions[0].held_from, [], 0.0
+    while time < plan.stop:
+        value = ideal(1, 255) + (max(0.0, time - start) * 1e-3 / 1e-6 if time > start else 0.0)
+        rows.append(f"{time:.12e} {value:.9f} 0.35")
+        time += 1e-9
+    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["refresh", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    droop_mv = (plan.stop - 2e-9 - start - 20e-9) * 1e-3 / 1e-6 * 1e3
+    assert float(printed["refresh_error_lsb"]) == pytest.approx(droop_mv * 1e-3 / LSB, rel=0.01)
+    (tmp_path / "vout.txt").write_text("".join(f"{index * 1e-8:.12e} 0.55 0.35\n" for index in range(int(plan.stop / 1e-8) + 2)))
+    assert post.main(["refresh", str(tmp_path)]) == 1

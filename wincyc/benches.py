@@ -21,6 +21,8 @@ def plans():
         "settle_fast": stimulus.schedule([(TWENTY_MHZ, STEPS), (SLOW, REFERENCES)]),
         "offset": stimulus.schedule([(TEN_MHZ, [(0, 0)])], lead_edges=0, tail_periods=1),
         "supply": stimulus.schedule([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255), (0, 1)])], tail_periods=0),
+        "injection": stimulus.schedule([(TEN_MHZ, [(0, 0)])], lead_edges=0, tail_periods=1),
+        "refresh": stimulus.schedule([(TEN_MHZ, [(1, 255)])], lead_edges=0, tail_periods=40),
         "phase_order_0ns": stimulus.schedule([(TEN_MHZ, [(1, 173), (0, 86)])], tail_periods=1),
         "phase_order_5ns": stimulus.schedule([(TEN_MHZ, [(1, 173), (0, 86)])], tail_periods=1),
     }
@@ -32,6 +34,8 @@ TITLES = {
     "settle_fast": "wincyc settle_fast: full-scale and half-scale steps at 20 MHz, references at 2.5 MHz",
     "offset": "wincyc offset: one conversion of +0, held output against vm",
     "supply": "wincyc supply: mean supply current over whole conversions",
+    "injection": "wincyc injection: amplifier output after each bit cycle of a +0 conversion",
+    "refresh": "wincyc refresh: one load of -255, then the sequencer refreshes it with load low",
     "phase_order_0ns": "wincyc phase_order_0ns: switch phases with the sequencer's output delay at its 1 ps floor",
     "phase_order_5ns": "wincyc phase_order_5ns: switch phases with the sequencer's output delay at 5 ns",
 }
@@ -70,6 +74,14 @@ def measures(name, plan):
         at = plan.held_time(0)
         lines += [f".meas tran held find v(vout) at={at:.6g}", f".meas tran middle find v(vm) at={at:.6g}",
                   ".meas tran zero_offset_mv param='(held-middle)*1000'"]
+    if name == "injection":
+        conversion = plan.conversions[0]
+        # read in the following phase 1, once p2e has opened and its channel charge has left the loop,
+        # and only up to bit 7, because the hold gate loads o in the phase 1 after bit 8
+        for cycle in range(1, 8):
+            at = conversion.load + (cycle + 1.5) * conversion.period - 3e-9
+            lines.append(f".meas tran o_{cycle} find v(xdut.o) at={at:.6g}")
+        lines.append(f".meas tran o_vm find v(vm) at={conversion.held_from:.6g}")
     if name == "supply":
         start, stop = plan.conversions[1].load, plan.conversions[-1].load
         lines += [f".meas tran supply_mean avg i(vsupply) from={start:.6g} to={stop:.6g}",
@@ -78,7 +90,7 @@ def measures(name, plan):
 
 
 def control(name):
-    if name.startswith("settle"):
+    if name.startswith("settle") or name == "refresh":
         return ["set wr_singlescale", "run", "wrdata vout.txt v(vout) v(xdut.s)"]
     if name.startswith("phase_order"):
         return ["set wr_singlescale", "run", "wrdata phases.txt " + " ".join(f"v(xdut.{probe})" for probe in PHASE_PROBES)]
@@ -87,14 +99,15 @@ def control(name):
 
 def deck(name):
     plan = plans()[name]
-    saves = {"settle": "v(vout) v(xdut.s)", "settle_fast": "v(vout) v(xdut.s)", "supply": "i(vsupply)",
+    saves = {"settle": "v(vout) v(xdut.s)", "settle_fast": "v(vout) v(xdut.s)", "refresh": "v(vout) v(xdut.s)",
+             "injection": "v(xdut.o) v(vm)", "supply": "i(vsupply)",
              "offset": "v(vout) v(vm)", "codes": "v(vout)"}.get(name, " ".join(f"v(xdut.{probe})" for probe in PHASE_PROBES))
     parts = [TITLES[name], "* written by wincyc/benches.py (make benches); edit that file, not this one", fixture()]
     if name == "phase_order_5ns":
         parts.append(".param seqdelay=5n")
     if name == "phase_order_0ns":
         parts.append(".param seqdelay=1p")
-    parts.append("* clock, reset, load and code through 100 ohm\n" + stimulus.stimulus(plan))
+    parts.append("* clock, reset, load and code through 100 ohm\n" + stimulus.stimulus(plan, held_load=name != "refresh"))
     parts.append(f".tran 0.5n {plan.stop:.6g} uic\n.save {saves}\n" + "\n".join(measures(name, plan)))
     if control(name):
         parts.append(".control\n" + "\n".join(control(name)) + "\n.endc")

@@ -27,6 +27,20 @@ def read_held(text, prefix="v_"):
     return held
 
 
+def read_named(text, names):
+    """The last printed value of each name; a missing or unreadable one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in names:
+            if not re.fullmatch(NUMBER, match[2]):
+                raise MeasurementError(f"unreadable value in: {line.strip()}")
+            found[match[1].lower()] = float(match[2])
+    if missing := [name for name in names if name not in found]:
+        raise MeasurementError(f"not printed: {', '.join(missing)}")
+    return found
+
+
 def signed_value(code):
     sign, magnitude = code
     return -magnitude if sign else magnitude

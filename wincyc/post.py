@@ -49,6 +49,30 @@ def settle(folder, name):
     print(f"error_lsb = {worst:.4f}")
 
 
+def injection(folder):
+    """Equivalent offset added in each bit cycle: e(k+1) = e(k)/2 + delta, read from the amplifier output at code zero."""
+    values = measure.read_named((folder / "run.log").read_text(), [f"o_{cycle}" for cycle in range(1, 8)] + ["o_vm"])
+    errors = [values[f"o_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
+    deltas = [later - earlier / 2 for earlier, later in zip(errors, errors[1:])]
+    for cycle, delta in enumerate(deltas, 2):
+        print(f"delta_{cycle}_mv = {delta * 1e3:.4f}")
+    # the first cycles still carry the reset's own error, halved each time
+    print(f"injection_per_cycle_mv = {sum(deltas[-4:]) / 4 * 1e3:.4f}")
+
+
+def refresh(folder):
+    """Largest move of the held output over the refreshes that follow one load."""
+    plan = plans()["refresh"]
+    rows = measure.read_table(folder / "vout.txt", 2)
+    times, vout = [row[0] for row in rows], [row[1] for row in rows]
+    start = plan.conversions[0].held_from
+    first = measure.interpolate(times, vout, start + 20e-9)
+    measure.check_span({(0, 255): 2 * 0.55 - first, (1, 255): first})
+    error = measure.window_error(times, vout, start + 20e-9, plan.stop - 2e-9, first) / LSB
+    print(f"refreshes = {int((plan.stop - start) / (10 * plan.conversions[0].period))}")
+    print(f"refresh_error_lsb = {error:.4f}")
+
+
 def phase_order(folder):
     rows = measure.read_table(folder / "phases.txt", len(PHASE_PROBES))
     times = [row[0] for row in rows]
@@ -77,6 +101,10 @@ def main(arguments):
             codes(folder)
         elif bench.startswith("settle"):
             settle(folder, bench)
+        elif bench == "injection":
+            injection(folder)
+        elif bench == "refresh":
+            refresh(folder)
         elif bench.startswith("phase_order"):
             phase_order(folder)
         else:

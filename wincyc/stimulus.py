@@ -102,13 +102,22 @@ def pwl(name, node, points):
     return "\n".join(lines)
 
 
-def stimulus(plan, source_ohms=100):
+def load_changes(plan, held):
+    """load rises half a period before the first load edge and stays high, or falls after each load when not held."""
+    changes = [(0.0, 0)]
+    for conversion in plan.conversions[: None if not held else 1]:
+        changes.append((conversion.load - conversion.period / 2, 1))
+        if not held:
+            changes.append((conversion.load + conversion.period / 2, 0))
+    return changes
+
+
+def stimulus(plan, source_ohms=100, held_load=True):
     """Sources for clk, rst_n, load and code[8:0], each through its source impedance."""
-    first_load = plan.conversions[0].load
     blocks = [
         pwl("vclk", "clk_drive", clock_points(plan)),
         pwl("vrst", "rst_drive", step_points([(0.0, 0), (RESET_RELEASE, 1)])),
-        pwl("vload", "load_drive", step_points([(0.0, 0), (first_load - plan.conversions[0].period / 2, 1)])),
+        pwl("vload", "load_drive", step_points(load_changes(plan, held_load))),
     ]
     blocks += [pwl(f"vcode{bit}", f"code{bit}_drive", step_points(code_changes(plan, bit))) for bit in range(9)]
     pins = ["clk", "rst_n", "load"] + [f"code{bit}" for bit in range(9)]

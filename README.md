@@ -1,0 +1,47 @@
+# wincyc
+
+wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load.
+
+```
+            vm  vmp  vsum                               vout (2 pF hold + 1 pF regulator input)
+             |   |    |                                   ^
+      +------v---v----v-------+   o   +-------------+     |
+      |  wincyc_core          |------>| wincyc_hold |-----+
+      |  Cx, Cy, Cr, switches |       +------^------+
+      +--^----------------^---+              | ph
+       s |  o             | p1 p2 p1e p2e pr pre selp selm
+      +--v----------+   +-+----------------+------+
+      |  wincyc_amp |   |  wincyc_phases         |<-- clk
+      +--^----------+   |  latches, non-overlap  |
+         | pb           +--^---------------------+
+      +--+----------+      | rst_cycle bit_cycle hold_cycle up down
+      | wincyc_bias |   +--+----------------------+
+      +-------------+   |  wincyc_seq (d_cosim)   |<-- load, code[8:0], rst_n
+                        +-------------------------+--> busy
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+A fresh machine of this project's kind (Debian with the kit, ngspice, Verilator, Icarus and the `signoff` command installed) needs two commands. The first runs the main job, the 16 codes at typical, and prints their figures. The second runs the tests.
+
+    make setup codes
+    make setup test
+
+`signoff` is the project's sign-off command and a tool the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. `make signoff` runs it whole on signoff/wincyc.toml, as CI does, and signoff/pending lists every row that is not met or not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/ | one SPICE subcircuit a block, and the top level wincyc.spice |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| tb/ | the sequencer's self-checking testbench and reset test |
+| benches/ | ngspice decks, most written by `make benches` from wincyc/benches.py |
+| wincyc/ | stimulus, measurement and bench scripts in Python |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, planted faults in tests/faults/ |
+| doc/ | datasheet, verification record, design review, failures |
