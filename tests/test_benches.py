@@ -135,3 +135,17 @@ def test_refresh_reports_a_droop_and_refuses_a_stuck_output(tmp_path, capsys):
     assert float(printed["refresh_error_lsb"]) == pytest.approx(droop_mv * 1e-3 / LSB, rel=0.01)
     (tmp_path / "vout.txt").write_text("".join(f"{index * 1e-8:.12e} 0.55 0.35\n" for index in range(int(plan.stop / 1e-8) + 2)))
     assert post.main(["refresh", str(tmp_path)]) == 1
+
+
+def test_cpu_table_reads_time_and_length(tmp_path):
+    from wincyc import cpu
+    run = tmp_path / "spec" / "codes" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("title\n.tran 0.5n 17.2u uic\n")
+    (run / "run.log").write_text("Total analysis time (seconds) = 860.5\n")
+    assert cpu.table(tmp_path) == [("codes", "tt", 860.5, pytest.approx(17.2))]
+    assert cpu.simulated_seconds(".tran 1n 2m\n") == pytest.approx(2e-3)
+    with pytest.raises(measure.MeasurementError):
+        cpu.analysis_seconds("no time here")
+    with pytest.raises(measure.MeasurementError):
+        cpu.table(tmp_path / "absent")

@@ -1,0 +1,47 @@
+* wincyc_amp: two-stage Miller amplifier of the cyclic core
+
+.subckt wincyc_amp vdd vss pb inp inn o
+
+* tail
+* twice the bias output diode, 40 uA at tt
+xmt tail pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+
+* input pair
+* 0.43 uA per square like the bias core, so gm tracks 1/R; 48 um2 each for offset
+xm1 diode inn tail tail sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xm2 first inp tail tail sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+
+* cascoded mirror load
+* the nmos here have an intrinsic gain near 30, so the cascode carries the first stage's gain
+* wide and short for a low gate voltage, leaving about 0.15 V across the mirror
+xm3c diode cascode diode_low vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm4c first cascode first_low vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 26 um2 and source resistors cut the mirror's share of the offset, while its pole stays near 80 MHz
+xm3 diode_low diode diode_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm4 first_low diode first_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* about 6 kohm, 0.12 V at tt, which halves the mirror's effective gm
+xr3 diode_source vss vss rppd w=1u l=22u b=0
+xr4 first_source vss vss rppd w=1u l=22u b=0
+
+* cascode gate
+* a quarter-size replica of the cascode plus a resistor, so the mirror's headroom is set by I*R
+* a quarter of the bias output diode, 5 uA
+xmb cascode pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* about 70 kohm
+xrb cascode cascode_foot vss rppd w=0.5u l=130u b=0
+* the cascode's current density
+xmd cascode_foot cascode_foot vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* second stage
+* sized so that its gate sits at the mirror's diode voltage at tt, which keeps the systematic offset small
+xm6 o first vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* nine times the bias output diode, 180 uA at tt
+xm7 o pb vdd vdd sg13_lv_pmos w=216u l=0.5u ng=54 as=42.24p ad=41.04p ps=245.1u pd=236.5u
+
+* miller compensation
+* the zero sits near 60 MHz, close to the crossover, and buys back the mirror pole's phase
+xrz first comp vss rppd w=1u l=18u b=0
+* 0.66 pF, GBW about 50 MHz at the slow corners
+xcc comp o cap_cmim w=21u l=21u
+
+.ends wincyc_amp
