@@ -27,3 +27,8 @@ Code-zero output 3.6 mV low
 ---------------------------
 
 The first whole circuit at tt held +0 at 3.6 mV below VM (schematic, offset bench, one run). Halving the summing-side switches halved the error, so it was channel charge, and moving the dummies showed where. The half-size dummies on s, clocked by ``p2eb``, switch while ``p2e`` is still partly on, so part of their channel charge crosses to the plates of Cx and Cr on every cycle instead of returning to s. That is the likely mechanism; the runs show the size of the effect, not its path. Without them the held +0 read -0.25 mV, and with extra dummies on the plates clocked by ``p2eb`` it read +1.4 to +3.1 mV. Only the plate-side dummies of the vsum switches remain. The runs used the amplifier's first cut from the bias and amplifier work in progress.
+
+Timestep too small on clock edges
+---------------------------------
+
+With gear integration at ``reltol=1e-3`` the codes bench stopped with "timestep too small" on a clock edge at 8.1 us, in the standard cells of the phase generator, and the phase generator's own bench stopped the same way at tt and ff_cold. Tightening to ``reltol=1e-4`` cured it but took 158 CPU seconds per simulated microsecond, which does not fit CI, and gear with ``maxord=2`` and a larger gmin failed at the same edge. Trapezoidal integration at ``reltol=1e-3`` ran the whole codes bench at tt in 895 CPU seconds (52 s per simulated microsecond) and met the 16-code row with 0.14 LSB. The injection bench at tt gave -0.054 mV per cycle with gear at ``reltol=1e-4``, -0.041 mV with gear at ``1e-3`` and -0.062 mV with trapezoidal integration at ``1e-3``, so the looser tolerance moves a held output by far less than the 0.1 LSB that the rows resolve.
