@@ -686,32 +686,6 @@ vclk clk_drive 0 pwl(
 + 1.65495e-05 {vdd}
 + 1.65505e-05 0
 + 1.65995e-05 0
-+ 1.66005e-05 {vdd}
-+ 1.66495e-05 {vdd}
-+ 1.66505e-05 0
-+ 1.66995e-05 0
-+ 1.67005e-05 {vdd}
-+ 1.67495e-05 {vdd}
-+ 1.67505e-05 0
-+ 1.67995e-05 0
-+ 1.68005e-05 {vdd}
-+ 1.68495e-05 {vdd}
-+ 1.68505e-05 0
-+ 1.68995e-05 0
-+ 1.69005e-05 {vdd}
-+ 1.69495e-05 {vdd}
-+ 1.69505e-05 0
-+ 1.69995e-05 0
-+ 1.70005e-05 {vdd}
-+ 1.70495e-05 {vdd}
-+ 1.70505e-05 0
-+ 1.70995e-05 0
-+ 1.71005e-05 {vdd}
-+ 1.71495e-05 {vdd}
-+ 1.71505e-05 0
-+ 1.71995e-05 0
-+ 1.72005e-05 {vdd}
-+ 1.72495e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
@@ -877,7 +851,7 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 1.725e-05 uic
+.tran 0.5n 1.66e-05 uic
 .save v(vout)
 .meas tran v_p0 find v(vout) at=2.28004e-06
 .meas tran v_m0 find v(vout) at=3.28004e-06
@@ -894,6 +868,6 @@ rcode8 code8_drive code8 100
 .meas tran v_p128 find v(vout) at=1.428e-05
 .meas tran v_m128 find v(vout) at=1.528e-05
 .meas tran v_p255 find v(vout) at=1.628e-05
-.meas tran v_m255 find v(vout) at=1.7231e-05
+.meas tran v_m255 find v(vout) at=1.6594e-05
 
 .end

@@ -442,36 +442,6 @@ vclk clk_drive 0 pwl(
 + 2.25995e-05 {vdd}
 + 2.26005e-05 0
 + 2.27995e-05 0
-+ 2.28005e-05 {vdd}
-+ 2.29995e-05 {vdd}
-+ 2.30005e-05 0
-+ 2.31995e-05 0
-+ 2.32005e-05 {vdd}
-+ 2.33995e-05 {vdd}
-+ 2.34005e-05 0
-+ 2.35995e-05 0
-+ 2.36005e-05 {vdd}
-+ 2.37995e-05 {vdd}
-+ 2.38005e-05 0
-+ 2.39995e-05 0
-+ 2.40005e-05 {vdd}
-+ 2.41995e-05 {vdd}
-+ 2.42005e-05 0
-+ 2.43995e-05 0
-+ 2.44005e-05 {vdd}
-+ 2.45995e-05 {vdd}
-+ 2.46005e-05 0
-+ 2.47995e-05 0
-+ 2.48005e-05 {vdd}
-+ 2.49995e-05 {vdd}
-+ 2.50005e-05 0
-+ 2.51995e-05 0
-+ 2.52005e-05 {vdd}
-+ 2.53995e-05 {vdd}
-+ 2.54005e-05 0
-+ 2.55995e-05 0
-+ 2.56005e-05 {vdd}
-+ 2.57995e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
@@ -639,12 +609,12 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 2.58e-05 uic
+.tran 0.5n 2.28e-05 uic
 .save v(vout) v(xdut.s)
 .meas tran v_p255 find v(vout) at=1.3926e-05
 .meas tran v_m255 find v(vout) at=1.7926e-05
 .meas tran v_p128 find v(vout) at=2.1926e-05
-.meas tran v_m128 find v(vout) at=2.573e-05
+.meas tran v_m128 find v(vout) at=2.279e-05
 
 .control
 set wr_singlescale

@@ -442,36 +442,6 @@ vclk clk_drive 0 pwl(
 + 1.95495e-05 {vdd}
 + 1.95505e-05 0
 + 1.97495e-05 0
-+ 1.97505e-05 {vdd}
-+ 1.99495e-05 {vdd}
-+ 1.99505e-05 0
-+ 2.01495e-05 0
-+ 2.01505e-05 {vdd}
-+ 2.03495e-05 {vdd}
-+ 2.03505e-05 0
-+ 2.05495e-05 0
-+ 2.05505e-05 {vdd}
-+ 2.07495e-05 {vdd}
-+ 2.07505e-05 0
-+ 2.09495e-05 0
-+ 2.09505e-05 {vdd}
-+ 2.11495e-05 {vdd}
-+ 2.11505e-05 0
-+ 2.13495e-05 0
-+ 2.13505e-05 {vdd}
-+ 2.15495e-05 {vdd}
-+ 2.15505e-05 0
-+ 2.17495e-05 0
-+ 2.17505e-05 {vdd}
-+ 2.19495e-05 {vdd}
-+ 2.19505e-05 0
-+ 2.21495e-05 0
-+ 2.21505e-05 {vdd}
-+ 2.23495e-05 {vdd}
-+ 2.23505e-05 0
-+ 2.25495e-05 0
-+ 2.25505e-05 {vdd}
-+ 2.27495e-05 {vdd}
 + )
 
 vrst rst_drive 0 pwl(
@@ -639,12 +609,12 @@ rcode6 code6_drive code6 100
 rcode7 code7_drive code7 100
 rcode8 code8_drive code8 100
 
-.tran 0.5n 2.275e-05 uic
+.tran 0.5n 1.975e-05 uic
 .save v(vout) v(xdut.s)
 .meas tran v_p255 find v(vout) at=1.0876e-05
 .meas tran v_m255 find v(vout) at=1.4876e-05
 .meas tran v_p128 find v(vout) at=1.8876e-05
-.meas tran v_m128 find v(vout) at=2.268e-05
+.meas tran v_m128 find v(vout) at=1.974e-05
 
 .control
 set wr_singlescale

@@ -16,9 +16,9 @@ PHASE_PROBES = ["p2e", "selp", "selm", "ph", "pr"]
 
 def plans():
     return {
-        "codes": stimulus.schedule([(TEN_MHZ, SIXTEEN)]),
-        "settle": stimulus.schedule([(TEN_MHZ, STEPS), (SLOW, REFERENCES)]),
-        "settle_fast": stimulus.schedule([(TWENTY_MHZ, STEPS), (SLOW, REFERENCES)]),
+        "codes": stimulus.schedule([(TEN_MHZ, SIXTEEN)], tail_periods=2),
+        "settle": stimulus.schedule([(TEN_MHZ, STEPS), (SLOW, REFERENCES)], tail_periods=1),
+        "settle_fast": stimulus.schedule([(TWENTY_MHZ, STEPS), (SLOW, REFERENCES)], tail_periods=1),
         "offset": stimulus.schedule([(TEN_MHZ, [(0, 0)])], lead_edges=0, tail_periods=1),
         "supply": stimulus.schedule([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255), (0, 1)])], tail_periods=0),
         "injection": stimulus.schedule([(TEN_MHZ, [(0, 0)])], lead_edges=0, tail_periods=1),

@@ -15,7 +15,7 @@ CODES = [(0, 255), (1, 255), (0, 0)]
 
 
 def plan():
-    return stimulus.schedule([(TEN_MHZ, CODES)])
+    return stimulus.schedule([(TEN_MHZ, CODES)], tail_periods=2)
 
 
 def top_level(root):
