@@ -31,4 +31,4 @@ The first whole circuit at tt held +0 at 3.6 mV below VM (schematic, offset benc
 Timestep too small on clock edges
 ---------------------------------
 
-With gear integration at ``reltol=1e-3`` the codes bench stopped with "timestep too small" on a clock edge at 8.1 us, in the standard cells of the phase generator, and the phase generator's own bench stopped the same way at tt and ff_cold. Gear at ``reltol=1e-4`` cured it but took 158 CPU seconds per simulated microsecond. Trapezoidal integration at ``reltol=1e-3`` ran the codes bench at tt through (52 s per simulated microsecond, 0.14 LSB from the line), but the drift point at 1.32 V and -40 C still stopped within the first clock cycles. On that point, trapezoidal integration failed at ``reltol`` 5e-4 and 3e-4, and with ``xtrtol`` at 1 or 3, and ran through at 2e-4 (84 s per simulated microsecond with three runs sharing the machine) and at 1e-4 (slower by a fifth or more). Every failure fell within 0.15 ns before a clock edge's midpoint, where the input buffer switches and the sequencer's bridge sees its threshold, so the cause is taken to be the meeting of the sequencer's events with a fast analog edge. The configuration uses trapezoidal integration at ``reltol=2e-4``. The injection bench at tt gave -0.054 mV per cycle with gear at ``reltol=1e-4``, -0.041 mV with gear at ``1e-3`` and -0.062 mV with trapezoidal integration at ``1e-3``, so the tolerance moves a held output by far less than the 0.1 LSB that the rows resolve.
+With gear integration at ``reltol=1e-3`` the codes bench stopped with "timestep too small" on a clock edge at 8.1 us, in the standard cells of the phase generator, and the phase generator's own bench stopped the same way at tt and ff_cold. Gear at ``reltol=1e-4`` cured it but took 158 CPU seconds per simulated microsecond. Trapezoidal integration at ``reltol=1e-3`` ran the codes bench at tt through (52 s per simulated microsecond, 0.14 LSB from the line), but the drift point at 1.32 V and -40 C still stopped within the first clock cycles. On that point, trapezoidal integration failed at ``reltol`` 5e-4 and 3e-4, and with ``xtrtol`` at 1 or 3, and ran through at 2e-4 (84 s per simulated microsecond with three runs sharing the machine). A first whole run of CI at 2e-4 then stopped every whole-circuit bench at ff_cold on the first clock edge, at 99.85 ns. There, trapezoidal integration at 1e-4 and gear at 2e-4 ran through, while moving the bridge thresholds, slowing the bridge edges or delaying the bridge inputs did not help. Every failure fell within 0.15 ns before a clock edge's midpoint, where the input buffer switches and the sequencer's bridge sees its threshold, so the cause is taken to be the meeting of the sequencer's events with a fast analog edge. The configuration uses trapezoidal integration at ``reltol=1e-4``, the one setting that ran through at every failing point that was tried. The injection bench at tt gave -0.054 mV per cycle with gear at ``reltol=1e-4``, -0.041 mV with gear at ``1e-3`` and -0.062 mV with trapezoidal integration at ``1e-3``, so the tolerance moves a held output by far less than the 0.1 LSB that the rows resolve.

@@ -104,7 +104,7 @@ Block benches
 Simulator settings
 ------------------
 
-Every run uses one thread, trapezoidal integration at ``reltol=2e-4``, and ``set xtrtol=7`` so that the d_cosim instance does not cut the truncation tolerance for the whole circuit. doc/failures.rst gives the runs behind this choice. The step bench sets ``reltol=1e-4`` for its own sub-millivolt reading.
+Every run uses one thread, trapezoidal integration at ``reltol=1e-4``, and ``set xtrtol=7`` so that the d_cosim instance does not cut the truncation tolerance for the whole circuit. doc/failures.rst gives the runs behind this choice.
 
 Run record
 ----------
