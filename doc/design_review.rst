@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With nothing refreshing it, the held output droops by about 1 LSB in 0.35 ms at 125 C.
      - serious
      - The sequencer reconverts the stored code whenever no load is pending, +0 after reset, and a load aborts a refresh at once.
-     - sequencer bench (refresh cases); a bench over several refreshes at 125 C is listed as pending
+     - sequencer bench (refresh cases), refresh bench at ss_hot (``refresh_error_lsb``)
    * - 15
      - The codes and settle figures compare the circuit with its own end points, so a wrong span or a stuck output scores well.
      - serious

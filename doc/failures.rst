@@ -32,3 +32,8 @@ Timestep too small on clock edges
 ---------------------------------
 
 With gear integration at ``reltol=1e-3`` the codes bench stopped with "timestep too small" on a clock edge at 8.1 us, in the standard cells of the phase generator, and the phase generator's own bench stopped the same way at tt and ff_cold. Gear at ``reltol=1e-4`` cured it but took 158 CPU seconds per simulated microsecond. Trapezoidal integration at ``reltol=1e-3`` ran the codes bench at tt through (52 s per simulated microsecond, 0.14 LSB from the line), but the drift point at 1.32 V and -40 C still stopped within the first clock cycles. On that point, trapezoidal integration failed at ``reltol`` 5e-4 and 3e-4, and with ``xtrtol`` at 1 or 3, and ran through at 2e-4 (84 s per simulated microsecond with three runs sharing the machine). A first whole run of CI at 2e-4 then stopped every whole-circuit bench at ff_cold on the first clock edge, at 99.85 ns. There, trapezoidal integration at 1e-4 and gear at 2e-4 ran through, while moving the bridge thresholds, slowing the bridge edges or delaying the bridge inputs did not help. Every failure fell within 0.15 ns before a clock edge's midpoint, where the input buffer switches and the sequencer's bridge sees its threshold, so the cause is taken to be the meeting of the sequencer's events with a fast analog edge. The configuration uses trapezoidal integration at ``reltol=1e-4``, the one setting that ran through at every failing point that was tried. The injection bench at tt gave -0.054 mV per cycle with gear at ``reltol=1e-4``, -0.041 mV with gear at ``1e-3`` and -0.062 mV with trapezoidal integration at ``1e-3``, so the tolerance moves a held output by far less than the 0.1 LSB that the rows resolve.
+
+ff_cold whole-circuit runs stop with trouble at vm
+--------------------------------------------------
+
+At ``reltol=1e-4`` the codes and settle benches at ff_cold stopped at 5.45 us and 1.60 us with "timestep too small" and "trouble with node vm", the reference pin that the large VM gates switch onto at each phase-1 edge through its 200 ohm and 20 pF. Trapezoidal integration does not damp the ringing of such a stiff node. A copy of the settle deck at ff_cold ran through its first 2.2 us with ``xmu=0.45`` (damped trapezoidal) and with gear at ``reltol=1e-4``, and stopped again with more itl4 iterations alone. The damped setting is not yet applied to the configuration, because it has been tried on that one window only, so the ff_cold rows of the whole-circuit benches stand in signoff/pending.

@@ -22,7 +22,23 @@ wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/wincyc.toml`), all on the schematic with estimated wire and plate loads. Nothing is extracted yet, and the error model is not built, so no figure comes from a layout or from the model. "no value" means that ngspice stopped with "timestep too small" at that corner (doc/failures.rst).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| 16 codes, distance from the endpoint line | 2 LSB | 0.146 | 0.174 | 0.193 | no value | met at three corners |
+| settling error 1.0 us after load | 0.5 LSB | 2.51 | 3.11 | 1.95 | no value | missed, hold-gate opening spike |
+| offset at code zero, mean and 3 sigma, 30 samples | +-10 mV | -3.61 to +3.42 | | | | met |
+| supply current while converting | 400 uA | 294 | | | | met |
+| phase margin, worst configuration | 60 deg | 68.4 | 68.5 | 71.1 | 64.8 | met |
+| bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.10 | met |
+| full-scale drift over supply and temperature | 1.5 LSB | 1.88 | 1.56 | 1.56 | 3.11 | missed |
+| zero drift over supply and temperature | 1.5 LSB | 0.62 | 0.57 | 0.57 | 0.75 | met |
+| sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
+| INL, DNL, noise, model agreement | 1, 0.5 LSB, 0.4 mV, 0.5 LSB | | | | | model not built |
+| sequencer slack and routing | 0 | | | | | flow not built |
+
+signoff/pending lists every row above that is not met, with its reason.
 
 ## Set-up and use
 
