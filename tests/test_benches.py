@@ -144,6 +144,11 @@ def test_cpu_table_reads_time_and_length(tmp_path):
     (run / "run.sp").write_text("title\n.tran 0.5n 17.2u uic\n")
     (run / "run.log").write_text("Total analysis time (seconds) = 860.5\n")
     assert cpu.table(tmp_path) == [("codes", "tt", 860.5, pytest.approx(17.2))]
+    stopped = tmp_path / "spec" / "codes" / "ff_cold"
+    stopped.mkdir()
+    (stopped / "run.sp").write_text("title\n.tran 0.5n 17.2u uic\n")
+    (stopped / "run.log").write_text("run simulation(s) aborted\nTotal analysis time (seconds) = 12.0\n")
+    assert len(cpu.table(tmp_path)) == 1
     assert cpu.simulated_seconds(".tran 1n 2m\n") == pytest.approx(2e-3)
     with pytest.raises(measure.MeasurementError):
         cpu.analysis_seconds("no time here")

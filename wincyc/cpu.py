@@ -24,12 +24,15 @@ def analysis_seconds(log):
 
 
 def table(folder):
-    """(bench, run, CPU seconds, simulated microseconds) for each transient run under folder/spec."""
+    """(bench, run, CPU seconds, simulated microseconds) for each finished transient run under folder/spec."""
     rows = []
-    for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
+    for log in sorted(Path(folder, "spec").glob("*/*/*.log")):
         deck = log.with_suffix(".sp")
         try:
-            rows.append((log.parent.parent.name, log.parent.name, analysis_seconds(log.read_text()), simulated_seconds(deck.read_text()) * 1e6))
+            text = log.read_text()
+            if "simulation(s) aborted" in text:
+                continue
+            rows.append((log.parent.parent.name, log.parent.name, analysis_seconds(text), simulated_seconds(deck.read_text()) * 1e6))
         except (MeasurementError, OSError):
             continue
     if not rows:
