@@ -109,4 +109,51 @@ Every run uses one thread, trapezoidal integration at ``reltol=1e-4``, and ``set
 Run record
 ----------
 
-RUN_RECORD
+The whole of ``.ci/run`` ran once on a clean clone of this repository on 2026-12-23, on 8 cores, and took 5357 s, of which ``signoff run`` took 5339 s. That is over the 30-minute aim. Its verdict was SIGNOFF FAIL, because the rows codes (no value at ff_cold) and full_scale_drift missed without a pending row at that time; signoff/pending now lists both, with every other miss of that run, and nothing else was changed in the circuits, benches or configuration after it. Parts of the run shared the machine with single ngspice runs of the investigations in doc/failures.rst.
+
+The table gives the CPU time of each finished transient run, from ngspice's own analysis time, as read by ``python3 -m wincyc.cpu``. Runs that ngspice stopped (codes and settle at ff_cold) are left out. Benches that the table does not list (the block benches, phase order and refresh) left no analysis time that the script could read, and were not timed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Finished runs
+     - CPU s
+     - Simulated us
+     - CPU s per us
+   * - codes
+     - 3
+     - 5103
+     - 49.8
+     - 102.5
+   * - drift
+     - 20
+     - 7698
+     - 72.0
+     - 106.9
+   * - injection
+     - 4
+     - 531
+     - 5.6
+     - 94.9
+   * - offset
+     - 30
+     - 4382
+     - 42.0
+     - 104.3
+   * - settle
+     - 3
+     - 7402
+     - 68.4
+     - 108.2
+   * - settle_fast
+     - 4
+     - 9866
+     - 79.0
+     - 124.9
+   * - supply
+     - 1
+     - 541
+     - 5.4
+     - 100.3
+

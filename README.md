@@ -35,6 +35,12 @@ Figures from the whole run of `.ci/run` on a clean clone on 2026-12-23 (`signoff
 | full-scale drift over supply and temperature | 1.5 LSB | 1.88 | 1.56 | 1.56 | 3.11 | missed |
 | zero drift over supply and temperature | 1.5 LSB | 0.62 | 0.57 | 0.57 | 0.75 | met |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
+| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.22 | 4.23 | 6.05 | 3.56 | missed, gates nothing |
+| amplifier input offset, sigma over 30 samples (own row) | 0.9 mV | 0.58 | | | | met |
+| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.9e-4 | 1.3e-4 | | met |
+| injection per bit cycle at code zero (own row) | +-0.5 mV | -0.047 | 0.212 | 0.051 | -0.187 | met |
+| early select, hold or reset edges, sequencer delay 1 ps and 5 ns (own rows) | 0 | 0 | 0 | 0 | 0 | met |
+| held output over four refreshes (own row) | 0.5 LSB | | 2.10 | | | missed |
 | INL, DNL, noise, model agreement | 1, 0.5 LSB, 0.4 mV, 0.5 LSB | | | | | model not built |
 | sequencer slack and routing | 0 | | | | | flow not built |
 
