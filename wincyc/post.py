@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import measure
 from .benches import PHASE_PROBES, SLOW, plans
-from .levels import LSB, label
+from .levels import LSB, VM, label
 
 EARLY_WINDOW = 10e-9
 
@@ -67,7 +67,7 @@ def refresh(folder):
     times, vout = [row[0] for row in rows], [row[1] for row in rows]
     start = plan.conversions[0].held_from
     first = measure.interpolate(times, vout, start + 20e-9)
-    measure.check_span({(0, 255): 2 * 0.55 - first, (1, 255): first})
+    measure.check_span({(0, 255): 2 * VM - first, (1, 255): first})
     error = measure.window_error(times, vout, start + 20e-9, plan.stop - 2e-9, first) / LSB
     print(f"refreshes = {int((plan.stop - start) / (10 * plan.conversions[0].period))}")
     print(f"refresh_error_lsb = {error:.4f}")

@@ -105,7 +105,7 @@ def pwl(name, node, points):
 def load_changes(plan, held):
     """load rises half a period before the first load edge and stays high, or falls after each load when not held."""
     changes = [(0.0, 0)]
-    for conversion in plan.conversions[: None if not held else 1]:
+    for conversion in plan.conversions[:1] if held else plan.conversions:
         changes.append((conversion.load - conversion.period / 2, 1))
         if not held:
             changes.append((conversion.load + conversion.period / 2, 0))
