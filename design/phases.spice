@@ -1,80 +1,98 @@
+* wincyc_phases: non-overlapped switch phases from the sequencer's cycle enables
+
 .subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb
 
-* clock input
-xclkbuf clk_i clk vdd vss sg13g2_buf_1             $ squares the 1 ns pin edge, single load on the pin
-xclkinv clk_n clk_i vdd vss sg13g2_inv_1           $ phase 1 side of the ring, one gate load
+* non-overlap ring
+* phase 1 is clk high. Each early phase falls about 1 ns before its late copy, and the
+* next phase waits about 2 ns after the late one, set by rppd and cap_cmim stages.
+xclkn clk_n clk vdd vss sg13g2_inv_1                  $ one of the two gate loads on the clk pin
+xnor1 phi1e clk_n dead2 vdd vss sg13g2_nor2_1         $ phi1e
+xnor2 phi2e clk dead1 vdd vss sg13g2_nor2_1           $ phi2e
+* about 10 kohm and 140 fF, the late phases fall about 1 ns after the early ones
+xrlate1 phi1e late1 vss rppd w=0.5u l=19u b=0
+xclate1 late1 vss cap_cmim w=9.6u l=9.6u
+xrlate2 phi2e late2 vss rppd w=0.5u l=19u b=0
+xclate2 late2 vss cap_cmim w=9.6u l=9.6u
+xor1 phi1 phi1e late1 vdd vss sg13g2_or2_1            $ phi1, rises with phi1e
+xor2 phi2 phi2e late2 vdd vss sg13g2_or2_1            $ phi2, rises with phi2e
+* about 10 kohm and 150 fF, so about 2 ns of dead time after each late phase
+xrdead1 phi1 dead1 vss rppd w=0.5u l=19u b=0
+xcdead1 dead1 vss cap_cmim w=10u l=10u
+xrdead2 phi2 dead2 vss rppd w=0.5u l=19u b=0
+xcdead2 dead2 vss cap_cmim w=10u l=10u
 
-* phase 1 side of the ring
-xnor1 phi1e clk_n fb2 vdd vss sg13g2_nor2_1        $ phi1e, four gate loads
-xearly1a early1a phi1e vdd vss sg13g2_dlygate4sd3_1    $ late fall of phi1, 0.34 ns
-xearly1b early1b early1a vdd vss sg13g2_dlygate4sd3_1  $ 0.34 ns
-xearly1c early1c early1b vdd vss sg13g2_dlygate4sd2_1  $ 0.17 ns, with the or gate about 1 ns in all
-xor1 phi1 phi1e early1c vdd vss sg13g2_or2_2       $ phi1 rises with phi1e and falls 1 ns later, x2 for ten loads
-xgap1a gap1a phi1 vdd vss sg13g2_dlygate4sd3_1     $ dead time after phi1, 0.34 ns each
-xgap1b gap1b gap1a vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap1c gap1c gap1b vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap1d gap1d gap1c vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap1e gap1e gap1d vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap1f fb1 gap1e vdd vss sg13g2_dlygate4sd2_1      $ dead time, about 2 ns in all
+* cycle enables
+* The sequencer moves each enable 0 to 5 ns after the clk edge opposite to the phase it
+* gates, so it never changes while that phase is open and no latch is needed. About 25 kohm
+* and 200 fF add 3 to 4 ns more, so an enable that follows the rising edge waits for the
+* phase-2 pair to fall.
+xrrst rst_cycle rst_d vss rppd w=0.5u l=47u b=0
+xcrst rst_d vss cap_cmim w=11.5u l=11.5u
+xrbit bit_cycle bit_d vss rppd w=0.5u l=47u b=0
+xcbit bit_d vss cap_cmim w=11.5u l=11.5u
+xrhold hold_cycle hold_d vss rppd w=0.5u l=47u b=0
+xchold hold_d vss cap_cmim w=11.5u l=11.5u
+xrup up up_d vss rppd w=0.5u l=47u b=0
+xcup up_d vss cap_cmim w=11.5u l=11.5u
+xrdown down down_d vss rppd w=0.5u l=47u b=0
+xcdown down_d vss cap_cmim w=11.5u l=11.5u
+xupn up_n up_d vdd vss sg13g2_inv_1
+xdownn down_n down_d vdd vss sg13g2_inv_1
 
-* phase 2 side of the ring
-xnor2 phi2e clk_i fb1 vdd vss sg13g2_nor2_1        $ phi2e, four gate loads
-xearly2a early2a phi2e vdd vss sg13g2_dlygate4sd3_1    $ late fall of phi2, 0.34 ns
-xearly2b early2b early2a vdd vss sg13g2_dlygate4sd3_1  $ 0.34 ns
-xearly2c early2c early2b vdd vss sg13g2_dlygate4sd2_1  $ 0.17 ns, with the or gate about 1 ns in all
-xor2 phi2 phi2e early2c vdd vss sg13g2_or2_2       $ phi2 rises with phi2e and falls 1 ns later, x2 for nine loads
-xgap2a gap2a phi2 vdd vss sg13g2_dlygate4sd3_1     $ dead time after phi2, 0.34 ns each
-xgap2b gap2b gap2a vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap2c gap2c gap2b vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap2d gap2d gap2c vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap2e gap2e gap2d vdd vss sg13g2_dlygate4sd3_1    $ dead time
-xgap2f fb2 gap2e vdd vss sg13g2_dlygate4sd2_1      $ dead time, about 2 ns in all
+* gated phases, active low
+xgp1 p1_n phi1 vdd vss sg13g2_inv_1                   $ one gate delay, like the nand of p2
+xgp1e p1e_n phi1e vdd vss sg13g2_inv_1
+xgp2 p2_n phi2 bit_d vdd vss sg13g2_nand2_1           $ bit cycles
+xgp2e p2e_n phi2e bit_d vdd vss sg13g2_nand2_1
+xgpr pr_n phi2 rst_d vdd vss sg13g2_nand2_1           $ reset in phase 2 of cycle 0
+xgpre pre_n phi2e rst_d vdd vss sg13g2_nand2_1
+xgselp selp_n phi1 up_d phi2 down_d vdd vss sg13g2_a22oi_1    $ cr on vmp
+xgselm selm_n phi1 up_n phi2 down_n vdd vss sg13g2_a22oi_1    $ cr on vm
 
-* enables latched in phase 1
-xlrst rst_l rst_cycle phi1 vdd vss sg13g2_dlhq_1     $ holds the cycle enables over the clk edge, minimum size
-xlbit bit_l bit_cycle phi1 vdd vss sg13g2_dlhq_1     $ enable latch
-xlhold hold_l hold_cycle phi1 vdd vss sg13g2_dlhq_1  $ enable latch
-xlup up_l up phi1 vdd vss sg13g2_dlhq_1              $ enable latch
-xldown down_l down phi1 vdd vss sg13g2_dlhq_1        $ enable latch
+* hold phase
+* ph closes with hold_cycle, after the last p2 has fallen, and opens about 28 ns after the
+* hold cycle's falling clk edge, so the gate is open 10 ns or more before the next cycle.
+* The delay starts from clk_n rather than phi2, so the dead time's spread stays out of it.
+xghold2 hold2_n hold_d clk_n vdd vss sg13g2_nand2_1
+* about 67 kohm and 600 fF
+xrhdly hold2_n hdly vss rppd w=0.5u l=127u b=0
+xchdly hdly vss cap_cmim w=20u l=20u
+xhsq1 hdly_n hdly vdd vss sg13g2_inv_1                $ squares the slow ramp
+xhsq2 hdly_sq hdly_n vdd vss sg13g2_inv_1
+xgph ph_n hold_d hdly_sq vdd vss sg13g2_nand2_1
 
-* previous cycle, latched in phase 2
-xlrstprev rst_prev rst_l phi2 vdd vss sg13g2_dlhq_1     $ blocks pr in the first bit cycle, minimum size
-xlholdprev hold_prev hold_l phi2 vdd vss sg13g2_dlhq_1  $ opens the hold at the end of the hold cycle, minimum size
-xinvup up_n up_l vdd vss sg13g2_inv_1                   $ one gate load
-xinvdown down_n down_l vdd vss sg13g2_inv_1             $ one gate load
-xinvhold hold_prev_n hold_prev vdd vss sg13g2_inv_1     $ one gate load
+* switch drivers
+* Each true phase is one stage from its gate and its complement one stage later, so a
+* pair is within about 0.05 ns.
+xdp1 p1 p1_n vdd vss sg13g2_inv_2                     $ 45 fF of switch gates and wire
+xdp1b p1b p1 vdd vss sg13g2_inv_2
+xdp1e p1e p1e_n vdd vss sg13g2_inv_1                  $ 15 fF
+xdp1eb p1eb p1e vdd vss sg13g2_inv_1
+xdp2 p2 p2_n vdd vss sg13g2_inv_2                     $ 45 fF
+xdp2b p2b p2 vdd vss sg13g2_inv_2
+xdp2e p2e p2e_n vdd vss sg13g2_inv_1                  $ 15 fF
+xdp2eb p2eb p2e vdd vss sg13g2_inv_1
+xdpr pr pr_n vdd vss sg13g2_inv_2                     $ 40 fF
+xdprb prb pr vdd vss sg13g2_inv_2
+xdpre pre pre_n vdd vss sg13g2_inv_1                  $ 10 fF
+xdpreb preb pre vdd vss sg13g2_inv_1
+xdselp selp selp_n vdd vss sg13g2_inv_1               $ 10 fF
+xdselpb selpb selp vdd vss sg13g2_inv_1
+xdselm selm selm_n vdd vss sg13g2_inv_2               $ 30 fF
+xdselmb selmb selm vdd vss sg13g2_inv_2
 
-* switch phases, active low
-xgp1 p1_n phi1 vdd vss sg13g2_inv_1                   $ matches the gate delay of p2
-xgp1e p1e_n phi1e vdd vss sg13g2_inv_1                $ matches the gate delay of p2e
-xgp2 p2_n phi2 bit_l vdd vss sg13g2_nand2_1           $ phi2 in bit cycles
-xgp2e p2e_n phi2e bit_l vdd vss sg13g2_nand2_1        $ phi2e in bit cycles
-xgpr pr_n rst_prev phi1 rst_l vdd vss sg13g2_nand3b_1     $ phi1 in the reset cycle only
-xgpre pre_n rst_prev phi1e rst_l vdd vss sg13g2_nand3b_1  $ phi1e in the reset cycle only
-xgselp selp_n phi1 up_l phi2 down_l vdd vss sg13g2_a22oi_1    $ vmp side of Cr
-xgselm selm_n phi1 up_n phi2 down_n vdd vss sg13g2_a22oi_1    $ vm side of Cr
-xgph ph_n hold_prev_n phi2 hold_l vdd vss sg13g2_o21ai_1      $ hold from phase 1 of the hold cycle to the fall of its phi2
+* hold gate drivers
+* ph and phb come from equal inverters through 15 kohm each, so both gate edges take
+* about 1.5 ns and cross together, which keeps the gate's spikes small.
+xdph ph_drive ph_n vdd vss sg13g2_inv_1
+xdphb phb_drive ph_drive vdd vss sg13g2_inv_1
+xrph ph_drive ph vss rppd w=0.5u l=28u b=0
+xrphb phb_drive phb vss rppd w=0.5u l=28u b=0
 
-* output drivers
-* Each true output is one stage from its node and each complement two,
-* which keeps the pair within about 0.1 ns.
-xdp1 p1 p1_n vdd vss sg13g2_inv_2              $ 20 fF of switch gates and wire, edge about 0.1 ns
-xdp1b p1b p1_n vdd vss sg13g2_buf_2            $ 20 fF
-xdp1e p1e p1e_n vdd vss sg13g2_inv_2           $ 20 fF
-xdp1eb p1eb p1e_n vdd vss sg13g2_buf_2         $ 20 fF
-xdp2 p2 p2_n vdd vss sg13g2_inv_2              $ 20 fF
-xdp2b p2b p2_n vdd vss sg13g2_buf_2            $ 20 fF
-xdp2e p2e p2e_n vdd vss sg13g2_inv_2           $ 20 fF
-xdp2eb p2eb p2e_n vdd vss sg13g2_buf_2         $ 20 fF
-xdpr pr pr_n vdd vss sg13g2_inv_2              $ 20 fF
-xdprb prb pr_n vdd vss sg13g2_buf_2            $ 20 fF
-xdpre pre pre_n vdd vss sg13g2_inv_2           $ 20 fF
-xdpreb preb pre_n vdd vss sg13g2_buf_2         $ 20 fF
-xdselp selp selp_n vdd vss sg13g2_inv_2        $ 20 fF
-xdselpb selpb selp_n vdd vss sg13g2_buf_2      $ 20 fF
-xdselm selm selm_n vdd vss sg13g2_inv_2        $ 20 fF
-xdselmb selmb selm_n vdd vss sg13g2_buf_2      $ 20 fF
-xdph ph ph_n vdd vss sg13g2_inv_2              $ 20 fF
-xdphb phb ph_n vdd vss sg13g2_buf_2            $ 20 fF
+* estimated wire loads of the ring and delay nodes
+cwphi1 phi1 vss 5f
+cwphi2 phi2 vss 5f
+cwphi1e phi1e vss 5f
+cwphi2e phi2e vss 5f
 
 .ends wincyc_phases

@@ -14,60 +14,121 @@ module wincyc_seq (
 );
 
   localparam logic [3:0] RESET_CYCLE = 4'd0;
+  localparam logic [3:0] LAST_BIT_CYCLE = 4'd8;
   localparam logic [3:0] HOLD_CYCLE = 4'd9;
+
+  logic       rst_n_meta;
+  logic       rst_n_sync;
 
   logic       running;
   logic [3:0] cycle;
-  logic [8:0] stored;
+  logic [8:0] active_code;
+  logic       load_started;
+  logic       kept_valid;
+  logic [8:0] kept_code;
 
-  logic       take;
-  logic       restart;
-  logic [3:0] cycle_next;
-  logic [8:0] stored_next;
-  logic       busy_next;
-  logic       bit_next;
-  logic [7:0] magnitude_next;
-  logic [2:0] bit_index;
-  logic       bit_value;
+  logic       hold_end;
+  logic       start;
+  logic [3:0] next_cycle;
+  logic [8:0] next_code;
+  logic       next_load_started;
+  logic       next_busy;
+  logic [7:0] active_magnitude;
+  logic [7:0] next_magnitude;
+  logic       next_bit;
+  logic [2:0] next_bit_index;
+  logic       next_up;
 
-  // next state
-  assign take = load && (!busy || cycle == HOLD_CYCLE);
-  assign restart = take || !running || cycle == HOLD_CYCLE;
-  assign cycle_next = restart ? RESET_CYCLE : cycle + 4'd1;
+  // reset synchroniser
+  // rst_n is only ever sampled on rising edges, so a falling rst_n cannot
+  // cut a cycle short and a hold window in progress always completes.
+  always_ff @(posedge clk) begin
+    rst_n_meta <= rst_n;
+    rst_n_sync <= rst_n_meta;
+  end
 
-  assign stored_next = take ? code : stored;
-  assign busy_next = take || (busy && cycle != HOLD_CYCLE);
+  // conversion start
+  assign hold_end = running && cycle == HOLD_CYCLE;
+  assign start = !running || hold_end || (load && !load_started);
+
+  always_comb begin
+    next_cycle = cycle + 4'd1;
+    next_code = active_code;
+    next_load_started = load_started;
+    next_busy = busy;
+    if (start) begin
+      next_cycle = RESET_CYCLE;
+      if (load) begin
+        next_code = code;
+        next_load_started = 1'b1;
+        next_busy = 1'b1;
+      end else if (kept_valid) begin
+        next_code = kept_code;
+        next_load_started = 1'b1;
+        next_busy = 1'b1;
+      end else if (!running) begin
+        next_code = '0;
+        next_load_started = 1'b0;
+        next_busy = 1'b1;
+      end else begin
+        next_load_started = 1'b0;
+        next_busy = 1'b0;
+      end
+    end
+  end
 
   // bit select
-  assign bit_next = cycle_next != RESET_CYCLE && cycle_next != HOLD_CYCLE;
-  assign magnitude_next = stored_next[7:0];
-  assign bit_index = 3'(cycle_next - 4'd1);
-  assign bit_value = bit_next && magnitude_next[bit_index];
+  assign active_magnitude = active_code[7:0];
+  assign next_magnitude = next_code[7:0];
+  assign next_bit = next_cycle != RESET_CYCLE && next_cycle != HOLD_CYCLE;
+  assign next_bit_index = 3'(next_cycle - 4'd1);
 
-  // Every register resets to zero, so a Verilator model that starts without
-  // a rst_n pulse is already in the reset state.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // up is registered on the falling edge for the cycle after the next rising
+  // edge. It assumes no write at that edge, because a write there can only
+  // start a cycle 0, where up is ignored.
+  assign next_up = rst_n_sync && running && cycle < LAST_BIT_CYCLE &&
+                   !active_code[8] && active_magnitude[cycle[2:0]];
+
+  // rising edge registers
+  // Every register starts at zero in Verilator, which is the reset state,
+  // so a model that starts without a rst_n pulse still comes up through +0.
+  always_ff @(posedge clk) begin
+    if (!rst_n_sync) begin
       running <= 1'b0;
       cycle <= RESET_CYCLE;
-      stored <= '0;
-      busy <= 1'b0;
+      active_code <= '0;
+      load_started <= 1'b0;
+      kept_valid <= 1'b0;
+      kept_code <= '0;
+      busy <= 1'b1;
       rst_cycle <= 1'b0;
       bit_cycle <= 1'b0;
       hold_cycle <= 1'b0;
-      up <= 1'b0;
       down <= 1'b0;
     end else begin
       running <= 1'b1;
-      cycle <= cycle_next;
-      stored <= stored_next;
-      busy <= busy_next;
-      rst_cycle <= cycle_next == RESET_CYCLE;
-      bit_cycle <= bit_next;
-      hold_cycle <= cycle_next == HOLD_CYCLE;
-      up <= bit_value && !stored_next[8];
-      down <= bit_value && stored_next[8];
+      cycle <= next_cycle;
+      active_code <= next_code;
+      load_started <= next_load_started;
+      busy <= next_busy;
+
+      // a write of the code being converted cancels a kept one
+      if (start) begin
+        kept_valid <= 1'b0;
+      end else if (load) begin
+        kept_valid <= code != active_code;
+        kept_code <= code;
+      end
+
+      rst_cycle <= next_cycle == RESET_CYCLE;
+      bit_cycle <= next_bit;
+      hold_cycle <= next_cycle == HOLD_CYCLE;
+      down <= next_bit && next_code[8] && next_magnitude[next_bit_index];
     end
   end
+
+  // falling edge register
+  always_ff @(negedge clk)
+    up <= next_up;
 
 endmodule

@@ -16,6 +16,15 @@ def parse_arguments(description):
     return parser.parse_args()
 
 
+def execute(command, **options):
+    """Run a tool and return its completed process, or None if it is not installed."""
+    try:
+        return subprocess.run(command, capture_output=True, text=True, **options)
+    except FileNotFoundError:
+        sys.stderr.write(f"{command[0]} is not installed\n")
+        return None
+
+
 def run(testbench, figure, folder, rtl):
     """Run the testbench in folder and return the exit status for the script.
 
@@ -28,17 +37,18 @@ def run(testbench, figure, folder, rtl):
     log = folder / "run.log"
     image.unlink(missing_ok=True)
 
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(testbench), str(rtl)],
-        capture_output=True, text=True)
+    build = execute(["iverilog", "-g2012", "-o", str(image), str(testbench), str(rtl)])
+    if build is None:
+        return 1
     log.write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.exists():
         sys.stderr.write(build.stdout + build.stderr)
         sys.stderr.write(f"iverilog failed with status {build.returncode}\n")
         return 1
 
-    simulation = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                                cwd=folder)
+    simulation = execute(["vvp", "-n", str(image)], cwd=folder)
+    if simulation is None:
+        return 1
     with log.open("a") as handle:
         handle.write(simulation.stdout + simulation.stderr)
 
@@ -46,11 +56,15 @@ def run(testbench, figure, folder, rtl):
     found = pattern.findall(simulation.stdout)
     others = [line for line in simulation.stdout.splitlines()
               if not pattern.match(line)]
+    garbled = [line for line in others if re.match(rf"\s*{figure}\b", line)]
     if others or simulation.stderr:
         sys.stderr.write("\n".join(others) + "\n" + simulation.stderr)
 
     if simulation.returncode != 0:
         sys.stderr.write(f"vvp failed with status {simulation.returncode}\n")
+        return 1
+    if garbled:
+        sys.stderr.write(f"unreadable figure line: {garbled[0]!r}\n")
         return 1
     if len(found) != 1:
         sys.stderr.write(f"expected one '{figure} = N' line, found {len(found)}\n")

@@ -20,14 +20,14 @@ module wincyc_seq_reset_tb;
 
   always #50 clk = ~clk;
 
-  // sampling every nanosecond once rst_n has fallen
+  // every nanosecond from the edge at which the reset reaches the outputs
   always #1
     if (sampling) begin
       samples++;
       if ((^{busy, rst_cycle, bit_cycle, hold_cycle, up, down}) === 1'bx) begin
         unknown_outputs++;
         if (unknown_outputs <= 10)
-          $display("unknown output at %0d ns: %b", $time,
+          $display("unknown output at %0.0f ns: %b", $realtime,
                    {busy, rst_cycle, bit_cycle, hold_cycle, up, down});
       end
     end
@@ -35,25 +35,35 @@ module wincyc_seq_reset_tb;
   initial begin
     // rst_n, load and code start unknown; rst_n falls between clk edges
     #10.5 rst_n = 1'b0;
+
+    // The outputs are unknown until the synchronised reset is taken at the
+    // third rising edge with rst_n low, so sampling starts there.
+    repeat (3) @(posedge clk);
     #0.1 sampling = 1'b1;
 
-    // three edges with x on load and code under reset
-    #310 load = 1'b0;
+    // two more edges with x on load and code under reset
+    repeat (2) @(posedge clk);
+    #20 load = 1'b0;
     #20 rst_n = 1'b1;
 
-    // code stays x while load is low
-    #200 code = 9'h1a5;
+    // code stays x while load is low, through the +0 and its refresh
+    repeat (25) @(posedge clk);
+    #20 code = 9'h1a5;
     load = 1'b1;
-    #100 load = 1'b0;
+    @(posedge clk);
+    #20 load = 1'b0;
     code = 'x;
-    #1500;
+    repeat (15) @(posedge clk);
 
-    // a second reset with x on every data input
+    // A second reset, with x on load only while the synchronised reset holds
+    // the logic. load must be known again at the edge that starts the +0.
     #37 rst_n = 1'b0;
-    load = 'x;
-    #250 load = 1'b0;
+    repeat (2) @(posedge clk);
+    #20 load = 'x;
+    repeat (2) @(posedge clk);
+    #20 load = 1'b0;
     #20 rst_n = 1'b1;
-    #1200;
+    repeat (12) @(posedge clk);
 
     if (samples == 0)
       $display("no samples taken");
