@@ -25,8 +25,10 @@ $(COSIM_DIR)/wincyc_seq_cosim.so: $(COSIM_SOURCES)
 
 PYTHON ?= python3
 
-.PHONY: all setup codes benches test signoff
-all: cosim
+include layout/layout.mk
+
+.PHONY: all setup codes test signoff
+all: cosim layout
 
 # apt for the build tools, pip for the test runner
 setup:
@@ -36,11 +38,13 @@ setup:
 codes: cosim
 	signoff sim signoff/wincyc.toml codes --corner tt
 
-benches:
-	$(PYTHON) -m wincyc.benches benches
-
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
 	signoff run signoff/wincyc.toml
+
+# crossings of supply, temperature and passives outside CI; results go to doc/verification.rst
+.PHONY: crossing
+crossing: cosim layout
+	$(PYTHON) scripts/crossing.py

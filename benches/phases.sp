@@ -29,7 +29,7 @@ vup up 0 pwl(0 0 {half(14)} 0 {half(14)+0.5n} {vdd} {half(15)} {vdd} {half(15)+0
 + {half(24)} 0 {half(24)+0.5n} {vdd})
 
 xdut vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
-+ pr prb pre preb selp selpb selm selmb ph phb wincyc_phases
++ pr prb pre preb selp selpb selm selmb ph phb phd phdb wincyc_phases
 
 * the core's and the hold's switches as load, their plates on dc levels
 vvm vm 0 {vm}
@@ -38,7 +38,7 @@ vvsum vsum 0 {vsum}
 vo o 0 {vm}
 rs s vsum 1meg
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb wincyc_hold
+xhold vdd 0 o vout ph phb phd phdb wincyc_hold
 cregulator vout 0 1p
 
 .control

@@ -34,8 +34,10 @@ xdxs xs p1eb xs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xdrs rs p1eb rs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset short
-* both ends sit at vsum while it conducts, so an nmos alone serves
-xmrst s pre o vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* both ends sit at vsum while it conducts, so an nmos alone serves. 6 um keeps the pole it
+* puts in the reset loop with Cy above 200 MHz at fast, hot and 1.08 V, while its charge is
+* halved away over the eight bit cycles
+xmrst s pre o vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cx output-side plate
 * l = 0.5 um lowers both thresholds, which matters in the dead zone near vm at ss_cold
@@ -58,15 +60,5 @@ xmyvp y prb vm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 * cy's reset switch sits in the loop and must keep its pole above 250 MHz
 xmyon y prb o vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xmyop y pr o vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-
-* estimated plate and wire loads
-* bottom plates face the substrate through about 2 fF each, and nets carry 3 to 20 fF of wiring
-cpxs xs vss 4f
-cprs rs vss 4f
-cps s vss 10f
-cpxo xo vss 12f
-cpro ro vss 12f
-cpy y vss 12f
-cpo o vss 20f
 
 .ends wincyc_core

@@ -1,6 +1,6 @@
 * wincyc_hold: output hold gate and capacitor
 
-.subckt wincyc_hold vdd vss o vout ph phb
+.subckt wincyc_hold vdd vss o vout ph phb phd phdb
 
 * hold gate
 * about 3 kohm at ss_cold with l = 0.5 um, so 3 pF settles in a tenth of the hold cycle
@@ -9,8 +9,8 @@ xmhp o phb vout vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 
 * half-size dummy gate on vout
 * clocked in antiphase, it takes back the channel charge that the gate leaves on vout
-xdhn vout phb vout vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xdhp vout ph vout vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdhn vout phdb vout vss sg13_lv_nmos w=4.24u l=0.5u ng=2 as=1.44p ad=0.81p ps=9.84u pd=5.0u
+xdhp vout phd vout vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hold capacitor, 8 x 250 fF
 xch1 vout vss cap_cmim w=12.8u l=12.8u

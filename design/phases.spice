@@ -1,6 +1,6 @@
 * wincyc_phases: non-overlapped switch phases from the sequencer's cycle enables
 
-.subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb
+.subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phd phdb
 
 * non-overlap ring
 * phase 1 is clk high. Each early phase falls about 1 ns before its late copy, and the
@@ -82,12 +82,23 @@ xdselm selm selm_n vdd vss sg13g2_inv_2               $ 30 fF
 xdselmb selmb selm vdd vss sg13g2_inv_2
 
 * hold gate drivers
-* ph and phb come from equal inverters through 15 kohm each, so both gate edges take
-* about 1.5 ns and cross together, which keeps the gate's spikes small.
+* ph and phb come from equal inverters through 45 kohm each, so both gate edges take
+* about 1.5 ns and cross together.
 xdph ph_drive ph_n vdd vss sg13g2_inv_1
 xdphb phb_drive ph_drive vdd vss sg13g2_inv_1
-xrph ph_drive ph vss rppd w=0.5u l=28u b=0
-xrphb phb_drive phb vss rppd w=0.5u l=28u b=0
+xrph ph_drive ph vss rppd w=0.5u l=84u b=0
+xrphb phb_drive phb vss rppd w=0.5u l=84u b=0
+
+* dummy gate drivers
+* The dummies on vout turn on with the gate's opening, taking back the charge it leaves
+* there, but turn off about 2 ns after its closing, so their charge goes into o, which the
+* amplifier holds, rather than onto the still open vout as a spike.
+xrdummy ph_drive dummy_delay vss rppd w=0.5u l=38u b=0
+xcdummy dummy_delay vss cap_cmim w=10u l=10u
+xdphdb phdb_drive ph_drive dummy_delay vdd vss sg13g2_nand2_1
+xdphd phd_drive phdb_drive vdd vss sg13g2_inv_1
+xrphd phd_drive phd vss rppd w=0.5u l=84u b=0
+xrphdb phdb_drive phdb vss rppd w=0.5u l=84u b=0
 
 * estimated wire loads of the ring and delay nodes
 cwphi1 phi1 vss 5f

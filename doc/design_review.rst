@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17. The last column names the run that covers each fix, and signoff/pending lists every run that is not built yet.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, and the review of the first landing and of the revised plan added cases 18 to 30. The last column names the run that covers each fix, and signoff/pending lists every run that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 2
      - Cr's select and the hold and reset phases can move on the same clock edge that ends phase 2, so the result depends on the sequencer's output delay.
      - serious
-     - wincyc_phases latches the enables in phase 1 and phase 2 and forms every switch phase from a latched enable and a non-overlapped phase. The hold gate opens when phase 2 falls.
-     - phase_order_0ns and phase_order_5ns benches, ``early_edges``
+     - Each enable changes only while the phases it gates are closed: the sequencer registers ``up`` on the falling edge and the other enables on the rising edge, and wincyc_phases delays each enable by a further 3 to 4 ns through an rppd and cap_cmim stage. Every switch phase is an enable gated with a non-overlapped phase, with no latch.
+     - phases bench on wincyc_phases alone at every corner with the enables 0 and 5 ns after their edges (``order_faults``); codes bench ``mirror_error_lsb``
    * - 3
      - The model had no injection or pedestal term, so model and transistors would differ by more than 0.5 LSB.
      - serious
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 4
      - Opening the hold gate at 950 ns leaves too little time for a full-scale step, and reading at exactly 1.0 us misses the pedestal.
      - serious
-     - The hold gate is closed from the end of the last phase 2 until the 1.0 us edge, and the settle figure is the largest error over the whole hold interval.
-     - settle bench
+     - The hold gate closes after the last phase 2 and opens about 30 ns after the hold cycle's falling edge (finding 18), and the settle figure is the largest error over the whole hold interval from 1.0 us.
+     - settle bench; phases bench (``hold_open_ns``)
    * - 5
      - A constant-gm bias halves its current at ss_cold, so GBW and slew fall short there and settling adds DNL.
      - serious
@@ -97,3 +97,68 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The startup bench adds a run that starts in the zero-current state at full supply and reports the longer time.
      - startup bench, planted fault
+   * - 18
+     - With the gate opening at 950 ns, 45 ns of tracking is too short at the slow corners for a full-scale step, and the first cut's gate opened 1.5 to 2.4 ns after 1.0 us, where its spike was the whole settling error.
+     - serious
+     - ``ph`` opens on the hold cycle's falling clock edge delayed by an rppd and cap_cmim stage (67 kohm, 600 fF), 973 to 987 ns after the load edge over the four corners, so the hold tracks for about 70 ns and is quiet for 13 ns or more before 1.0 us.
+     - phases bench rows ``hold_opens_late_enough`` and ``hold_opens_early_enough`` at every corner and both sequencer delays; settle bench at every corner; ``tracking_lsb`` of the settle bench on the -255 to +255 step at ss_cold and ss_hot
+   * - 19
+     - A series resistor after the hold would cost tracking time and still pass the pedestal that each refresh removes and restores.
+     - serious
+     - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels.
+     - refresh bench at ss_hot (``refresh_error_lsb``); pedestal bench at 0.25, 0.55 and 0.85 V (``pedestal_mv``, ``refresh_spike_mv``)
+   * - 20
+     - The bench list at the first cut's cost comes to about 1.65 times the CI budget.
+     - serious
+     - The phase generator has no latches and no delay cells (rppd and cap_cmim stages set its dead times and hold delay), the bridges drive the generator and the pins directly, and phase order is judged on the generator alone. The whole circuit runs at about 15 CPU s per simulated microsecond.
+     - CPU table of the full run in doc/verification.rst
+   * - 21
+     - rst_n falling inside the hold window cleared the hold enable through a transparent latch and left a partial output.
+     - serious
+     - rst_n passes a two-flop synchroniser and acts on a cycle boundary, so a hold in progress completes; after reset the sequencer converts +0 once with busy high.
+     - sequencer bench (rst_n in each cycle); reset_hold bench on the whole circuit
+   * - 22
+     - The drift bench read -255 right after +255, so its spread held hold settling as well as drift.
+     - serious
+     - Codes run +0, +255, +0, -255, so no step exceeds half scale, and each point prints its own supply and temperature readings.
+     - drift bench
+   * - 23
+     - A write accepted while busy reaches vout up to 1.95 us later, a held load would convert twice, and busy cannot fall at the gate's opening.
+     - minor
+     - Writes while busy are kept, a write of the running code is not kept again, and busy falls on the edge that ends the hold cycle.
+     - sequencer bench
+   * - 24
+     - settle cannot use the span check of the codes bench, because benches share no results.
+     - minor
+     - settle checks the span of its own 5 MHz references.
+     - settle bench, measurement tests
+   * - 25
+     - The kit's LU.b deck flags only N+ areas with no part near a tie, so a dropped tie proves nothing of the project's own script.
+     - minor
+     - The project's rule script measures every part of every N+ area, and its tests include a strip whose far end is beyond 20 um.
+     - tests/test_rules.py; layout fault that moves the core's substrate tie (``layout_rules`` row)
+   * - 26
+     - The MIM units' Metal5 bottom plates are wide lines, so 0.6 um applies between plates of different nets.
+     - minor
+     - The capacitor array leaves 0.6 um between plates of different nets.
+     - DRC and the ``layout_rules`` row in the core's analog configuration
+   * - 27
+     - Latches, gates, drivers and enable buffers of the first generator alone would hold the whole circuit near 60 CPU s per microsecond.
+     - serious
+     - The generator has about 100 MOS without latches or buffers, and the whole circuit measured 13 to 19 CPU s per simulated microsecond.
+     - CPU table per bench and corner
+   * - 28
+     - Offset and drift on an analog path with bench-made phases would miss how the generator's timing moves with supply and temperature.
+     - serious
+     - No partition: offset and drift run on the whole circuit with the generator and sequencer.
+     - offset and drift benches
+   * - 29
+     - Nothing counted a ``p1`` or ``pr`` fall before the early phase it must follow, and the endpoint line hides the shift this causes.
+     - serious
+     - The phases bench counts bottom-plate order at every corner, and a row holds the codes bench's ``offset_mv`` within 10 mV at every corner.
+     - phases bench ``order_faults``; ``codes_offset`` row
+   * - 30
+     - The bench's supply is ideal, so no run shows the logic's current coupling into the amplifier.
+     - minor
+     - A whole-circuit bench with a supply impedance is to follow once the rows are met; it is not built yet.
+     - not built (signoff/pending)

@@ -36,4 +36,26 @@ With gear integration at ``reltol=1e-3`` the codes bench stopped with "timestep 
 ff_cold whole-circuit runs stop with trouble at vm
 --------------------------------------------------
 
-At ``reltol=1e-4`` the codes and settle benches at ff_cold stopped at 5.45 us and 1.60 us with "timestep too small" and "trouble with node vm", the reference pin that the large VM gates switch onto at each phase-1 edge through its 200 ohm and 20 pF. Trapezoidal integration does not damp the ringing of such a stiff node. A copy of the settle deck at ff_cold ran through its first 2.2 us with ``xmu=0.45`` (damped trapezoidal) and with gear at ``reltol=1e-4``, and stopped again with more itl4 iterations alone. The damped setting is not yet applied to the configuration, because it has been tried on that one window only, so the ff_cold rows of the whole-circuit benches stand in signoff/pending.
+At ``reltol=1e-4`` the codes and settle benches of the first landing stopped at ff_cold at 5.45 us and 1.60 us with "timestep too small" and "trouble with node vm". Those decks drove the clock as a PWL source and changed the code inputs exactly on clock edges, so the sources had corners within a rounding error of each other. The decks now drive the clock from a PULSE source and change load and code 25 ns away from any clock edge, and the generator has no latches. With both changes the codes bench ran through at ff_cold (0.40 LSB from the endpoint line, schematic, ``signoff sim`` of the codes bench) at the tolerance that CI uses. Which of the two changes cured it was not isolated.
+
+A block bench of the hold (the pedestal bench) stopped the same way at tt on a clock edge while it started from an operating point and ran without the core's estimated plate loads. Slower clock edges, a 0.2 ns maximum step or gear integration each let it run through. It now starts from zero with ``uic`` and a supply ramp, as the whole-circuit benches do, and ran through at every corner.
+
+Stability operating point found only by the transient fallback
+--------------------------------------------------------------
+
+The stability bench gave its summing node a DC level through 100 Mohm to the output, less VM - VSUM. Newton's method found no solution with that path at any corner, and in the reset configuration the floating plates of Cx and Cr made it worse, so ngspice fell back to a transient operating point. The DC path is now 1 TH, which is a short at DC and open at every frequency of the sweep (which starts at 100 Hz), the bias and amplifier nodes start from a ``.nodeset`` near their running levels so the bias cannot settle at zero current, and Cx and Cr keep their phase-1 levels in the reset configuration, where they are off the loop. The operating point now converges without gmin or source stepping at every corner, and the bench prints the bias current and the amplifier's output level at each configuration.
+
+Reset loop short of phase margin at fast, hot and low supply
+------------------------------------------------------------
+
+The crossing runs of ``make crossing`` gave 56.2 degrees in the reset configuration at the fast process with fast passives, 125 C and 1.08 V, and 58.5 degrees at ss_cold with fast passives (extracted core and amplifier). In reset the 2 um reset short sits in the loop with Cy, and its RC put a pole near 75 MHz there. The short is now 6 um: the margin there rose to 62.6 and 68.6 degrees and to 64.8 degrees at ff_cold. Its channel charge only moves the start of a conversion, which the eight halvings divide by 256. The fast, hot, low-supply case is kept as a row of the sign-off configuration.
+
+Hold gate spikes and pedestal on every refresh
+----------------------------------------------
+
+With the gate opening 30 ns after the hold cycle's falling edge, the opening spike leaves the settle window, but each refresh still closes and opens the gate. The gate drivers of the first cut gave edges of about 0.5 ns and the half-size dummies on vout switched with the gate. On the pedestal bench at tt (a steady amplifier output, two hold cycles, schematic) the pedestal was -0.37, +0.33 and +0.32 mV at 0.25, 0.55 and 0.83 V, and the refresh moved vout by up to 2.2 mV, most of it a spike of about 1 ns as the dummy released its charge before the gate had closed. Delaying the dummies by 2 ns at both edges cut the pedestal to +0.05 to +0.17 mV but gave a 4.3 mV opening spike, since vout then took the gate's charge before the dummy took it back. The dummies now switch with the gate's opening and 2 ns after its closing, the gate edges take about 1.5 ns through 45 kohm, and the NMOS dummy is 4.24 um: the pedestal is -0.19, +0.16 and +0.14 mV and the refresh moves vout by 1.0 to 2.0 mV at tt. The remaining spike is at the closing, when the channel forms from the charge of both o and vout. doc/attempts/ keeps the runs.
+
+Held output droops at 125 C
+---------------------------
+
+The settle bench at ss_hot missed its row by 0.005 LSB (0.505 LSB, extracted core and amplifier) on its last 10 MHz step, to -128. The bench then slowed its clock to 5 MHz for the references, which stretched that step's hold interval to 1.8 us, and vout rose at a steady 0.33 mV/us through it. A hold-alone run at ss_hot with vout at 0.40 V gave 0.57 to 0.68 mV/us whatever the level of o, and a split of the currents gave 0.52 nA from the n-well of each PMOS (the gate and its dummy) into its p+ diffusion on vout, the same for both although their areas differ: it follows the diffusion edge along the gate, 8 um for each. The NMOS leak 2 pA. At 10 MHz the interval is 0.9 us, so the droop stays under 0.6 mV there; the refresh row at ss_hot and the drift bench's 125 C points see it. The settle bench now loads its last step once more at the fast rate, so each measured interval is one at the rate of its step, and the repeat itself is not measured. The leakage itself is not cut yet: a smaller PMOS gate would slow the tracking at the top of the range, and a dummy with less edge along its gate would cancel less overlap charge.

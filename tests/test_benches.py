@@ -1,156 +1,310 @@
+import json
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
 import pytest
 
-from wincyc import benches, drift, measure, post, stimulus
-from wincyc.levels import LSB, ideal
+from wincyc import benches, cpu, measure, post, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "injection", "refresh", "reset_hold"]
+VDD = 1.2
+PINS = ["clk", "rst_n", "load"] + [f"code{position}" for position in range(9)]
+SCALES = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
-def test_committed_decks_are_the_generated_ones(tmp_path):
-    benches.main(tmp_path)
-    for name in benches.plans():
-        committed = (benches.Path("benches") / f"{name}.sp").read_text()
-        assert committed == (tmp_path / f"{name}.sp").read_text(), f"benches/{name}.sp is stale: run make benches"
+def spice_number(text):
+    text = text.replace("{vdd}", str(VDD))
+    match = re.fullmatch(r"([-+0-9.e]+)([munp]?)", text.lower())
+    assert match, text
+    return float(match[1]) * SCALES[match[2]]
 
 
-def test_schedule_times_follow_the_clock():
-    plan = stimulus.schedule([(100e-9, [(0, 1), (1, 2)]), (400e-9, [(0, 3)])])
-    loads = [conversion.load for conversion in plan.conversions]
-    assert loads == pytest.approx([400e-9, 1400e-9, 2400e-9])
-    assert plan.conversions[0].held_from == pytest.approx(1400e-9)
-    assert plan.window(0) == pytest.approx((1400e-9, 2300e-9 - 2e-9))
-    assert plan.window(1)[1] == pytest.approx(2400e-9 + 9 * 400e-9 - 2e-9)
-    assert all(later > earlier for earlier, later in zip(plan.edges, plan.edges[1:]))
+class Deck:
+    """The sources and resistors of a deck, enough to evaluate its logic inputs."""
+
+    def __init__(self, text):
+        self.text = text
+        self.sources, self.resistors = {}, {}
+        netlist = re.sub(r"(?ms)^\.control$.*?^\.endc$", "", text)
+        for line in netlist.splitlines()[1:]:
+            words = line.split()
+            if not words or line.startswith("*"):
+                continue
+            if words[0][0] == "v":
+                self.sources[words[1]] = (words[2], " ".join(words[3:]))
+            elif words[0][0] == "r":
+                self.resistors[words[2]] = (words[1], words[3])
+
+    def voltage(self, node, time):
+        if node == "0":
+            return 0.0
+        minus, value = self.sources[node]
+        return self.shape(value, time) + self.voltage(minus, time)
+
+    @staticmethod
+    def shape(value, time):
+        match = re.fullmatch(r"(pulse|pwl)\((.*)\)", value)
+        if not match:
+            return spice_number(value)
+        numbers = [spice_number(word) for word in match[2].split()]
+        if match[1] == "pwl":
+            points = list(zip(numbers[::2], numbers[1::2]))
+            for (left, low), (right, high) in zip(points, points[1:]):
+                if left <= time <= right:
+                    return low + (high - low) * (time - left) / (right - left)
+            return points[-1][1] if time > points[-1][0] else points[0][1]
+        low, high, delay, rise, fall, width, period = numbers[:7]
+        pulses = numbers[7] if len(numbers) > 7 else None
+        if time < delay or (pulses is not None and time >= delay + pulses * period):
+            return low
+        phase = (time - delay) % period
+        if phase < rise:
+            return low + (high - low) * phase / rise
+        if phase < rise + width:
+            return high
+        if phase < rise + width + fall:
+            return high + (low - high) * (phase - rise - width) / fall
+        return low
+
+    def pin(self, name, time):
+        drive, ohms = self.resistors[name]
+        assert spice_number(ohms) == 100, f"{name} is driven through {ohms} ohm"
+        return self.voltage(drive, time)
+
+    def logic_sources(self):
+        """Values of the sources behind the logic pins, series sources included."""
+        found = []
+        for pin in PINS:
+            node = self.resistors[pin][0]
+            while node != "0":
+                node, value = self.sources[node]
+                found.append(value)
+        return found
+
+    def stop(self):
+        return spice_number(re.search(r"(?m)^\s*\.?tran \S+ (\S+) uic", self.text)[1])
 
 
-def test_code_bits_are_set_up_before_their_load_edge():
-    plan = stimulus.schedule([(100e-9, [(1, 0b10100101), (0, 0b01011010)])])
-    for bit in range(9):
-        changes = stimulus.code_changes(plan, bit)
-        for conversion in plan.conversions:
-            level = [value for time, value in changes if time < conversion.load][-1]
-            sign, magnitude = conversion.code
-            assert level == (sign if bit == 8 else (magnitude >> bit) & 1)
+def deck(name):
+    return Deck((ROOT / "benches" / f"{name}.sp").read_text())
 
 
-def test_codes_post_reads_a_log(tmp_path, capsys):
-    codes = [conversion.code for conversion in benches.plans()["codes"].conversions]
-    lines = [f"v_{'m' if sign else 'p'}{magnitude} = {ideal(sign, magnitude) + (0.5 * LSB if (sign, magnitude) == (0, 64) else 0):.9f}"
-             for sign, magnitude in codes]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    assert post.main(["codes", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["max_error_lsb"]) == pytest.approx(0.5, rel=1e-3)
+def rising_edges(source, stop, step=0.25e-9):
+    """Mid-swing rising crossings of a pin, found by sampling."""
+    found, time, before = [], step, source(0.0)
+    while time < stop:
+        now = source(time)
+        if before < VDD / 2 <= now:
+            found.append(time)
+        before, time = now, time + step
+    return found
 
 
-def test_codes_post_fails_on_a_missing_code(tmp_path):
-    (tmp_path / "run.log").write_text("v_p255 = 0.85\nv_m255 = 0.25\n")
-    assert post.main(["codes", str(tmp_path)]) == 1
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_has_the_fixture(name):
+    text = deck(name).text
+    assert text.splitlines()[0].startswith(f"wincyc {name}: ")
+    # the supply bench alone feeds vdd through a bond wire and grid resistance
+    supply = "vsupply vdd_source 0 pwl(0 0 50n {vdd})" if name == "supply" else "vsupply vdd 0 pwl(0 0 50n {vdd})"
+    assert supply in text
+    for reference in ("vm", "vmp", "vsum"):
+        assert f"r{reference} {reference}_drive {reference} 200" in text
+        assert f"c{reference} {reference} 0 20p" in text
+    assert "cregulator vout 0 1p" in text
+    assert len(text.splitlines()) <= 70
 
 
-def waveform(plan, errors_lsb):
-    """A held output that takes each code in its hold cycle and carries a known error over its fast window."""
-    rows, time = [], 0.0
-    while time < plan.stop:
-        value = 0.55
-        for index, conversion in enumerate(plan.conversions):
-            if time >= conversion.held_from - conversion.period:
-                value = ideal(*conversion.code)
-                start, stop = plan.window(index)
-                if start <= time <= stop and conversion.period != benches.SLOW:
-                    value += errors_lsb.get(index, 0.0) * LSB
-        rows.append(f"{time:.12e} {value:.9f} 0.35")
-        time += 1e-9
-    return "\n".join(rows) + "\n"
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_follows_its_schedule(name):
+    spice, schedule = deck(name), benches.SCHEDULES[name]
+    assert spice.stop() == pytest.approx(schedule.stop)
+    edges = rising_edges(lambda time: spice.pin("clk", time), schedule.stop)
+
+    # every load on a rising edge, at its own clock period, and no other edge with load high
+    loads = [conversion.load for conversion in schedule.conversions]
+    for conversion in schedule.conversions:
+        index = min(range(len(edges)), key=lambda index: abs(edges[index] - conversion.load))
+        assert edges[index] == pytest.approx(conversion.load, abs=0.5e-9)
+        assert edges[index + 1] - edges[index] == pytest.approx(conversion.period, abs=0.5e-9)
+    for edge in edges:
+        loaded = spice.pin("load", edge) > VDD / 2
+        assert loaded == any(abs(edge - load) < 1e-9 for load in loads), f"load at {edge * 1e9:.1f} ns"
+
+    # code set up before its edge and held across it
+    for conversion in schedule.conversions:
+        for time in (conversion.load - schedule.strobe, conversion.load, conversion.load + schedule.strobe):
+            for position in range(9):
+                level = spice.pin(f"code{position}", time) > VDD / 2
+                assert level == bool(stimulus.bit(conversion.code, position)), (conversion, position, time)
+
+    # reset released between edges, and the first load three edges after the first edge that sees it
+    release = rising_edges(lambda time: spice.pin("rst_n", time), schedule.stop)[0]
+    assert release == pytest.approx(schedule.release, abs=0.5e-9)
+    assert min(abs(edge - release) for edge in edges) > 10e-9
+    first = next(index for index, edge in enumerate(edges) if edge > release)
+    assert edges.index(min(edges, key=lambda edge: abs(edge - loads[0]))) >= first + 3
 
 
-def test_settle_post_finds_the_worst_step(tmp_path, capsys):
-    plan = benches.plans()["settle"]
-    (tmp_path / "vout.txt").write_text(waveform(plan, {1: 0.3, 3: -0.7}))
-    assert post.main(["settle", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["error_lsb"]) == pytest.approx(0.7, rel=0.02)
+@pytest.mark.parametrize("name", DECKS)
+def test_logic_edges_take_one_nanosecond(name):
+    for value in deck(name).logic_sources():
+        if value.startswith("pulse("):
+            assert value.split()[3:5] == ["1n", "1n"], value
+        elif value.startswith("pwl("):
+            numbers = [spice_number(word) for word in value[4:-1].split()]
+            points = list(zip(numbers[::2], numbers[1::2]))
+            for (left, low), (right, high) in zip(points, points[1:]):
+                assert right - left == pytest.approx(1e-9) if low != high else right - left > 10e-9, value
 
 
-def test_settle_post_fails_on_a_stuck_output(tmp_path):
-    plan = benches.plans()["settle"]
-    rows = "".join(f"{index * 1e-8:.12e} 0.55 0.35\n" for index in range(int(plan.stop / 1e-8) + 2))
-    (tmp_path / "vout.txt").write_text(rows)
-    assert post.main(["settle", str(tmp_path)]) == 1
+def test_reset_hold_drops_rst_n_inside_the_tracking_window():
+    spice, schedule = deck("reset_hold"), benches.SCHEDULES["reset_hold"]
+    last = schedule.conversions[-1]
+    assert spice.pin("rst_n", last.load + benches.RESET_FALL - 2e-9) > VDD / 2
+    assert spice.pin("rst_n", last.load + benches.RESET_FALL + 2e-9) < VDD / 2
+    # the gate tracks from about 905 to 975 ns after the load
+    assert 915e-9 < benches.RESET_FALL < 965e-9
+    assert spice.pin("rst_n", benches.RESET_RISE - 2e-9) < VDD / 2 < spice.pin("rst_n", benches.RESET_RISE + 2e-9)
+    assert last.held_from + 200e-9 < benches.RESET_RISE < schedule.stop - 1.2e-6
 
 
-def test_phase_order_counts_an_early_select(tmp_path, capsys):
-    rows = []
-    for step in range(0, 2000):
-        time = step * 1e-9
-        phase = step % 100
-        p2e = 1.2 if 52 <= phase < 98 else 0.0
-        selp = 1.2 if (52 <= phase < 97 and step < 1000) or (52 <= phase < 99 and step >= 1000) else 0.0
-        rows.append(f"{time:.6e} {p2e} {selp} 0 0 0")
-    (tmp_path / "phases.txt").write_text("\n".join(rows) + "\n")
-    assert post.main(["phase_order_0ns", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert int(printed["early_edges"]) == 10
-    assert int(printed["early_selp"]) == 10
+def test_measures_read_at_the_schedule_times():
+    codes = deck("codes").text
+    for conversion in benches.SCHEDULES["codes"].conversions:
+        name = "v_" + ("m" if conversion.code[0] else "p") + str(conversion.code[1])
+        at = spice_number(re.search(rf"(?m)^\.meas tran {name} find v\(vout\) at=(\S+)$", codes)[1])
+        assert at == pytest.approx(conversion.load + benches.LATE)
+    offset = benches.SCHEDULES["offset"].conversions[0]
+    at = spice_number(re.search(r"(?m)^\.meas tran held find v\(vout\) at=(\S+)$", deck("offset").text)[1])
+    assert offset.held_from < at < offset.held_from + 20e-9
+    injection = benches.SCHEDULES["injection"].conversions[0]
+    for cycle in range(1, 8):
+        at = spice_number(re.search(rf"(?m)^\.meas tran o_{cycle} find v\(xdut.o\) at=(\S+)$", deck("injection").text)[1])
+        assert at == pytest.approx(injection.load + (cycle + 1.5) * injection.period - 3e-9)
 
 
-def test_drift_spreads_in_both_orders():
-    hot = {(0, 255): 0.8488, (1, 255): 0.2512, (0, 0): 0.5500}
-    cold = {(0, 255): 0.8488 + 2 * LSB, (1, 255): 0.2512 - 0.5 * LSB, (0, 0): 0.5500 + LSB}
-    for order in ((hot, cold), (cold, hot)):
-        figures = drift.spreads({"a": order[0], "b": order[1]})
-        assert figures["full_scale_drift_lsb"] == pytest.approx(2.0, rel=1e-6)
-        assert figures["zero_drift_lsb"] == pytest.approx(1.0, rel=1e-6)
+def test_waveform_decks_run_the_transient_once():
+    for name in ("settle", "settle_fast", "refresh", "reset_hold"):
+        text = deck(name).text
+        assert not re.search(r"(?m)^\.tran", text) and not re.search(r"(?m)^run$", text), name
+        assert re.search(r"(?m)^wrdata vout.txt v\(vout\) v\(xdut.ph\) .*v\(vdd\)$", text), name
 
 
-def test_drift_refuses_a_missing_point():
+def test_drift_deck_follows_its_schedule():
+    text = benches.drift_deck("* header", "cells.spice", "* top", 1.08, -40)
+    spice, schedule = Deck(text), benches.SCHEDULES["drift"]
+    assert spice.stop() == pytest.approx(schedule.stop)
+    for conversion in schedule.conversions:
+        for position in range(9):
+            level = spice.pin(f"code{position}", conversion.load) > VDD / 2
+            assert level == bool(stimulus.bit(conversion.code, position))
+        assert spice.pin("load", conversion.load) > VDD / 2
+        assert spice.pin("load", conversion.load + conversion.period) < VDD / 2
+    for index, conversion in enumerate(schedule.conversions):
+        at = spice_number(re.search(rf"(?m)^\.meas tran held_{index} find v\(vout\) at=(\S+)$", text)[1])
+        assert conversion.held_from < at < conversion.held_from + 10 * conversion.period - 20e-9
+
+
+def test_drift_codes_never_step_over_half_scale():
+    codes = [(0, 0)] + list(benches.DRIFT_CODES)
+    values = [-magnitude if sign else magnitude for sign, magnitude in codes]
+    assert max(abs(later - earlier) for earlier, later in zip(values, values[1:])) <= 255
+
+
+def test_two_rate_schedule_has_series_clocks():
+    schedule = benches.SCHEDULES["settle_fast"]
+    segments = schedule.segments()
+    assert [period for period, _, _ in segments] == [benches.TWENTY_MHZ, benches.FIVE_MHZ]
+    assert segments[0][2] == 78 and segments[1][2] is None
+    lines = stimulus.clock_sources(schedule)
+    assert lines[0] == "vclk0 clk_0 0 pulse(0 {vdd} 99.5n 1n 1n 24n 50n 78)"
+    assert lines[1] == "vclk1 clk_drive clk_0 pulse(0 {vdd} 3999.5n 1n 1n 99n 200n)"
+
+
+def signoff_run(tmp_path):
+    """A copy of the recorded run folder, with the start and end of the untimed log one minute apart."""
+    folder = tmp_path / "wincyc"
+    shutil.copytree(ROOT / "tests" / "cases" / "signoff_run", folder)
+    command = folder / "spec" / "stability" / "tt" / "run.log.cmd"
+    os.utime(command, (1000.0, 1000.0))
+    os.utime(command.with_name("run.log"), (1060.0, 1060.0))
+    return folder
+
+
+def test_cpu_table_per_bench_and_corner(tmp_path):
+    header, rows, notes = cpu.table(signoff_run(tmp_path))
+    assert header == ["Bench", "tt", "ss_cold", "ff_cold", "Runs", "CPU s"]
+    table = {row[0]: row[1:] for row in rows}
+    assert table["codes"] == ["20.0", "10.0", "stopped", "3", "572"]
+    assert table["settle"] == ["20.0", "", "", "1", "292"]
+    assert table["offset"] == ["21.0", "", "", "2", "60"]
+    assert table["drift"] == ["20.0", "", "", "1", "108"]
+    assert table["stability"] == ["n/a", "", "", "1", "60*"]
+    assert "sequencer" not in table
+    # the total row sums every run, the stopped one and the untimed one included
+    assert table["total"][-2:] == ["8", f"{348 + 174 + 50 + 292.4 + 28.4 + 31.24 + 107.8 + 60:.0f}"]
+    assert any("sequencer" in note for note in notes)
+    assert any("codes at ff_cold" in note for note in notes)
+
+
+def test_cpu_table_refuses_a_report_without_the_spec_check(tmp_path):
+    folder = signoff_run(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    del report["checks"]["spec"]["seconds"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(measure.MeasurementError, match="seconds"):
+        cpu.table(folder)
+    report["not_run"] = ["spec"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(measure.MeasurementError, match="did not run"):
+        cpu.table(folder)
+    (folder / "report.json").write_text("{ not json")
     with pytest.raises(measure.MeasurementError):
-        drift.spreads({"a": {(0, 255): 0.85, (1, 255): 0.25, (0, 0): 0.55}})
-    with pytest.raises(measure.MeasurementError):
-        drift.spreads({"a": {(0, 255): 0.85}, "b": {(0, 255): 0.85}})
+        cpu.table(folder)
+    assert cpu.main(str(tmp_path / "absent")) == 1
 
 
-def test_injection_recovers_a_known_per_cycle_offset(tmp_path, capsys):
-    errors, lines = [0.0], []
-    for _ in range(6):
-        errors.append(errors[-1] / 2 + 0.2e-3)
-    lines = [f"o_{cycle} = {0.55 + error:.9f}" for cycle, error in enumerate(errors, 1)] + ["o_vm = 0.55"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    assert post.main(["injection", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["injection_per_cycle_mv"]) == pytest.approx(0.2, rel=1e-3)
-    (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
-    assert post.main(["injection", str(tmp_path)]) == 1
+def test_cpu_table_refuses_a_run_it_cannot_time(tmp_path):
+    folder = signoff_run(tmp_path)
+    (folder / "spec" / "stability" / "tt" / "run.log.cmd").unlink()
+    with pytest.raises(measure.MeasurementError, match="no analysis time"):
+        cpu.table(folder)
+    folder = signoff_run(tmp_path / "again")
+    (folder / "spec" / "settle" / "tt" / "run.log").unlink()
+    with pytest.raises(measure.MeasurementError, match="has no log"):
+        cpu.table(folder)
 
 
-def test_refresh_reports_a_droop_and_refuses_a_stuck_output(tmp_path, capsys):
-    plan = benches.plans()["refresh"]
-    start, rows, time = plan.conversions[0].held_from, [], 0.0
-    while time < plan.stop:
-        value = ideal(1, 255) + (max(0.0, time - start) * 1e-3 / 1e-6 if time > start else 0.0)
-        rows.append(f"{time:.12e} {value:.9f} 0.35")
-        time += 1e-9
-    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
-    assert post.main(["refresh", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    droop_mv = (plan.stop - 2e-9 - start - 20e-9) * 1e-3 / 1e-6 * 1e3
-    assert float(printed["refresh_error_lsb"]) == pytest.approx(droop_mv * 1e-3 / LSB, rel=0.01)
-    (tmp_path / "vout.txt").write_text("".join(f"{index * 1e-8:.12e} 0.55 0.35\n" for index in range(int(plan.stop / 1e-8) + 2)))
-    assert post.main(["refresh", str(tmp_path)]) == 1
+def test_cpu_reads_both_forms_of_a_transient():
+    assert cpu.simulated_seconds("title\n.tran 0.5n 17.4u uic\n") == pytest.approx(17.4e-6)
+    assert cpu.simulated_seconds("title\n.control\ntran 0.5n 2.45u uic\n.endc\n") == pytest.approx(2.45e-6)
+    assert cpu.simulated_seconds("title\n.control\nac dec 40 1 10g\n.endc\n") is None
+    assert cpu.analysis_seconds("Total analysis time (seconds) = 3\nTotal analysis time (seconds) = 7.5\n") == 7.5
+    assert cpu.analysis_seconds("no time here") is None
 
 
-def test_cpu_table_reads_time_and_length(tmp_path):
-    from wincyc import cpu
-    run = tmp_path / "spec" / "codes" / "tt"
-    run.mkdir(parents=True)
-    (run / "run.sp").write_text("title\n.tran 0.5n 17.2u uic\n")
-    (run / "run.log").write_text("Total analysis time (seconds) = 860.5\n")
-    assert cpu.table(tmp_path) == [("codes", "tt", 860.5, pytest.approx(17.2))]
-    stopped = tmp_path / "spec" / "codes" / "ff_cold"
-    stopped.mkdir()
-    (stopped / "run.sp").write_text("title\n.tran 0.5n 17.2u uic\n")
-    (stopped / "run.log").write_text("run simulation(s) aborted\nTotal analysis time (seconds) = 12.0\n")
-    assert len(cpu.table(tmp_path)) == 1
-    assert cpu.simulated_seconds(".tran 1n 2m\n") == pytest.approx(2e-3)
-    with pytest.raises(measure.MeasurementError):
-        cpu.analysis_seconds("no time here")
-    with pytest.raises(measure.MeasurementError):
-        cpu.table(tmp_path / "absent")
+def test_every_read_falls_inside_the_run():
+    for name in ("settle", "settle_fast"):
+        schedule = benches.SCHEDULES[name]
+        assert schedule.conversions[-1].held_from + benches.REFERENCE_READ < schedule.stop - 5e-9
+    refresh = benches.SCHEDULES["refresh"]
+    first = refresh.conversions[0]
+    assert first.held_from + 20e-9 + post.REFRESHES * 10 * first.period < refresh.stop
+    # the +0 after the reset is held from 2 edges after the first edge that sees rst_n high, plus ten cycles
+    reset = benches.SCHEDULES["reset_hold"]
+    zero_held = (math.floor(benches.RESET_RISE / 100e-9) + 3) * 100e-9 + 10 * 100e-9
+    assert zero_held + 20e-9 < reset.stop
+    for name in ("codes", "drift"):
+        schedule = benches.SCHEDULES[name]
+        assert schedule.conversions[-1].load + benches.LATE < schedule.stop
+
+
+def test_cpu_groups_samples_and_sweeps_under_their_corner():
+    assert cpu.corner_of("tt_sample_12") == "tt"
+    assert cpu.corner_of("ss_hot_seqdelay_5n") == "ss_hot"
+    assert cpu.corner_of("ss_cold") == "ss_cold"
+    assert cpu.corner_of("slow_hot_sample_2") == "slow_hot"

@@ -1,6 +1,6 @@
 import pytest
 
-from wincyc import measure
+from wincyc import benches, drift, measure, post
 from wincyc.levels import LSB, SPAN, VM, ideal
 
 
@@ -103,10 +103,30 @@ def test_edges_tell_rising_from_falling():
     assert measure.edges(times, values, 0.5, rising=False) == [pytest.approx(2.5)]
 
 
-def test_early_edges_counts_only_edges_just_before():
-    references = [100e-9, 200e-9]
-    assert measure.early_edges(references, [95e-9, 101e-9, 150e-9, 199e-9], 10e-9) == 2
-    assert measure.early_edges(references, [101e-9, 201e-9], 10e-9) == 0
+def test_edges_follow_a_level_that_moves():
+    times = [0, 1, 2, 3]
+    values = [0.0, 1.0, 1.0, 0.0]
+    levels = [0.5, 0.5, 1.2, 1.2]
+    assert measure.edges(times, values, levels, rising=True) == [pytest.approx(0.5)]
+    assert measure.edges(times, values, levels, rising=False) == [pytest.approx(1 + 0.5 / 0.7)]
+    assert measure.edges(times, values, 0.5, rising=False) == [pytest.approx(2.5)]
+
+
+def test_hold_gate_pairs_a_closing_with_the_opening_after_it():
+    closings, openings = [905e-9, 1905e-9], [975e-9, 1975e-9]
+    assert measure.hold_gate(closings, openings, 850e-9, 1000e-9) == (905e-9, 975e-9)
+    assert measure.hold_gate(closings, openings, 1000e-9, 2000e-9) == (1905e-9, 1975e-9)
+    with pytest.raises(measure.MeasurementError, match="no hold gate closing"):
+        measure.hold_gate(closings, openings, 950e-9, 1800e-9)
+    with pytest.raises(measure.MeasurementError, match="never opens"):
+        measure.hold_gate(closings, openings[:1], 1000e-9, 2000e-9)
+
+
+def test_spread_in_both_orders_and_of_one_value():
+    assert measure.spread([0.2, 0.5, 0.3]) == pytest.approx(0.3)
+    assert measure.spread([0.5, 0.2]) == measure.spread([0.2, 0.5])
+    with pytest.raises(measure.MeasurementError):
+        measure.spread([0.2])
 
 
 def test_read_table_refuses_bad_input(tmp_path):
@@ -123,3 +143,249 @@ def test_read_table_refuses_bad_input(tmp_path):
         measure.read_table(short, 2)
     with pytest.raises(measure.MeasurementError):
         measure.read_table(tmp_path / "absent.txt", 2)
+
+
+# figures of the whole-circuit benches from waveforms with known answers
+
+def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2):
+    """vout.txt with a 1 ns step: events are (closing, opening, tracked, held) of each hold window.
+
+    vout holds start_level, takes the tracked level while a gate is closed and the held level once
+    it opens; probes map a name to a function of time, written between ph and vdd.
+    """
+    probes = probes or {}
+    rows, time, step = [], 0.0, 1e-9
+    while time <= stop + step / 2:
+        value, gate = start_level, 0.0
+        for closing, opening, tracked, held in events:
+            if closing <= time < opening:
+                value, gate = tracked, vdd
+            elif time >= opening:
+                value = held
+        extra = " ".join(f"{probe(time):.9f}" for probe in probes.values())
+        rows.append(f"{time:.12e} {value:.9f} {gate} {extra} {vdd}".replace("  ", " "))
+        time += step
+    (folder / "vout.txt").write_text("\n".join(rows) + "\n")
+
+
+def gates(schedule, values):
+    """Hold windows at 9 periods plus 5 ns and 9.5 periods plus 25 ns after each load."""
+    events = []
+    for conversion, (tracked, held) in zip(schedule.conversions, values):
+        closing = conversion.load + 9 * conversion.period + 5e-9
+        events.append((closing, conversion.load + 9.5 * conversion.period + 25e-9, tracked, held))
+    return events
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def settle_events(schedule, errors=None, tracking=0.0):
+    errors, values = errors or {}, []
+    for index, conversion in enumerate(schedule.conversions):
+        level = ideal(*conversion.code)
+        values.append((level + (tracking * LSB if index == 1 else 0.0), level + errors.get(index, 0.0) * LSB))
+    return gates(schedule, values)
+
+
+@pytest.mark.parametrize("errors, worst, where", [({1: 0.3, 3: -0.7}, 0.7, 3), ({1: -0.7, 3: 0.3}, 0.7, 1)])
+def test_settle_finds_the_worst_step_in_both_orders(tmp_path, capsys, errors, worst, where):
+    schedule = benches.SCHEDULES["settle"]
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, errors), {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["error_lsb"] == pytest.approx(worst, rel=1e-3)
+    code = schedule.conversions[where].code
+    assert figures[f"error_{where}_{post.tag(code)}_lsb"] == pytest.approx(worst, rel=1e-3)
+    assert figures["lowest_summing_node_v"] == pytest.approx(0.35)
+
+
+def test_settle_counts_a_spike_inside_the_window_and_not_the_next_closing(tmp_path, capsys):
+    schedule = benches.SCHEDULES["settle"]
+    events = settle_events(schedule)
+    step = schedule.conversions[2]
+    spike = step.held_from + 500e-9
+    level = events[2][3]
+    events.insert(3, (spike, spike + 2e-9, level + 1.0 * LSB, level))
+    write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["error_2_m255_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["error_1_p255_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settle_leaves_out_the_repeat_whose_interval_the_slower_clock_stretches(tmp_path, capsys):
+    schedule = benches.SCHEDULES["settle"]
+    repeat = len(benches.STEPS)
+    assert schedule.conversions[repeat].code == schedule.conversions[repeat - 1].code
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, {repeat - 1: 0.3, repeat: 0.9}), {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    # the last step's window ends where the repeat's gate closes, so it sees 0.3 and not the repeat's 0.9
+    assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert not any(name.startswith(f"error_{repeat}_") for name in figures)
+
+
+@pytest.mark.parametrize("tracking", [0.2, -0.2])
+def test_settle_reports_tracking_at_the_gate_opening(tmp_path, capsys, tracking):
+    schedule = benches.SCHEDULES["settle"]
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking=tracking), {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["tracking_lsb"] == pytest.approx(0.2, rel=1e-3)
+    # the gate opens 9.5 periods and 25 ns after the load, and closes 70 ns before that
+    assert figures["hold_open_ns"] == pytest.approx(975, abs=1)
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settle_fast_reads_its_own_schedule(tmp_path, capsys):
+    schedule = benches.SCHEDULES["settle_fast"]
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, {4: 0.4}), {"s": lambda time: 0.35})
+    assert post.main(["settle_fast", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["hold_open_ns"] == pytest.approx(500, abs=1)
+
+
+def test_settle_has_no_value_without_its_references_or_its_gate(tmp_path):
+    schedule = benches.SCHEDULES["settle"]
+    stuck = [(closing, opening, 0.61, 0.61) for closing, opening, _, _ in settle_events(schedule)]
+    write_waves(tmp_path, schedule.stop, stuck, {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 1
+    write_waves(tmp_path, schedule.stop, settle_events(schedule)[:6], {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 1
+    (tmp_path / "vout.txt").write_text("0 0.55 0 0.35 1.2\n1e-9 0.55 garbled 0.35 1.2\n")
+    assert post.main(["settle", str(tmp_path)]) == 1
+    (tmp_path / "vout.txt").unlink()
+    assert post.main(["settle", str(tmp_path)]) == 1
+
+
+def refresh_events(schedule, count, tracked_mv, held_mv):
+    conversion = schedule.conversions[0]
+    level = ideal(*conversion.code)
+    events = []
+    for refresh in range(count + 1):
+        closing = conversion.load + refresh * 10 * conversion.period + 905e-9
+        events.append((closing, closing + 70e-9, level + tracked_mv * 1e-3, level + held_mv[refresh] * 1e-3))
+    return events
+
+
+def test_refresh_reads_the_pedestal_and_the_largest_move(tmp_path, capsys):
+    schedule = benches.SCHEDULES["refresh"]
+    held = [0.0, 0.2, -0.3, 0.1, 0.4]
+    write_waves(tmp_path, schedule.stop, refresh_events(schedule, 4, 0.5, held))
+    assert post.main(["refresh", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    # the tracked level sits 0.5 mV above the first held value, the largest move
+    assert figures["refresh_error_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
+    assert figures["pedestal_0_mv"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["pedestal_2_mv"] == pytest.approx(-0.8, abs=1e-6)
+    assert figures["tracked_3_v"] == pytest.approx(ideal(1, 255) + 0.5e-3, abs=1e-6)
+    assert figures["refreshes"] == 4
+
+
+def test_refresh_has_no_value_when_a_refresh_is_missing_or_the_level_is_wrong(tmp_path):
+    schedule = benches.SCHEDULES["refresh"]
+    write_waves(tmp_path, schedule.stop, refresh_events(schedule, 2, 0.5, [0.0] * 3))
+    assert post.main(["refresh", str(tmp_path)]) == 1
+    write_waves(tmp_path, schedule.stop, [(closing, opening, 0.55, 0.55) for closing, opening, _, _
+                                          in refresh_events(schedule, 4, 0.0, [0.0] * 5)])
+    assert post.main(["refresh", str(tmp_path)]) == 1
+
+
+def reset_events(schedule, held_error, zero_error, zero_gate=True):
+    values = [(ideal(*conversion.code), ideal(*conversion.code)) for conversion in schedule.conversions]
+    values[-1] = (values[-1][0], values[-1][1] + held_error)
+    events = gates(schedule, values)
+    if zero_gate:
+        events.append((6005e-9, 6075e-9, VM, VM + zero_error))
+    return events
+
+
+def test_reset_hold_compares_with_its_own_reference_and_vm(tmp_path, capsys):
+    schedule = benches.SCHEDULES["reset_hold"]
+    write_waves(tmp_path, schedule.stop, reset_events(schedule, 0.4 * LSB, -0.3 * LSB), {"vm": lambda time: VM})
+    assert post.main(["reset_hold", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["hold_after_reset_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["zero_after_reset_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["zero_after_reset_mv"] == pytest.approx(0.3 * LSB * 1e3, rel=1e-3)
+    assert figures["hold_open_ns"] == pytest.approx(975, abs=1)
+
+
+def test_reset_hold_shows_a_partial_value_and_fails_without_the_zero(tmp_path, capsys):
+    schedule = benches.SCHEDULES["reset_hold"]
+    partial = 0.50 - ideal(0, 255)
+    write_waves(tmp_path, schedule.stop, reset_events(schedule, partial, 0.0), {"vm": lambda time: VM})
+    assert post.main(["reset_hold", str(tmp_path)]) == 0
+    assert printed(capsys)["hold_after_reset_lsb"] == pytest.approx(-partial / LSB, rel=1e-3)
+    write_waves(tmp_path, schedule.stop, reset_events(schedule, 0.0, 0.0, zero_gate=False), {"vm": lambda time: VM})
+    assert post.main(["reset_hold", str(tmp_path)]) == 1
+
+
+def test_codes_reads_a_log(tmp_path, capsys):
+    lines = [f"v_{'m' if sign else 'p'}{magnitude} = {ideal(sign, magnitude) + (0.5 * LSB if (sign, magnitude) == (0, 64) else 0):.9f}"
+             for sign, magnitude in benches.SIXTEEN]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert post.main(["codes", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["max_error_lsb"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["error_p64_lsb"] == pytest.approx(0.5, rel=1e-3)
+    (tmp_path / "run.log").write_text("v_p255 = 0.85\nv_m255 = 0.25\n")
+    assert post.main(["codes", str(tmp_path)]) == 1
+
+
+def test_injection_recovers_a_known_per_cycle_offset(tmp_path, capsys):
+    errors = [0.0]
+    for _ in range(6):
+        errors.append(errors[-1] / 2 + 0.2e-3)
+    lines = [f"o_{cycle} = {0.55 + error:.9f}" for cycle, error in enumerate(errors, 1)] + ["o_vm = 0.55"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert post.main(["injection", str(tmp_path)]) == 0
+    assert printed(capsys)["injection_per_cycle_mv"] == pytest.approx(0.2, rel=1e-3)
+    (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
+    assert post.main(["injection", str(tmp_path)]) == 1
+
+
+def test_unknown_bench_has_no_figures(tmp_path):
+    assert post.main(["phase_order_0ns", str(tmp_path)]) == 1
+
+
+def test_drift_spreads_in_both_orders():
+    hot = {(0, 255): 0.8488, (1, 255): 0.2512, (0, 0): 0.5500}
+    cold = {(0, 255): 0.8488 + 2 * LSB, (1, 255): 0.2512 - 0.5 * LSB, (0, 0): 0.5500 + LSB}
+    for order in ((hot, cold), (cold, hot)):
+        figures = drift.spreads({"a": order[0], "b": order[1]})
+        assert figures["full_scale_drift_lsb"] == pytest.approx(2.0, rel=1e-6)
+        assert figures["zero_drift_lsb"] == pytest.approx(1.0, rel=1e-6)
+    # the larger of the two full-scale spreads wins, whichever code it is
+    cold[(1, 255)] = 0.2512 - 3 * LSB
+    assert drift.spreads({"a": hot, "b": cold})["full_scale_drift_lsb"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_drift_refuses_a_missing_point_or_code():
+    with pytest.raises(measure.MeasurementError):
+        drift.spreads({"a": {(0, 255): 0.85, (1, 255): 0.25, (0, 0): 0.55}})
+    with pytest.raises(measure.MeasurementError):
+        drift.spreads({"a": {(0, 255): 0.85}, "b": {(0, 255): 0.85}})
+
+
+def test_drift_reads_the_measured_conversions_of_a_point():
+    log = "held_0 = 0.55\nheld_1 = 0.8488\nheld_2 = 0.5501\nheld_3 = 0.2512\nvdd_mean = 1.08\nidd_ua = 250.5\n"
+    held, vdd, idd = drift.held_outputs(log)
+    # the first +0 only brings vout to VM and is not one of the measured values
+    assert held == {(0, 255): 0.8488, (0, 0): 0.5501, (1, 255): 0.2512}
+    assert (vdd, idd) == (1.08, 250.5)
+    with pytest.raises(measure.MeasurementError):
+        drift.held_outputs(log.replace("held_3 = 0.2512", "held_3 = failed"))
+    with pytest.raises(measure.MeasurementError):
+        drift.held_outputs(log.replace("idd_ua = 250.5\n", ""))
+
+
+def test_drift_point_header_sets_the_point():
+    header = "* ss_hot\n.temp 125\n.param vdd=1.08\n.param vm=0.55\n"
+    text = drift.point_header(header, 1.32, -40)
+    assert ".temp 125" not in text and ".param vdd=1.08" not in text
+    assert text.endswith(".temp -40\n.param vdd=1.32") and ".param vm=0.55" in text

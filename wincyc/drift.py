@@ -6,16 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, stimulus
-from .benches import TEN_MHZ, fixture
+from . import measure
+from .benches import DRIFT_CODES, drift_deck
 from .levels import LSB, label
 
 POINTS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125), (1.2, 27)]
-CODES = [(0, 255), (1, 255), (0, 0)]
-
-
-def plan():
-    return stimulus.schedule([(TEN_MHZ, CODES)], tail_periods=2)
+# the first +0 only brings vout to VM, so that no later step exceeds half scale
+MEASURED = [1, 2, 3]
+FAILED = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|\bfailed\b"
 
 
 def top_level(root):
@@ -30,23 +28,16 @@ def point_header(header, vdd, temp):
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])
 
 
-def deck(header, netlist, root, vdd, temp):
-    schedule = plan()
-    body = fixture().replace(".include ../design/wincyc.spice", "")
-    return "\n\n".join([
-        f"wincyc drift point at {vdd} V and {temp} C",
-        point_header(header, vdd, temp),
-        f'.include "{netlist}"',
-        top_level(root),
-        body,
-        stimulus.stimulus(schedule),
-        f".tran 0.5n {schedule.stop:.6g} uic\n.save v(vout)\n" + "\n".join(_held_measures(schedule)),
-    ]) + "\n.end\n"
+def point_name(vdd, temp):
+    return f"{vdd:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
 
 
-def _held_measures(schedule):
-    return [f".meas tran v_{label(*conversion.code).replace('+', 'p').replace('-', 'm')} find v(vout) at={schedule.held_time(index):.6g}"
-            for index, conversion in enumerate(schedule.conversions)]
+def held_outputs(log):
+    """Held outputs of the measured conversions, keyed by code, from a point's log."""
+    names = [f"held_{index}" for index in MEASURED] + ["vdd_mean", "idd_ua"]
+    values = measure.read_named(log, names)
+    held = {DRIFT_CODES[index]: values[f"held_{index}"] for index in MEASURED}
+    return held, values["vdd_mean"], values["idd_ua"]
 
 
 def spreads(held_by_point):
@@ -54,14 +45,26 @@ def spreads(held_by_point):
     if len(held_by_point) < 2:
         raise measure.MeasurementError("drift needs two points or more")
     spread = {}
-    for code in CODES:
+    for code in {DRIFT_CODES[index] for index in MEASURED}:
         values = []
         for point, held in held_by_point.items():
             if code not in held:
                 raise measure.MeasurementError(f"no held output for {label(*code)} at {point}")
             values.append(held[code])
-        spread[code] = (max(values) - min(values)) / LSB
+        spread[code] = measure.spread(values) / LSB
     return {"full_scale_drift_lsb": max(spread[(0, 255)], spread[(1, 255)]), "zero_drift_lsb": spread[(0, 0)]}
+
+
+def run_point(folder, header, netlist, root, vdd, temp):
+    name = f"drift_{point_name(vdd, temp)}"
+    (folder / f"{name}.sp").write_text(drift_deck(point_header(header, vdd, temp), netlist, top_level(root), vdd, temp))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if re.search(FAILED, line)]
+    if done.returncode or problems:
+        raise measure.MeasurementError(f"ngspice failed at {vdd} V, {temp} C: {(problems or ['exit code ' + str(done.returncode)])[0]}")
+    return held_outputs(log)
 
 
 def main():
@@ -69,26 +72,15 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     held_by_point = {}
-    for vdd, temp in POINTS:
-        name = f"drift_{vdd:g}v_{temp:g}c".replace("-", "m")
-        (folder / f"{name}.sp").write_text(deck(header, netlist, root, vdd, temp))
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
-        problems = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
-        if done.returncode or problems:
-            print(f"ngspice failed at {vdd} V, {temp} C: {(problems or ['exit code ' + str(done.returncode)])[0]}", file=sys.stderr)
-            return 1
-        try:
-            held = measure.read_held(log)
-        except measure.MeasurementError as error:
-            print(f"no figure at {vdd} V, {temp} C: {error}", file=sys.stderr)
-            return 1
-        for code in CODES:
-            if code in held:
-                print(f"point {vdd:g} V {temp:g} C: {label(*code)} held at {held[code]:.5f} V")
-        held_by_point[(vdd, temp)] = held
     try:
+        for vdd, temp in POINTS:
+            held, vdd_mean, idd = run_point(folder, header, netlist, root, vdd, temp)
+            point = point_name(vdd, temp)
+            print(f"vdd_{point}_v = {vdd_mean:.4f}")
+            print(f"idd_{point}_ua = {idd:.2f}")
+            for code, value in held.items():
+                print(f"held_{point}_{label(*code).replace('+', 'p').replace('-', 'm')}_v = {value:.5f}")
+            held_by_point[(vdd, temp)] = held
         figures = spreads(held_by_point)
     except measure.MeasurementError as error:
         print(f"no figure: {error}", file=sys.stderr)

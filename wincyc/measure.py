@@ -128,20 +128,36 @@ def interpolate(times, values, time):
 
 
 def edges(times, values, threshold, rising):
-    """Times at which the waveform crosses threshold in one direction, by linear interpolation."""
+    """Times at which the waveform crosses threshold in one direction, by linear interpolation.
+
+    threshold is a number or a sequence with one level a sample, such as half the supply.
+    """
+    levels = threshold if hasattr(threshold, "__len__") else [threshold] * len(values)
     found = []
     for index in range(1, len(times)):
-        before, after = values[index - 1] - threshold, values[index] - threshold
+        before, after = values[index - 1] - levels[index - 1], values[index] - levels[index]
         if (before < 0 <= after) if rising else (before >= 0 > after):
             share = before / (before - after)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
 
 
-def early_edges(reference_edges, other_edges, window):
-    """Edges that land inside the window before a reference edge that they must follow."""
-    early = 0
-    for other in other_edges:
-        if any(reference - window <= other < reference for reference in reference_edges):
-            early += 1
-    return early
+def hold_gate(closings, openings, after, latest):
+    """(closing, opening) of the first hold window that closes after `after`.
+
+    closings and openings are the rising and falling edges of ph. The window must close
+    before latest, and open after it closed.
+    """
+    closing = next((time for time in closings if time > after), None)
+    if closing is None or closing > latest:
+        raise MeasurementError(f"no hold gate closing between {after * 1e9:.1f} and {latest * 1e9:.1f} ns")
+    opening = next((time for time in openings if time > closing), None)
+    if opening is None:
+        raise MeasurementError(f"the hold gate that closed at {closing * 1e9:.1f} ns never opens")
+    return closing, opening
+
+
+def spread(values):
+    if len(values) < 2:
+        raise MeasurementError("a spread needs two values or more")
+    return max(values) - min(values)

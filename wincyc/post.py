@@ -5,45 +5,104 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .benches import PHASE_PROBES, SLOW, plans
+from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
 from .levels import LSB, VM, label
 
-EARLY_WINDOW = 10e-9
+# vout is read this long before the hold gate opens, and this long after it opened for the held value
+BEFORE_OPENING = 1e-9
+AFTER_OPENING = 25e-9
+# a window ends this long before the next hold gate closes, so the closing edge stays out of it
+CLOSING_MARGIN = 2e-9
+REFRESHES = 4
+
+
+class Waves:
+    """Columns of vout.txt: time, vout, v(xdut.ph), then the bench's own probes, then v(vdd) last."""
+
+    def __init__(self, folder, names):
+        rows = measure.read_table(Path(folder) / "vout.txt", len(names) + 3)
+        self.times = [row[0] for row in rows]
+        self.vout = [row[1] for row in rows]
+        middle = [row[-1] / 2 for row in rows]
+        ph = [row[2] for row in rows]
+        self.closings = measure.edges(self.times, ph, middle, rising=True)
+        self.openings = measure.edges(self.times, ph, middle, rising=False)
+        self.probes = {name: [row[3 + index] for row in rows] for index, name in enumerate(names)}
+
+    def at(self, time, values=None):
+        return measure.interpolate(self.times, self.vout if values is None else values, time)
+
+    def gate(self, conversion):
+        """Hold window of a conversion's own hold cycle."""
+        start = conversion.load + 8.5 * conversion.period
+        return measure.hold_gate(self.closings, self.openings, start, conversion.held_from)
+
+
+def tag(code):
+    return label(*code).replace("+", "p").replace("-", "m")
+
+
+def run_log(folder):
+    try:
+        return (Path(folder) / "run.log").read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read the run log: {error.strerror}") from None
 
 
 def codes(folder):
-    held = measure.read_held((folder / "run.log").read_text())
-    wanted = {conversion.code for conversion in plans()["codes"].conversions}
+    held = measure.read_held(run_log(folder))
+    wanted = {conversion.code for conversion in SCHEDULES["codes"].conversions}
     if missing := sorted(wanted - set(held)):
         raise measure.MeasurementError(f"no held output for {', '.join(label(*code) for code in missing)}")
     figures = measure.static_figures(held)
     for code in sorted(figures["errors"], key=lambda code: (code[1], code[0])):
-        print(f"error_{label(*code).replace('+', 'p').replace('-', 'm')}_lsb = {figures['errors'][code]:.4f}")
+        print(f"error_{tag(code)}_lsb = {figures['errors'][code]:.4f}")
     print(f"worst code {label(*figures['worst_code'])}")
     for name in ("max_error_lsb", "gain_error_lsb", "offset_mv", "mirror_error_lsb"):
         print(f"{name} = {figures[name]:.4f}")
 
 
 def settle(folder, name):
-    plan = plans()[name]
-    rows = measure.read_table(folder / "vout.txt", 2)
-    times, vout, summing = [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
-    references = {}
-    for index, conversion in enumerate(plan.conversions):
-        if conversion.period == SLOW:
-            references[conversion.code] = measure.interpolate(times, vout, plan.held_time(index))
+    schedule = SCHEDULES[name]
+    waves = Waves(folder, ["s"])
+    conversions = schedule.conversions
+
+    # references, read once they have held for a while
+    references, reference_gates = {}, {}
+    for conversion in conversions:
+        if conversion.period == FIVE_MHZ:
+            references[conversion.code] = waves.at(conversion.held_from + REFERENCE_READ)
+            reference_gates[conversion.code] = waves.gate(conversion)
     measure.check_span(references)
+    if missing := [code for code in REFERENCES if code not in references]:
+        raise measure.MeasurementError(f"no reference for {', '.join(label(*code) for code in missing)}")
+
+    # every fast step against its reference over its whole hold interval
     worst, where = -1.0, None
-    for index, conversion in enumerate(plan.conversions):
-        if conversion.period == SLOW:
+    for index, conversion in enumerate(conversions):
+        if conversion.period == FIVE_MHZ:
             continue
-        if conversion.code not in references:
-            raise measure.MeasurementError(f"no slow reference for {label(*conversion.code)}")
-        start, stop = plan.window(index)
-        error = measure.window_error(times, vout, start, stop, references[conversion.code]) / LSB
-        print(f"error_{index}_{label(*conversion.code).replace('+', 'p').replace('-', 'm')}_lsb = {error:.4f}")
+        following = conversions[index + 1]
+        if following.period != conversion.period:
+            # the repeated last step: the clock slows after it, which stretches its hold interval
+            continue
+        stop = waves.gate(following)[0] - CLOSING_MARGIN
+        error = measure.window_error(waves.times, waves.vout, conversion.held_from, stop, references[conversion.code]) / LSB
+        print(f"error_{index}_{tag(conversion.code)}_lsb = {error:.4f}")
         if error > worst:
             worst, where = error, conversion
+
+    # tracking of the -255 to +255 step when its gate opens
+    index = next(index for index, conversion in enumerate(conversions[1:], 1)
+                 if conversion.code == (0, 255) and conversions[index - 1].code == (1, 255))
+    step = conversions[index]
+    opening = waves.gate(step)[1]
+    tracked = waves.at(opening - BEFORE_OPENING)
+    reference = waves.at(reference_gates[(0, 255)][1] - BEFORE_OPENING)
+    print(f"hold_open_ns = {(opening - step.load) * 1e9:.2f}")
+    print(f"tracking_lsb = {abs(tracked - reference) / LSB:.4f}")
+
+    summing = [value for time, value in zip(waves.times, waves.probes["s"]) if time >= conversions[0].load]
     print(f"worst step to {label(*where.code)} loaded at {where.load * 1e9:.0f} ns")
     print(f"lowest_summing_node_v = {min(summing):.4f}")
     print(f"error_lsb = {worst:.4f}")
@@ -51,7 +110,7 @@ def settle(folder, name):
 
 def injection(folder):
     """Equivalent offset added in each bit cycle: e(k+1) = e(k)/2 + delta, read from the amplifier output at code zero."""
-    values = measure.read_named((folder / "run.log").read_text(), [f"o_{cycle}" for cycle in range(1, 8)] + ["o_vm"])
+    values = measure.read_named(run_log(folder), [f"o_{cycle}" for cycle in range(1, 8)] + ["o_vm"])
     errors = [values[f"o_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
     deltas = [later - earlier / 2 for earlier, later in zip(errors, errors[1:])]
     for cycle, delta in enumerate(deltas, 2):
@@ -62,53 +121,61 @@ def injection(folder):
 
 def refresh(folder):
     """Largest move of the held output over the refreshes that follow one load."""
-    plan = plans()["refresh"]
-    rows = measure.read_table(folder / "vout.txt", 2)
-    times, vout = [row[0] for row in rows], [row[1] for row in rows]
-    start = plan.conversions[0].held_from
-    first = measure.interpolate(times, vout, start + 20e-9)
+    conversion = SCHEDULES["refresh"].conversions[0]
+    waves = Waves(folder, [])
+    start = conversion.held_from + 20e-9
+    stop = start + REFRESHES * 10 * conversion.period
+    first = waves.at(start)
     measure.check_span({(0, 255): 2 * VM - first, (1, 255): first})
-    error = measure.window_error(times, vout, start + 20e-9, plan.stop - 2e-9, first) / LSB
-    print(f"refreshes = {int((plan.stop - start) / (10 * plan.conversions[0].period))}")
-    print(f"refresh_error_lsb = {error:.4f}")
+
+    # the pedestal shows as the step from the tracked level to the held one
+    opening = waves.gate(conversion)[1]
+    for count in range(REFRESHES + 1):
+        if count:
+            after = opening + 5 * conversion.period
+            opening = measure.hold_gate(waves.closings, waves.openings, after, after + 10 * conversion.period)[1]
+        tracked = waves.at(opening - BEFORE_OPENING)
+        print(f"tracked_{count}_v = {tracked:.6f}")
+        print(f"pedestal_{count}_mv = {(waves.at(opening + AFTER_OPENING) - tracked) * 1e3:.4f}")
+    if opening > stop:
+        raise measure.MeasurementError(f"refresh {REFRESHES} opened at {opening * 1e9:.1f} ns, after the window")
+
+    print(f"refreshes = {REFRESHES}")
+    print(f"refresh_error_lsb = {measure.window_error(waves.times, waves.vout, start, stop, first) / LSB:.4f}")
 
 
-def phase_order(folder):
-    rows = measure.read_table(folder / "phases.txt", len(PHASE_PROBES))
-    times = [row[0] for row in rows]
-    waves = {probe: [row[1 + index] for row in rows] for index, probe in enumerate(PHASE_PROBES)}
-    threshold = max(max(wave) for wave in waves.values()) / 2
-    if threshold < 0.3:
-        raise measure.MeasurementError("the phases never reach a logic high")
-    ends = measure.edges(times, waves["p2e"], threshold, rising=False)
-    if len(ends) < 8:
-        raise measure.MeasurementError(f"only {len(ends)} falling edges of p2e")
-    early = 0
-    for probe in PHASE_PROBES[1:]:
-        moved = measure.edges(times, waves[probe], threshold, True) + measure.edges(times, waves[probe], threshold, False)
-        count = measure.early_edges(ends, moved, EARLY_WINDOW)
-        print(f"early_{probe} = {count}")
-        early += count
-    print(f"p2e_ends = {len(ends)}")
-    print(f"early_edges = {early}")
+def reset_hold(folder):
+    """Held output after rst_n falls inside a tracking window, and after the +0 that follows the reset."""
+    schedule = SCHEDULES["reset_hold"]
+    reference, low, interrupted = schedule.conversions[1], schedule.conversions[2], schedule.conversions[3]
+    waves = Waves(folder, ["vm"])
+    held = waves.at(reference.held_from + REFERENCE_READ)
+    measure.check_span({(0, 255): held, (1, 255): waves.at(low.held_from + REFERENCE_READ)})
+
+    opening = waves.gate(interrupted)[1]
+    print(f"hold_open_ns = {(opening - interrupted.load) * 1e9:.2f}")
+    closing, zero_opening = measure.hold_gate(waves.closings, waves.openings, opening, schedule.stop)
+    error = measure.window_error(waves.times, waves.vout, interrupted.held_from, closing - CLOSING_MARGIN, held)
+    print(f"hold_after_reset_lsb = {error / LSB:.4f}")
+
+    start = zero_opening + AFTER_OPENING
+    middle = waves.at(start, waves.probes["vm"])
+    error = measure.window_error(waves.times, waves.vout, start, schedule.stop - CLOSING_MARGIN, middle)
+    print(f"zero_open_ns = {zero_opening * 1e9:.1f}")
+    print(f"zero_after_reset_lsb = {error / LSB:.4f}")
+    print(f"zero_after_reset_mv = {error * 1e3:.4f}")
 
 
 def main(arguments):
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ["SIGNOFF_DIR"])
+    figures = {"codes": codes, "injection": injection, "refresh": refresh, "reset_hold": reset_hold,
+               "settle": lambda folder: settle(folder, "settle"),
+               "settle_fast": lambda folder: settle(folder, "settle_fast")}
     try:
-        if bench == "codes":
-            codes(folder)
-        elif bench.startswith("settle"):
-            settle(folder, bench)
-        elif bench == "injection":
-            injection(folder)
-        elif bench == "refresh":
-            refresh(folder)
-        elif bench.startswith("phase_order"):
-            phase_order(folder)
-        else:
+        if bench not in figures:
             raise measure.MeasurementError(f"no figures are defined for bench {bench}")
+        figures[bench](folder)
     except measure.MeasurementError as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1

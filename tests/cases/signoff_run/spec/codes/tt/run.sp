@@ -1,0 +1,3 @@
+wincyc codes
+.tran 0.5n 17.4u uic
+.end

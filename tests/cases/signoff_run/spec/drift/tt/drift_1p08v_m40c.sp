@@ -1,0 +1,3 @@
+wincyc drift point
+.tran 0.5n 5.39u uic
+.end

@@ -1,0 +1,3 @@
+wincyc offset
+.tran 0.5n 1.42u uic
+.end

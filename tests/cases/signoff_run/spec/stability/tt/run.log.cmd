@@ -1,0 +1,1 @@
+cd spec/stability/tt && ngspice -b run.sp
