@@ -35,13 +35,13 @@ setup:
 	if command -v apt-get >/dev/null; then apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
 	$(PYTHON) -m pip install -q pytest
 
-codes: cosim
+codes: cosim layout
 	signoff sim signoff/wincyc.toml codes --corner tt
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/wincyc.toml
 
 # crossings of supply, temperature and passives outside CI; results go to doc/verification.rst

@@ -19,9 +19,10 @@ xm4c first cascode first_low vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04
 * 26 um2 and source resistors cut the mirror's share of the offset, while its pole stays near 80 MHz
 xm3 diode_low diode diode_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xm4 first_low diode first_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-* about 6 kohm, 0.12 V at tt, which halves the mirror's effective gm
-xr3 diode_source vss vss rppd w=1u l=22u b=0
-xr4 first_source vss vss rppd w=1u l=22u b=0
+* about 4.4 kohm, 0.09 V at tt: enough to cut the mirror's effective gm, and low enough that xm6
+* can run at a lower overdrive and keep its gain at 0.25 V and 125 C (doc/attempts/full_scale_drift_6.rst)
+xr3 diode_source vss vss rppd w=1u l=16u b=0
+xr4 first_source vss vss rppd w=1u l=16u b=0
 
 * cascode gate
 * a quarter-size replica of the cascode plus a resistor, so the mirror's headroom is set by I*R
@@ -33,15 +34,17 @@ xrb cascode cascode_foot vss rppd w=0.5u l=130u b=0
 xmd cascode_foot cascode_foot vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage
-* sized so that its gate sits at the mirror's diode voltage at tt, which keeps the systematic offset small
-xm6 o first vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* sized so that its gate sits at the mirror's diode voltage at tt, which keeps the systematic offset small;
+* 36 um keeps it saturated at 0.25 V out at 125 C (24 um lost 80 % of the gain there)
+xm6 o first vss vss sg13_lv_nmos w=36u l=1u ng=9 as=8.16p ad=6.84p ps=51.6u pd=39.52u
 * nine times the bias output diode, 180 uA at tt
 xm7 o pb vdd vdd sg13_lv_pmos w=216u l=0.5u ng=54 as=42.24p ad=41.04p ps=245.1u pd=236.5u
 
 * miller compensation
 * the zero sits near 60 MHz, close to the crossover, and buys back the mirror pole's phase
 xrz first comp vss rppd w=1u l=18u b=0
-* 0.66 pF, GBW about 50 MHz at the slow corners
-xcc comp o cap_cmim w=21u l=21u
+* 0.72 pF, GBW about 45 MHz at the slow corners; more than 0.66 pF for the wider xm6, whose larger
+* gm moves the zero down and raised the crossover at ff_cold
+xcc comp o cap_cmim w=22u l=22u
 
 .ends wincyc_amp

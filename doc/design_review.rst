@@ -160,5 +160,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 30
      - The bench's supply is ideal, so no run shows the logic's current coupling into the amplifier.
      - minor
-     - A whole-circuit bench with a supply impedance is to follow once the rows are met; it is not built yet.
-     - not built (signoff/pending)
+     - The supply bench feeds vdd through 1 nH and 2 ohm (a bond wire and the supply grid) with 20 pF at the pin, and prints the ripple at the pin and two held outputs beside the supply current.
+     - supply bench (``vdd_ripple_mv``, ``v_m128``, ``v_p64``)

@@ -1,7 +1,12 @@
 Verification
 ============
 
-Every figure below comes from the schematic of each block, simulated in ngspice with the kit's models, junction areas on every device and estimated plate and wire loads. Nothing is drawn or extracted yet, and the error model is not built, so no figure comes from a layout or from the model. The sequencer runs inside ngspice through d_cosim and Verilator in every whole-circuit bench.
+Every bench runs in ngspice with the kit's models through ``signoff``. wincyc_core and wincyc_amp
+are drawn (layout/draw.py) and every bench that contains them simulates their extracted netlists
+(capacitance extraction, ``parasitics = "c"``); wincyc_bias, wincyc_hold and wincyc_phases are
+schematics with junction areas on every device and estimated wire loads. The sequencer runs inside
+ngspice through d_cosim and Verilator in every whole-circuit bench. The error model is not built,
+so no figure here comes from a model.
 
 Corners
 -------
@@ -35,10 +40,18 @@ Corners
      - -40 C
      - best case
 
+The row ``stability_fast_hot_low_supply`` moves ff_cold to 125 C and 1.08 V, a crossing that once
+stopped short of the margin (doc/failures.rst).
+
 Whole-circuit benches
 ---------------------
 
-The whole-circuit decks are written by ``make benches`` from wincyc/benches.py and share one fixture. The supply ramps from zero over 50 ns and the runs start with ``uic``, because the summing node, the floating plates and the phase latches have no DC solution. Each reference pin is fed through 200 ohm with 20 pF at the pin, and clk, rst_n, load and every code bit come from a source with 1 ns edges through 100 ohm. vout carries the regulator's 1 pF. The clock runs for two cycles while rst_n is low, so the phase latches hold known levels before the first conversion.
+Each deck is a plain ngspice deck in benches/ with PULSE clocks. The supply ramps from zero over
+50 ns and the runs start with ``uic``. Each reference pin is fed through 200 ohm with 20 pF at the
+pin; clk, rst_n, load and the code bits come from sources with 1 ns edges through 100 ohm, and
+load and code change 25 ns away from any clock edge. vout carries the regulator's 1 pF. Only the
+drift bench writes its decks, at run time (wincyc/drift.py), one for each point of supply and
+temperature.
 
 .. list-table::
    :header-rows: 1
@@ -47,11 +60,11 @@ The whole-circuit decks are written by ``make benches`` from wincyc/benches.py a
      - Stimulus
      - Figures
    * - codes
-     - 16 codes back to back at 10 MHz, each held output read just before the next hold gate closes
+     - 16 codes back to back at 10 MHz, each held output read 20 ns before the next hold gate closes
      - ``max_error_lsb`` from the line through -255 and +255, ``gain_error_lsb``, ``offset_mv``, ``mirror_error_lsb``
    * - settle
-     - -255, +255, -255, +128, +255, -128 at 10 MHz, then +255, -255, +128, -128 at 2.5 MHz as references
-     - ``error_lsb``, the largest distance from the reference over the whole hold interval, and ``lowest_summing_node_v``
+     - -255, +255, -255, +128, +255, -128 at 10 MHz, -128 once more at 10 MHz, then +255, -255, +128, -128 at 5 MHz as references
+     - ``error_lsb``, the largest distance from the reference over each step's whole hold interval from 1.0 us to 2 ns before the next closing; ``tracking_lsb`` on the -255 to +255 step as the gate opens; ``hold_open_ns``
    * - settle_fast
      - the same steps at 20 MHz
      - ``error_lsb`` (stretch row)
@@ -59,22 +72,31 @@ The whole-circuit decks are written by ``make benches`` from wincyc/benches.py a
      - one conversion of +0, 30 mismatch samples at tt
      - ``zero_offset_mv``
    * - drift
-     - +255, -255 and +0 at 1.08 and 1.32 V, -40 and 125 C, and at 1.2 V, 27 C, on the corner's process
-     - ``full_scale_drift_lsb``, ``zero_drift_lsb``
+     - +0, +255, +0, -255 at 1.08 and 1.32 V, -40 and 125 C, and at 1.2 V, 27 C, on the corner's process, so no step exceeds half scale
+     - ``full_scale_drift_lsb``, ``zero_drift_lsb``; each point's mean supply, supply current and held outputs
    * - supply
-     - five conversions, current averaged over three whole ones
-     - ``idd_ua``
+     - +255, -128, +64, -255, vdd through 1 nH and 2 ohm with 20 pF at the pin
+     - ``idd_ua`` over three whole conversions, ``vdd_ripple_mv`` and two held outputs
    * - injection
      - one conversion of +0, amplifier output read after each bit cycle
      - ``injection_per_cycle_mv``
    * - refresh
-     - one load of -255, then 4 us of refreshes with load low, at ss_hot
-     - ``refresh_error_lsb``
-   * - phase_order_0ns, phase_order_5ns
-     - a conversion of -173 and one of +86 with the sequencer's output delay at 1 ps (its floor) and at 5 ns
-     - ``early_edges``
+     - one load of -255, then four refreshes with load low, at ss_hot
+     - ``refresh_error_lsb``, and the pedestal of each refresh
+   * - reset_hold
+     - -255, +255, -255, +255, rst_n low from 4.43 to 4.85 us, inside the last tracking window
+     - ``hold_after_reset_lsb`` (the interrupted hold completes), ``zero_after_reset_mv`` (the +0 after the reset)
 
-The codes and settle figures give no value unless vout(+255) - vout(-255) is positive and within 1 % of 597.7 mV, so a wrong span or a stuck output cannot pass.
+The codes and settle figures give no value unless vout(+255) - vout(-255) is positive and within
+1 % of 597.7 mV, so a wrong span or a stuck output cannot pass. The settle bench loads its last
+10 MHz step twice so that the step's hold interval ends as a 10 MHz one does; the slower reference
+clock would otherwise stretch it to 1.8 us, where the held output's leakage at 125 C (0.3 to
+0.6 mV/us at ss_hot) and not its settling sets the figure (doc/failures.rst).
+
+The specification sets the supply current at typical, and the supply row runs at tt only. The
+drift bench's points print the current at the ends of supply and temperature: 223 to 386 uA on the
+typical process, 193 to 340 uA on the slow one and 262 to 445 uA on the fast one, whose 1.32 V,
+125 C point is over 400 uA (the bias is constant-gm, so its current rises with temperature).
 
 Block benches
 -------------
@@ -86,74 +108,99 @@ Block benches
      - Circuit
      - Figures
    * - stability
-     - amplifier with the real core and hold cell in the reset, phase 1, phase 2 and hold configurations, loop broken at the inverting input
-     - ``phase_margin_deg``, the smallest of the four
+     - bias, amplifier, the real core and hold cell in the reset, phase 1, phase 2 and hold configurations, loop broken at the inverting input through 1 TH
+     - ``phase_margin_deg``, the smallest of the four, with ``bias_current_ua``, ``output_low_v`` and ``output_high_v`` at the operating point
    * - startup
      - bias and amplifier, from a 10 us supply ramp and from the zero-current state at full supply
-     - ``time_us``, the longer of the two
+     - ``time_us``, the longer of the two, counted to the corner's own settled current
    * - amp_offset
      - amplifier alone, 30 mismatch samples
      - ``vos_mv``
    * - step
-     - amplifier and core driven through one phase-2 step at the slow corners
-     - ``eta``
+     - amplifier and core through one phase-2 step at the slow corners; an inverting stage driving the closed hold gate for the rates
+     - ``eta``, the unsettled fraction at the end of phase 2; ``slew_v_per_us``
    * - phases
-     - wincyc_phases alone, with the enables moved 0 to 5 ns after each clock edge
-     - gaps, early lead, hold lead, glitches and order errors (no row; its .control measurement has no test in the repository yet)
+     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay
+     - ``order_faults`` (wincyc/phase_order.py), ``hold_open_ns``, ``hold_open_min_ns``
+   * - pedestal
+     - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V, two hold cycles
+     - ``pedestal_mv``, ``refresh_spike_mv``
+   * - core_ratio (wincyc_core configuration)
+     - extracted core alone, charge moved in phase 1 and phase 2
+     - ``cx_cy_error_pct``
+   * - amp_margin (wincyc_amp configuration)
+     - extracted amplifier with an ideal 20 uA bias diode and the hold load, reset and hold configurations
+     - ``phase_margin_deg``
+   * - layout_rules (both drawn configurations)
+     - the GDS, read by layout/rules.py
+     - ``violations`` of the substrate-tie distance (LU.b) and the wide-metal spacing rules
 
-Simulator settings
-------------------
+The step bench's ``slew_v_per_us`` is the rate between 20 % and 80 % of a 0.5 V swing at the
+amplifier's output while it drives the closed hold gate. It reads 22 to 28 V/us at ss_cold and
+ss_hot, under the plan's 40 V/us. At the 3 kohm and 3 pF of the gate and its load the time
+between 20 % and 80 % of a linear settling is about 12 ns, so the figure mixes slewing with the
+hold path's own settling and is not a slew rate alone. The rate budget serves the hold's tracking,
+and ``tracking_lsb`` is met at ss_cold and ss_hot with a margin of four or more.
 
-Every run uses one thread, trapezoidal integration at ``reltol=1e-4``, and ``set xtrtol=7`` so that the d_cosim instance does not cut the truncation tolerance for the whole circuit. doc/failures.rst gives the runs behind this choice.
+Crossing runs
+-------------
 
-Run record
-----------
+``make crossing`` runs each block's shortest bench at the crossings of crossing/wincyc_crossing.toml:
+ss_cold (slow and cold), ff_hot_low (fast process, 125 C, 1.08 V), ss_cold_fast_passives and
+ff_cold_slow_passives (passives at the extreme opposite to the transistors). They are outside CI.
 
-The whole of ``.ci/run`` ran once on a clean clone of this repository on 2026-12-23, on 8 cores, and took 5357 s, of which ``signoff run`` took 5339 s. That is over the 30-minute aim. Its verdict was SIGNOFF FAIL, because the rows codes (no value at ff_cold) and full_scale_drift missed without a pending row at that time; signoff/pending now lists both, with every other miss of that run, and nothing else was changed in the circuits, benches or configuration after it. Parts of the run shared the machine with single ngspice runs of the investigations in doc/failures.rst.
-
-The table gives the CPU time of each finished transient run, from ngspice's own analysis time, as read by ``python3 -m wincyc.cpu``. Runs that ngspice stopped (codes and settle at ff_cold) are left out. Benches that the table does not list (the block benches, phase order and refresh) left no analysis time that the script could read, and were not timed.
+Results of ``python3 scripts/crossing.py --jobs 8`` (the command of ``make crossing``) on 2026-12-24,
+extracted core and amplifier, with the design as committed on that day. The pedestal bench ran at
+its default level near 0.55 V only, and the offset bench without mismatch.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Finished runs
-     - CPU s
-     - Simulated us
-     - CPU s per us
-   * - codes
-     - 3
-     - 5103
-     - 49.8
-     - 102.5
-   * - drift
-     - 20
-     - 7698
-     - 72.0
-     - 106.9
-   * - injection
-     - 4
-     - 531
-     - 5.6
-     - 94.9
-   * - offset
-     - 30
-     - 4382
-     - 42.0
-     - 104.3
-   * - settle
-     - 3
-     - 7402
-     - 68.4
-     - 108.2
-   * - settle_fast
-     - 4
-     - 9866
-     - 79.0
-     - 124.9
-   * - supply
-     - 1
-     - 541
-     - 5.4
-     - 100.3
+   * - Bench (figure)
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_fast_passives
+     - ff_cold_slow_passives
+   * - startup (``time_us``, limit 2)
+     - 0.118
+     - 0.242
+     - 0.119
+     - 0.089
+   * - stability (``phase_margin_deg``, limit 60)
+     - 81.3
+     - 64.9
+     - 73.0
+     - 70.2
+   * - phases (``order_faults``, limit 0; ``hold_open_ns``, 970 to 990)
+     - 0; 987.6
+     - 0; 974.9
+     - 0; 976.3
+     - 0; 985.0
+   * - pedestal (``pedestal_mv``, limit +-0.29)
+     - +0.23
+     - +0.12
+     - **+0.40**
+     - +0.02
+   * - offset (``zero_offset_mv``, limit +-10)
+     - -0.14
+     - -0.73
+     - +0.07
+     - -0.68
 
+Every block works at every crossing. One figure misses its limit: the pedestal at
+ss_cold_fast_passives, +0.40 mV against +-0.29 mV (+0.23 mV at ss_cold with its own passives).
+Its cause was not isolated; the passives set the speed of the 45 kohm rppd gate drivers, and so
+how the gate's channel charge splits between o and vout. It belongs with the hold pedestal row
+that signoff/pending lists (missed at ff_cold), and is not mended yet.
+
+Simulator settings
+------------------
+
+Every run uses one thread, trapezoidal integration at ``reltol=1e-4``, and ``set xtrtol=7`` so that
+the d_cosim instance does not cut the truncation tolerance for the whole circuit. doc/failures.rst
+gives the runs behind this choice.
+
+Run record
+----------
+
+RUN_RECORD

@@ -3,48 +3,57 @@
 wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load.
 
 ```
-            vm  vmp  vsum                               vout (2 pF hold + 1 pF regulator input)
-             |   |    |                                   ^
-      +------v---v----v-------+   o   +-------------+     |
-      |  wincyc_core          |------>| wincyc_hold |-----+
-      |  Cx, Cy, Cr, switches |       +------^------+
-      +--^----------------^---+              | ph
-       s |  o             | p1 p2 p1e p2e pr pre selp selm
-      +--v----------+   +-+----------------+------+
-      |  wincyc_amp |   |  wincyc_phases         |<-- clk
-      +--^----------+   |  latches, non-overlap  |
-         | pb           +--^---------------------+
+            vm  vmp  vsum                                    vout (2 pF hold + 1 pF regulator input)
+             |   |    |                                        ^
+      +------v---v----v-------+   o   +------------------+     |
+      |  wincyc_core (drawn)  |------>| wincyc_hold      |-----+
+      |  Cx, Cy, Cr, switches |       | gate and dummies |
+      +--^----------------^---+       +--------^---------+
+       s |  o             | p1 p2 p1e p2e pr   | ph phb phd phdb
+      +--v-----------+    | pre selp selm      |
+      |  wincyc_amp  |  +-+--------------------+--+
+      |  (drawn)     |  |  wincyc_phases           |<-- clk
+      +--^-----------+  |  RC dead times, no latch |
+         | pb           +--^-----------------------+
       +--+----------+      | rst_cycle bit_cycle hold_cycle up down
-      | wincyc_bias |   +--+----------------------+
-      +-------------+   |  wincyc_seq (d_cosim)   |<-- load, code[8:0], rst_n
-                        +-------------------------+--> busy
+      | wincyc_bias |   +--+------------------------+
+      +-------------+   |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
+                        +---------------------------+--> busy
 ```
 
 ## Results
 
-Figures from the whole run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/wincyc.toml`), all on the schematic with estimated wire and plate loads. Nothing is extracted yet, and the error model is not built, so no figure comes from a layout or from the model. "no value" means that ngspice stopped with "timestep too small" at that corner (doc/failures.rst).
+Figures from the whole run of `.ci/run` on a clean clone on 2026-12-24 (`signoff run` of each configuration in signoff/). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. The error model is not built, so no figure comes from a model. doc/verification.rst describes the benches and gives the CPU time of each.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 16 codes, distance from the endpoint line | 2 LSB | 0.146 | 0.174 | 0.193 | no value | met at three corners |
-| settling error 1.0 us after load | 0.5 LSB | 2.51 | 3.11 | 1.95 | no value | missed, hold-gate opening spike |
-| offset at code zero, mean and 3 sigma, 30 samples | +-10 mV | -3.61 to +3.42 | | | | met |
+| 16 codes, distance from the endpoint line | 2 LSB | 0.253 | 0.183 | 0.390 | 0.399 | met |
+| offset of that line (own row) | +-10 mV | -0.02 | +0.30 | +0.12 | -0.14 | met |
+| settling error over the hold interval from 1.0 us | 0.5 LSB | 0.093 | 0.324 | 0.327 | 0.319 | met |
+| hold tracking of a -255 to +255 step (own row) | 0.25 LSB | | 0.017 | 0.003 | | met |
+| offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.21 to +2.75 | | | | met |
 | supply current while converting | 400 uA | 294 | | | | met |
-| phase margin, worst configuration | 60 deg | 68.4 | 68.5 | 71.1 | 64.8 | met |
+| phase margin, worst of four configurations | 60 deg | 72.3 | 76.9 | 81.3 | 65.3 | met; 64.9 at ff_cold moved to 125 C and 1.08 V |
 | bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.10 | met |
-| full-scale drift over supply and temperature | 1.5 LSB | 1.88 | 1.56 | 1.56 | 3.11 | missed |
-| zero drift over supply and temperature | 1.5 LSB | 0.62 | 0.57 | 0.57 | 0.75 | met |
+| full-scale drift over supply and temperature | 1.5 LSB | 1.07 | 0.94 | | 1.49 | met, at ff_cold by 0.01 LSB |
+| zero drift over supply and temperature | 1.5 LSB | 0.11 | 0.22 | | 0.20 | met |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
-| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.22 | 4.23 | 6.05 | 3.56 | missed, gates nothing |
-| amplifier input offset, sigma over 30 samples (own row) | 0.9 mV | 0.58 | | | | met |
-| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.9e-4 | 1.3e-4 | | met |
-| injection per bit cycle at code zero (own row) | +-0.5 mV | -0.047 | 0.212 | 0.051 | -0.187 | met |
-| early select, hold or reset edges, sequencer delay 1 ps and 5 ns (own rows) | 0 | 0 | 0 | 0 | 0 | met |
-| held output over four refreshes (own row) | 0.5 LSB | | 2.10 | | | missed |
-| INL, DNL, noise, model agreement | 1, 0.5 LSB, 0.4 mV, 0.5 LSB | | | | | model not built |
-| sequencer slack and routing | 0 | | | | | flow not built |
+| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.08 | | 10.74 | | missed, gates nothing |
+| amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.54 | | | | met |
+| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.6e-4 | 2.7e-4 | | met |
+| injection per bit cycle at code zero (own row) | +-0.5 mV | -0.14 | -0.02 | -0.004 | -0.23 | met |
+| phase-order faults of the generator alone, sequencer delay 0 and 5 ns (own row) | 0 | 0 | 0 | 0 | 0 | met |
+| hold gate opening after the load edge (own rows) | 970 to 990 ns | 980.0 | 987.4 | 987.6 | 974.0 | met |
+| hold pedestal at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.16 to +0.17 | +0.10 to +0.28 | +0.12 to +0.28 | -0.54 to +0.07 | missed at ff_cold, pending |
+| held output over four refreshes (own row) | 0.5 LSB | | 1.38 | | | missed, pending |
+| rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.07, 0.86 | | | | met |
+| Cx/Cy ratio error of the extracted core (wincyc_core) | 0.2 % | 0.008 to 0.034 over tt, ss_hot, ff_cold | | | | met |
+| phase margin of the extracted amplifier with an ideal bias (wincyc_amp) | 60 deg | 65.3 to 74.2 over tt, ss_hot, ff_cold | | | | met |
+| DRC, LVS and own layout rules of wincyc_core and wincyc_amp | 0 | 0 | | | | met |
+| INL, DNL, noise, model agreement | 1, 0.5 LSB, 0.4 mV, 0.5 LSB | | | | | model not built, pending |
+| sequencer slack and routing | 0 | | | | | flow not built, pending |
 
-signoff/pending lists every row above that is not met, with its reason.
+signoff/pending lists every row above that is not met or not built, with its reason; doc/attempts/ keeps the attempts at each missed row.
 
 ## Set-up and use
 
@@ -60,10 +69,12 @@ A fresh machine of this project's kind (Debian with the kit, ngspice, Verilator,
 | Path | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level wincyc.spice |
+| layout/ | the klayout.db script that draws wincyc_core and wincyc_amp, their picture script and the layout rule script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and reset test |
-| benches/ | ngspice decks, most written by `make benches` from wincyc/benches.py |
+| benches/ | plain ngspice decks; the drift bench writes its decks at run time from wincyc/benches.py |
 | wincyc/ | stimulus, measurement and bench scripts in Python |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, planted faults in tests/faults/ |
-| doc/ | datasheet, verification record, design review, failures |
+| signoff/ | the sign-off configurations (the whole converter, and the drawn core and amplifier), the locked limits and the pending list |
+| crossing/, scripts/crossing.py | the crossing runs of `make crossing`, outside CI |
+| tests/ | pytest tests, planted faults in tests/faults/, test inputs in tests/cases/ |
+| doc/ | verification record, design review, failures, attempts at missed limits, layout pictures |
