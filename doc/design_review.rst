@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 5
      - A constant-gm bias halves its current at ss_cold, so GBW and slew fall short there and settling adds DNL.
      - serious
-     - GBW and slew are held at both slow corners, and the bias devices sit at the input pair's inversion level.
-     - stability bench at every corner, step bench at ss_cold (``eta``)
+     - The bias devices sit at the input pair's inversion level, and GBW holds at both slow corners (phase-2 residual 1.6e-4 and 2.7e-4 against 8e-4). The step bench's 20 to 80 % rate into the closed hold gate reads 23 to 26 V/us there, under the plan's 40 V/us; that figure includes the hold path's own settling, and the tracking it serves is met at ss_cold and ss_hot (doc/verification.rst).
+     - stability bench at every corner, step bench at ss_cold and ss_hot (``eta``, ``slew_v_per_us``), settle bench ``tracking_lsb``
    * - 6
      - The start-up threshold of half the typical current lies above the settled current at ss_cold, and a branch that never releases goes unseen.
      - serious
@@ -105,12 +105,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 19
      - A series resistor after the hold would cost tracking time and still pass the pedestal that each refresh removes and restores.
      - serious
-     - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels.
+     - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels. The refresh row (1.38 LSB at ss_hot) and the pedestal at ff_cold and 0.25 V (-0.54 mV) stay unmet, listed in signoff/pending with their attempts in doc/attempts/.
      - refresh bench at ss_hot (``refresh_error_lsb``); pedestal bench at 0.25, 0.55 and 0.85 V (``pedestal_mv``, ``refresh_spike_mv``)
    * - 20
      - The bench list at the first cut's cost comes to about 1.65 times the CI budget.
      - serious
-     - The phase generator has no latches and no delay cells (rppd and cap_cmim stages set its dead times and hold delay), the bridges drive the generator and the pins directly, and phase order is judged on the generator alone. The whole circuit runs at about 15 CPU s per simulated microsecond.
+     - The phase generator has no latches and no delay cells (rppd and cap_cmim stages set its dead times and hold delay), the bridges drive the generator and the pins directly, and phase order is judged on the generator alone. The whole run of CI on a clean clone took 1138 s on 8 cores, with 7257 CPU s in its benches.
      - CPU table of the full run in doc/verification.rst
    * - 21
      - rst_n falling inside the hold window cleared the hold enable through a transparent latch and left a partial output.
@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 27
      - Latches, gates, drivers and enable buffers of the first generator alone would hold the whole circuit near 60 CPU s per microsecond.
      - serious
-     - The generator has about 100 MOS without latches or buffers, and the whole circuit measured 13 to 19 CPU s per simulated microsecond.
+     - The generator has about 100 MOS without latches or buffers, and the whole circuit measured 19 to 24 CPU s per simulated microsecond in the whole run of CI.
      - CPU table per bench and corner
    * - 28
      - Offset and drift on an analog path with bench-made phases would miss how the generator's timing moves with supply and temperature.

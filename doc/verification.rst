@@ -203,4 +203,144 @@ gives the runs behind this choice.
 Run record
 ----------
 
-RUN_RECORD
+The whole of ``.ci/run`` ran once on a clean clone of this repository on 2026-12-24, on 8 cores
+with an empty HOME, and ended with exit status 0 after 1138 s: ``signoff run`` took 1083 s on
+signoff/wincyc.toml (SIGNOFF OPEN: every failing item is on the pending list), 6 s on
+signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the build and
+the tests took the rest. Its figures are the README's table of results. A whole ``signoff run`` of
+the working tree just before it gave the same figures to the last digit.
+
+The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
+analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
+microsecond at each corner. Runs whose log gives no analysis time (the block benches with a
+``.control`` section that prints none) are timed from the start to the end of their log and
+marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Runs
+     - CPU s
+   * - amp_offset
+     - n/a
+     -
+     -
+     -
+     - 30
+     - 21*
+   * - codes
+     - 22.5
+     - 20.8
+     - 21.6
+     - 23.8
+     - 4
+     - 1543
+   * - drift
+     - 21.8
+     - 22.4
+     -
+     - 22.6
+     - 15
+     - 1799
+   * - injection
+     - 20.9
+     - 19.3
+     - 19.4
+     - 21.6
+     - 4
+     - 110
+   * - offset
+     - 22.4
+     -
+     -
+     -
+     - 30
+     - 956
+   * - pedestal
+     - 20.1*
+     - 19.2*
+     - 19.8*
+     - 24.0*
+     - 12
+     - 411*
+   * - phases
+     - 14.8*
+     - 12.1*
+     - 11.7*
+     - 12.8*
+     - 8
+     - 252*
+   * - refresh
+     -
+     - 19.3
+     -
+     -
+     - 1
+     - 107
+   * - reset_hold
+     - 21.8
+     -
+     -
+     -
+     - 1
+     - 134
+   * - settle
+     - 19.2
+     - 17.2
+     - 17.9
+     - 19.3
+     - 4
+     - 1150
+   * - settle_fast
+     - 22.2
+     -
+     - 22.0
+     -
+     - 2
+     - 535
+   * - stability
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - 5
+     - 11*
+   * - startup
+     - 0.4*
+     - 0.4*
+     - 0.5*
+     - 0.4*
+     - 4
+     - 33*
+   * - step
+     -
+     - 34.1*
+     - 38.6*
+     -
+     - 2
+     - 51*
+   * - supply
+     - 32.2
+     -
+     -
+     -
+     - 1
+     - 145
+   * - total
+     - 19.1*
+     - 15.9*
+     - 14.8*
+     - 16.9*
+     - 123
+     - 7257
+
+The spec check took 1073 s of wall time and its runs 7257 CPU s. The set-up, build and tests
+(39 s of wall time) and the two drawn blocks' configurations (16 s) were not timed in CPU seconds. The
+whole circuit costs 19 to 24 CPU s per simulated microsecond (codes, settle, drift, offset,
+injection, refresh, reset_hold), under the 45 of the plan's Simulation cost section. Not timed,
+with no ngspice deck in their runs: sequencer and sequencer_reset (Icarus).
