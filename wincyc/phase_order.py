@@ -4,55 +4,22 @@ import os
 import sys
 from pathlib import Path
 
+from .measure import MeasurementError, edges, read_table
+
 COLUMNS = ["clk", "p1e", "p1", "p2e", "p2", "pre", "pr", "selp", "selm", "ph"]
 WINDOW = 10e-9
 HOLD_CYCLE_START = 900e-9
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_waves(path):
     """Columns of ngspice's wrdata with wr_singlescale: time, then one column a probe."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    times, waves = [], {name: [] for name in COLUMNS}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(COLUMNS) + 1:
-            raise MeasurementError(f"{path}:{number}: {len(values)} numbers, expected {len(COLUMNS) + 1}")
-        if times and values[0] < times[-1]:
-            raise MeasurementError(f"{path}:{number}: time runs backwards")
-        times.append(values[0])
-        for name, value in zip(COLUMNS, values[1:]):
-            waves[name].append(value)
-    if len(times) < 2:
-        raise MeasurementError(f"{path} holds no waveform")
-    return times, waves
-
-
-def crossings(times, values, threshold, rising):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1] - threshold, values[index] - threshold
-        if (before < 0 <= after) if rising else (before >= 0 > after):
-            share = before / (before - after)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
+    rows = read_table(path, len(COLUMNS))
+    return [row[0] for row in rows], {name: [row[1 + index] for row in rows] for index, name in enumerate(COLUMNS)}
 
 
 def high_intervals(times, values, threshold):
-    rises = crossings(times, values, threshold, True)
-    falls = crossings(times, values, threshold, False)
+    rises = edges(times, values, threshold, True)
+    falls = edges(times, values, threshold, False)
     if values[0] >= threshold:
         rises = [times[0]] + rises
     intervals = []
@@ -85,8 +52,8 @@ def figures(times, waves):
     threshold = max(max(wave) for wave in waves.values()) / 2
     if threshold < 0.3:
         raise MeasurementError("the phases never reach a logic high")
-    rise = {name: crossings(times, wave, threshold, True) for name, wave in waves.items()}
-    fall = {name: crossings(times, wave, threshold, False) for name, wave in waves.items()}
+    rise = {name: edges(times, wave, threshold, True) for name, wave in waves.items()}
+    fall = {name: edges(times, wave, threshold, False) for name, wave in waves.items()}
     for name, least in (("p1e", 10), ("p2e", 8), ("pre", 2), ("ph", 1), ("clk", 10)):
         if len(fall[name]) < least:
             raise MeasurementError(f"only {len(fall[name])} falling edges of {name}")
