@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import measure
 from .benches import DRIFT_CODES, drift_deck
-from .levels import LSB, label
+from .levels import LSB, label, tag
 
 POINTS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125), (1.2, 27)]
 # the first +0 only brings vout to VM, so that no later step exceeds half scale
@@ -79,7 +79,7 @@ def main():
             print(f"vdd_{point}_v = {vdd_mean:.4f}")
             print(f"idd_{point}_ua = {idd:.2f}")
             for code, value in held.items():
-                print(f"held_{point}_{label(*code).replace('+', 'p').replace('-', 'm')}_v = {value:.5f}")
+                print(f"held_{point}_{tag(*code)}_v = {value:.5f}")
             held_by_point[(vdd, temp)] = held
         figures = spreads(held_by_point)
     except measure.MeasurementError as error:

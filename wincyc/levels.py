@@ -16,6 +16,11 @@ def label(sign, magnitude):
     return ("-" if sign else "+") + str(magnitude)
 
 
+def tag(sign, magnitude):
+    """The label as it stands in a figure's name: p12 for +12, m0 for -0."""
+    return label(sign, magnitude).replace("+", "p").replace("-", "m")
+
+
 def parse_label(text):
     """'+12' or '-0' as (sign, magnitude)."""
     if len(text) < 2 or text[0] not in "+-" or not text[1:].isdigit():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import measure
 from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
-from .levels import LSB, VM, label
+from .levels import LSB, VM, label, tag as level_tag
 
 # vout is read this long before the hold gate opens, and this long after it opened for the held value
 BEFORE_OPENING = 1e-9
@@ -39,7 +39,7 @@ class Waves:
 
 
 def tag(code):
-    return label(*code).replace("+", "p").replace("-", "m")
+    return level_tag(*code)
 
 
 def run_log(folder):
