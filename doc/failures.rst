@@ -58,17 +58,27 @@ With the gate opening 30 ns after the hold cycle's falling edge, the opening spi
 Held output droops at 125 C
 ---------------------------
 
-The settle bench at ss_hot missed its row by 0.005 LSB (0.505 LSB, extracted core and amplifier) on its last 10 MHz step, to -128. The bench then slowed its clock to 5 MHz for the references, which stretched that step's hold interval to 1.8 us, and vout rose at a steady 0.33 mV/us through it. A hold-alone run at ss_hot with vout at 0.40 V gave 0.57 to 0.68 mV/us whatever the level of o, and a split of the currents gave 0.52 nA from the n-well of each PMOS (the gate and its dummy) into its p+ diffusion on vout, the same for both although their areas differ: it follows the diffusion edge along the gate, 8 um for each. The NMOS leak 2 pA. At 10 MHz the interval is 0.9 us, so the droop stays under 0.6 mV there; the refresh row at ss_hot and the drift bench's 125 C points see it. The settle bench now loads its last step once more at the fast rate, so each measured interval is one at the rate of its step, and the repeat itself is not measured. The leakage itself is not cut yet: a smaller PMOS gate would slow the tracking at the top of the range, and a dummy with less edge along its gate would cancel less overlap charge.
+The settle bench at ss_hot missed its row by 0.005 LSB (0.505 LSB, extracted core and amplifier) on its last 10 MHz step, to -128. The bench then slowed its clock to 5 MHz for the references, which stretched that step's hold interval to 1.8 us, and vout rose at a steady 0.33 mV/us through it. A hold-alone ngspice run of the schematic at ss_hot, with vout starting at 0.40 V and o held by a source (the deck was not kept), gave 0.57 to 0.68 mV/us whatever the level of o, and a split of the currents gave 0.52 nA from the n-well of each PMOS (the gate and its dummy) into its p+ diffusion on vout, the same for both although their areas differ: it follows the diffusion edge along the gate, 8 um for each. The NMOS leak 2 pA. At 10 MHz the interval is 0.9 us, so the droop stays under 0.6 mV there; the refresh row at ss_hot and the drift bench's 125 C points see it. The settle bench now loads its last step once more at the fast rate, so each measured interval is one at the rate of its step, and the repeat itself is not measured. The leakage itself is not cut yet: a smaller PMOS gate would slow the tracking at the top of the range, and a dummy with less edge along its gate would cancel less overlap charge.
 
 Amplifier gain lost at the bottom of the range at 125 C
 -------------------------------------------------------
 
 The held -255 rose by 2 to 3.6 mV from -40 to 125 C on the drift bench (1.90, 1.54 and 3.08 LSB
-at tt, ss_hot and ff_cold), while +255 moved by 0.1 to 0.4 mV. A DC sweep of bias and amplifier
-alone gave an open-loop gain of 1942 at 0.25 V out at -40 C and 152 at 125 C, against 700 to 900
+at tt, ss_hot and ff_cold, ``signoff sim`` with the core and amplifier extracted), while +255 moved by 0.1 to 0.4 mV. A DC sweep of the bias and amplifier schematics
+alone (an ngspice deck that was not kept) gave an open-loop gain of 1942 at 0.25 V out at -40 C and 152 at 125 C, against 700 to 900
 elsewhere at 125 C: the bias is constant-gm, so its current and the output NMOS's overdrive rise
 with temperature, and at 0.25 V out that device left saturation. Widening it alone broke the
 match between its gate and the mirror's diode voltage and moved every code by 1.5 to 3 mV. The
 mirror's source resistors now drop 0.09 V in place of 0.12 V, the output NMOS is 36 um in place of
 24 um so that its gate still sits at the diode voltage, and the Miller capacitor is 0.72 pF: the
-drift is 1.07, 0.94 and 1.49 LSB (doc/attempts/full_scale_drift_4.rst to _6.rst).
+drift is 1.07, 0.94 and 1.49 LSB in the whole run of CI on a clean clone on 2026-12-24, core and
+amplifier extracted (doc/attempts/full_scale_drift_4.rst to _6.rst).
+
+Step bench out of step with the hold's ports
+--------------------------------------------
+
+When the hold gained its dummy gate inputs ``phd`` and ``phdb``, the step bench still instanced
+wincyc_hold with the old ports, and its runs stopped in ngspice with "Too few parameters for
+subcircuit type wincyc_hold" (a whole ``signoff run`` of the working tree, 2026-12-24), so the
+phase2_residual row had no value. The bench now drives the dummies as the generator would: on
+while the gate is open in the core fixture, off while it is closed in the rate fixture.
