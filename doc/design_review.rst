@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 20
      - The bench list at the first cut's cost comes to about 1.65 times the CI budget.
      - serious
-     - The phase generator has no latches and no delay cells (rppd and cap_cmim stages set its dead times and hold delay), the bridges drive the generator and the pins directly, and phase order is judged on the generator alone. The whole run of CI on a clean clone took 1138 s on 8 cores, with 7257 CPU s in its benches.
+     - The phase generator has no latches and no delay cells (rppd and cap_cmim stages set its dead times and hold delay), the bridges drive the generator and the pins directly, and phase order is judged on the generator alone. The whole run of CI on a clean clone took 1175 s on 8 cores, with 7659 CPU s in its benches.
      - CPU table of the full run in doc/verification.rst
    * - 21
      - rst_n falling inside the hold window cleared the hold enable through a transparent latch and left a partial output.
@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 27
      - Latches, gates, drivers and enable buffers of the first generator alone would hold the whole circuit near 60 CPU s per microsecond.
      - serious
-     - The generator has about 100 MOS without latches or buffers, and the whole circuit measured 19 to 24 CPU s per simulated microsecond in the whole run of CI.
+     - The generator has about 100 MOS without latches or buffers, and the whole circuit measured 18 to 26 CPU s per simulated microsecond in the whole run of CI.
      - CPU table per bench and corner
    * - 28
      - Offset and drift on an analog path with bench-made phases would miss how the generator's timing moves with supply and temperature.

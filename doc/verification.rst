@@ -203,12 +203,13 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran once on a clean clone of this repository on 2026-12-24, on 8 cores
-with an empty HOME, and ended with exit status 0 after 1138 s: ``signoff run`` took 1083 s on
-signoff/wincyc.toml (SIGNOFF OPEN: every failing item is on the pending list), 6 s on
-signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the build and
-the tests took the rest. Its figures are the README's table of results. A whole ``signoff run`` of
-the working tree just before it gave the same figures to the last digit.
+The whole of ``.ci/run`` ran on a clean clone of this repository on 2026-12-24, on 8 cores with an
+empty HOME and a copy of the shared folder beside it, and ended with exit status 0 after 1175 s:
+``signoff run`` took 1117 s on signoff/wincyc.toml (SIGNOFF OPEN: every failing item is on the
+pending list), 6 s on signoff/wincyc_amp.toml and 8 s on signoff/wincyc_core.toml (both SIGNOFF
+PASS); the set-up, build and tests took the rest. Its figures are the README's table of results. An
+earlier run of the same circuits and benches, before two changes to the measurement code that
+share helpers and leave every figure as it was, gave the same figures to the last digit (1138 s).
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
@@ -234,113 +235,113 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - 30
      - 21*
    * - codes
-     - 22.5
-     - 20.8
-     - 21.6
-     - 23.8
-     - 4
-     - 1543
-   * - drift
-     - 21.8
-     - 22.4
-     -
+     - 24.3
+     - 22.0
      - 22.6
-     - 15
-     - 1799
-   * - injection
-     - 20.9
-     - 19.3
-     - 19.4
-     - 21.6
+     - 25.8
      - 4
-     - 110
+     - 1648
+   * - drift
+     - 23.1
+     - 22.8
+     -
+     - 23.0
+     - 15
+     - 1858
+   * - injection
+     - 26.0
+     - 21.8
+     - 21.3
+     - 21.3
+     - 4
+     - 123
    * - offset
-     - 22.4
+     - 23.3
      -
      -
      -
      - 30
-     - 956
+     - 992
    * - pedestal
-     - 20.1*
-     - 19.2*
+     - 22.7*
      - 19.8*
-     - 24.0*
+     - 20.4*
+     - 23.3*
      - 12
-     - 411*
+     - 426*
    * - phases
-     - 14.8*
-     - 12.1*
-     - 11.7*
-     - 12.8*
+     - 15.1*
+     - 12.3*
+     - 12.7*
+     - 16.4*
      - 8
-     - 252*
+     - 277*
    * - refresh
      -
-     - 19.3
+     - 21.1
      -
      -
      - 1
-     - 107
+     - 117
    * - reset_hold
-     - 21.8
+     - 23.1
      -
      -
      -
      - 1
-     - 134
+     - 142
    * - settle
+     - 19.9
+     - 18.2
      - 19.2
-     - 17.2
-     - 17.9
-     - 19.3
+     - 20.6
      - 4
-     - 1150
+     - 1218
    * - settle_fast
-     - 22.2
+     - 24.7
      -
-     - 22.0
+     - 23.6
      -
      - 2
-     - 535
+     - 585
    * - stability
      - n/a
      - n/a
      - n/a
      - n/a
      - 5
-     - 11*
+     - 10*
    * - startup
      - 0.4*
      - 0.4*
-     - 0.5*
      - 0.4*
+     - 0.5*
      - 4
      - 33*
    * - step
      -
-     - 34.1*
-     - 38.6*
+     - 33.3*
+     - 35.9*
      -
      - 2
-     - 51*
+     - 48*
    * - supply
-     - 32.2
+     - 35.6
      -
      -
      -
      - 1
-     - 145
+     - 160
    * - total
-     - 19.1*
-     - 15.9*
-     - 14.8*
-     - 16.9*
+     - 20.3*
+     - 16.6*
+     - 15.6*
+     - 17.8*
      - 123
-     - 7257
+     - 7659
 
-The spec check took 1073 s of wall time and its runs 7257 CPU s. The set-up, build and tests
-(39 s of wall time) and the two drawn blocks' configurations (16 s) were not timed in CPU seconds. The
-whole circuit costs 19 to 24 CPU s per simulated microsecond (codes, settle, drift, offset,
+The spec check took 1109 s of wall time and its runs 7659 CPU s. The set-up, build and tests
+(44 s of wall time) and the two drawn blocks' configurations (14 s) were not timed in CPU seconds.
+The whole circuit costs 18 to 26 CPU s per simulated microsecond (codes, settle, drift, offset,
 injection, refresh, reset_hold), under the 45 of the plan's Simulation cost section. Not timed,
 with no ngspice deck in their runs: sequencer and sequencer_reset (Icarus).
