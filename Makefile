@@ -48,3 +48,9 @@ signoff: cosim layout
 .PHONY: crossing
 crossing: cosim layout
 	$(PYTHON) scripts/crossing.py
+
+# the datasheet's curves from the last whole run of signoff/wincyc.toml, committed as PNG
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/wincyc doc

@@ -3,10 +3,13 @@
 .subckt wincyc_core vdd vss vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb
 
 * sharing capacitor cx, 4 x 250 fF, top plate on the summing side
-xcx1 xs xo cap_cmim w=12.8u l=12.8u
-xcx2 xs xo cap_cmim w=12.8u l=12.8u
-xcx3 xs xo cap_cmim w=12.8u l=12.8u
-xcx4 xs xo cap_cmim w=12.8u l=12.8u
+* 0.16 % over cy: the amplifier's finite gain and settling and the level-dependent injection make
+* each cycle halve by 0.50045 at tt and 0.50084 at ss_cold, and the longer units bring that back
+* by 0.0004 (doc/attempts/dnl_1.rst)
+xcx1 xs xo cap_cmim w=12.8u l=12.82u
+xcx2 xs xo cap_cmim w=12.8u l=12.82u
+xcx3 xs xo cap_cmim w=12.8u l=12.82u
+xcx4 xs xo cap_cmim w=12.8u l=12.82u
 
 * feedback capacitor cy
 xcy1 s y cap_cmim w=12.8u l=12.8u

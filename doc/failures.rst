@@ -82,3 +82,22 @@ wincyc_hold with the old ports, and its runs stopped in ngspice with "Too few pa
 subcircuit type wincyc_hold" (a whole ``signoff run`` of the working tree, 2026-12-24), so the
 phase2_residual row had no value. The bench now drives the dummies as the generator would: on
 while the gate is open in the core fixture, off while it is closed in the rate fixture.
+
+Model short of the transistors at full scale
+--------------------------------------------
+
+The first cut of the error model took its per-cycle offset from one conversion of +0 alone and
+its pedestal from the pedestal bench's steady output at 0.25, 0.55 and 0.85 V. Against the whole
+circuit on the 16 codes at tt (agreement bench, ``signoff sim``, core and amplifier extracted) it
+missed by 0.69 LSB at +255 and 0.64 LSB at -255, the model's span being 1.3 LSB short. A
+conversion of -255 with the amplifier output read after every bit cycle showed each cycle adding
+about 0.68 mV per volt of the level it ends at, beyond what the capacitors and the amplifier's
+input error account for, and the hold gate stepping vout by -0.8 mV as it opened after a
+conversion, against -0.16 mV on the steady pedestal bench. The model now takes c(v), a quadratic
+in the level a cycle ends at, from conversions of +0, -255 and +255, and the pedestal from the
+same conversions, as the held output 1.88 us after the load against vout just before the gate
+opens. The largest difference is 0.23 LSB. The level-dependent term acts as an error in the
+halving factor, so the model's DNL without mismatch rose from 0.03 to 0.27 LSB at tt; the whole
+circuit shows it too, as 0.21 LSB between +127 and +128 on the codes bench. The mechanism behind
+it was not isolated: a coupling of 0.65 fF from the summing-side plates to the output, read from
+the extracted core, explains about half of it.

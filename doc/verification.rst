@@ -5,8 +5,9 @@ Every bench runs in ngspice with the kit's models through ``signoff``. wincyc_co
 are drawn (layout/draw.py) and every bench that contains them simulates their extracted netlists
 (capacitance extraction, ``parasitics = "c"``); wincyc_bias, wincyc_hold and wincyc_phases are
 schematics with junction areas on every device and estimated wire loads. The sequencer runs inside
-ngspice through d_cosim and Verilator in every whole-circuit bench. The error model is not built,
-so no figure here comes from a model.
+ngspice through d_cosim and Verilator in every whole-circuit bench. INL, DNL and noise come from
+the error model (wincyc/model.py), whose parameters come from block and conversion runs at the
+same corner; every other figure is a transistor-level one.
 
 Corners
 -------
@@ -127,7 +128,7 @@ Block benches
      - ``pedestal_mv``, ``refresh_spike_mv``
    * - core_ratio (wincyc_core configuration)
      - extracted core alone, charge moved in phase 1 and phase 2
-     - ``cx_cy_error_pct``
+     - ``cx_cy_error_pct``, which holds the deliberate 0.16 % by which the Cx units are longer (doc/attempts/dnl_2.rst)
    * - amp_margin (wincyc_amp configuration)
      - extracted amplifier with an ideal 20 uA bias diode and the hold load, reset and hold configurations
      - ``phase_margin_deg``
@@ -141,6 +142,58 @@ ss_hot, under the plan's 40 V/us. At the 3 kohm and 3 pF of the gate and its loa
 between 20 % and 80 % of a linear settling is about 12 ns, so the figure mixes slewing with the
 hold path's own settling and is not a slew rate alone. The rate budget serves the hold's tracking,
 and ``tracking_lsb`` is met at ss_cold and ss_hot with a margin of four or more.
+
+Error model
+-----------
+
+The ``model`` bench (``python3 -m wincyc.model_bench model``) runs these decks at its corner
+through signoff's header and netlist, then evaluates the recursion of wincyc/model.py for all 511
+codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - benches/model/caps.sp
+     - extracted core with the amplifier's input, ac currents into s at 1 MHz in phase 1 and phase 2
+     - Cx, Cy, Cr, the summing node's whole capacitance in each phase
+   * - benches/model/amp.sp
+     - bias, amplifier, core and hold in the stability bench's configurations
+     - input error against output level from 0.23 to 0.87 V (offset and finite gain), phase-2 loop crossover, noise on s in phase 2 and on vout in the hold
+   * - benches/step.sp
+     - the step bench
+     - phase-2 residual of a 0.15 V step and the slew rate
+   * - benches/model/conversion.sp
+     - whole circuit, one conversion each of +0, -255 and +255
+     - c(v) from the amplifier output after each bit cycle, the reset's residual, the pedestal from the held output 1.88 us after the load against vout before the gate opens
+
+``inl_lsb`` and ``dnl_lsb`` are the worst over the eight corners of 3-sigma mismatch: Cx/Cy and
+Cr/(Cx + Cy) each at plus and minus 3 sigma from cap_cmim's 1 % um / sqrt(area) and the unit count,
+and the per-cycle offset moved by 3 sigma of an amplifier offset of 0.9 mV, the bound of the
+amplifier_offset row. ``noise_mv`` is an estimate: ngspice has no periodic noise analysis, so it
+adds the ``.noise`` of s in phase 2 (scaled by the share that the charge left on s keeps), the
+kT/C of Cx and Cr in every cycle, carried to the output by the halving factor, the reset's kT/C,
+and the ``.noise`` of vout with the hold gate conducting, integrated from 1 kHz to 10 GHz. The
+bench writes the INL and DNL of every code to model_codes.csv in its run folder.
+
+The ``agreement`` bench runs the same decks at tt and the codes bench's deck, and compares the
+model's held output with the whole circuit's on the 16 codes. Three of those codes (+0, -255 and
++255) are the ones whose conversions give c(v) and the pedestal, so the comparison tests the
+model chiefly at the other thirteen. The planted fault tests/faults/cx_one_unit_short.patch
+leaves one Cx unit out of the schematic and the layout alike, which LVS cannot see, and must fail
+the DNL row.
+
+Sequencer flow
+--------------
+
+scripts/sequencer_flow.py takes rtl/wincyc_seq.sv through the stock OpenROAD flow for
+ihp-sg13g2 with the inputs in flow/, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5 % derate, and reads the routed block's worst setup and hold slack at each corner
+with OpenSTA, the detailed router's violation count and the flow's power estimate. Every output
+of the sequencer must change 0 to 5 ns after its clock edge, the delays at which the phases bench
+checks the phase generator.
 
 Crossing runs
 -------------

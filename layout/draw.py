@@ -431,23 +431,32 @@ def draw_core(layout, spice):
     return block
 
 
-def unit_side(instances):
-    sizes = {(item["params"]["w"], item["params"]["l"]) for name, item in instances.items()
-             if item["model"] == "cap_cmim" and name.startswith(tuple(CORE_UNITS.values()))}
-    if len(sizes) != 1:
-        raise SystemExit(f"wincyc_core: capacitor units differ in size: {sorted(sizes)}")
-    width, length = (microns(value) for value in sizes.pop())
-    if width != length:
-        raise SystemExit("wincyc_core: capacitor units must be square")
-    return width
+def unit_sizes(instances):
+    """Width and length of each capacitor's units. Cy and Cr units are square and equal, and the
+    dummies take their size; Cx units may be a little longer, which trims the ratio."""
+    sizes = {}
+    for letter, prefix in CORE_UNITS.items():
+        found = {(item["params"]["w"], item["params"]["l"]) for name, item in instances.items()
+                 if item["model"] == "cap_cmim" and name.startswith(prefix)}
+        if len(found) != 1:
+            raise SystemExit(f"wincyc_core: units of {prefix} differ in size: {sorted(found)}")
+        sizes[letter] = tuple(microns(value) for value in found.pop())
+    width, length = sizes["Y"]
+    if width != length or sizes["R"] != sizes["Y"]:
+        raise SystemExit("wincyc_core: Cy and Cr units must be square and equal")
+    if sizes["X"][0] != width or not width <= sizes["X"][1] <= 1.01 * width:
+        raise SystemExit("wincyc_core: Cx units must have Cy's width and at most 1 % more length")
+    return sizes
 
 
 def draw_core_array(block, instances, origin_x, origin_y, bottom_buses):
     """Capacitor units in CORE_PATTERN (bottom row first), dummies tied to vss on both plates."""
     layout = block.layout
-    side = unit_side(instances)
-    pitch = snap(side + 1.2 + PLATE_SPACE)
-    unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
+    sizes = unit_sizes(instances)
+    side = sizes["Y"][0]
+    pitch = snap(max(length for _, length in sizes.values()) + 1.2 + PLATE_SPACE)
+    cells = {size: layout.create_cell("cmim", "SG13_dev", {"w": f"{size[0]:g}u", "l": f"{size[1]:g}u"})
+             for size in set(sizes.values())}
 
     units = {}
     for letter, prefix in CORE_UNITS.items():
@@ -466,6 +475,7 @@ def draw_core_array(block, instances, origin_x, origin_y, bottom_buses):
         for column, letter in enumerate(pattern):
             x = origin_x + column * pitch
             y = origin_y + row * pitch
+            unit = cells[sizes.get(letter, sizes["Y"])]
             block.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, y))))
 
     # every live unit reaches its top-plate bus straight up and its bottom-plate bus straight down,

@@ -72,9 +72,10 @@ A fresh machine of this project's kind (Debian with the kit, ngspice, Verilator,
 | layout/ | the klayout.db script that draws wincyc_core and wincyc_amp, their picture script and the layout rule script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and reset test |
-| benches/ | plain ngspice decks; the drift bench writes its decks at run time from wincyc/benches.py |
-| wincyc/ | stimulus, measurement and bench scripts in Python |
+| benches/ | plain ngspice decks; the drift bench writes its decks at run time from wincyc/benches.py; benches/model/ holds the block decks of the error model |
+| flow/, scripts/sequencer_flow.py | the sequencer's inputs to the stock OpenROAD flow, and the script that runs it and reads its slack, violations and power |
+| wincyc/ | stimulus, measurement and bench scripts in Python, and the error model (model.py, model_bench.py, linearity.py) |
 | signoff/ | the sign-off configurations (the whole converter, and the drawn core and amplifier), the locked limits and the pending list |
 | crossing/, scripts/crossing.py | the crossing runs of `make crossing`, outside CI |
 | tests/ | pytest tests, planted faults in tests/faults/, test inputs in tests/cases/ |
-| doc/ | verification record, design review, failures, attempts at missed limits, layout pictures |
+| doc/ | datasheet, verification record, design review, failures, attempts at missed limits, pictures |
