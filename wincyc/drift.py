@@ -2,27 +2,17 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import measure
 from .benches import DRIFT_CODES, drift_deck
 from .levels import LSB, label, tag
+from .ngspice import print_figures, run_deck, top_level
 
 POINTS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125), (1.2, 27)]
 # the first +0 only brings vout to VM, so that no later step exceeds half scale
 MEASURED = [1, 2, 3]
-FAILED = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|\bfailed\b"
-
-
-def top_level(root):
-    """The top-level subcircuit without its includes, whose blocks come from signoff's netlist."""
-    text = (Path(root) / "design" / "wincyc.spice").read_text()
-    text = re.sub(r"(?im)^\.include .*$", "", text)
-    return text.replace("$ROOT", str(root))
-
-
 def point_header(header, vdd, temp):
     lines = [line for line in header.splitlines() if not re.match(r"(?i)\s*\.(temp\b|param\s+vdd\s*=)", line)]
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])
@@ -57,14 +47,8 @@ def spreads(held_by_point):
 
 def run_point(folder, header, netlist, root, vdd, temp):
     name = f"drift_{point_name(vdd, temp)}"
-    (folder / f"{name}.sp").write_text(drift_deck(point_header(header, vdd, temp), netlist, top_level(root), vdd, temp))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines() if re.search(FAILED, line)]
-    if done.returncode or problems:
-        raise measure.MeasurementError(f"ngspice failed at {vdd} V, {temp} C: {(problems or ['exit code ' + str(done.returncode)])[0]}")
-    return held_outputs(log)
+    deck = drift_deck(point_header(header, vdd, temp), netlist, top_level(root), vdd, temp)
+    return held_outputs(run_deck(folder, name, deck))
 
 
 def main():
@@ -85,8 +69,7 @@ def main():
     except measure.MeasurementError as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 

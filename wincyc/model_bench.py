@@ -8,13 +8,12 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import linearity, measure, model
 from .benches import SIXTEEN
-from .drift import FAILED, top_level
+from .ngspice import print_figures, run_deck, top_level
 from .levels import LSB, tag
 
 # codes whose conversions give c(v) and the pedestal at the two ends and the middle of the range,
@@ -41,14 +40,7 @@ class Runner:
             body = re.sub(r"(?im)^\.include .*wincyc\.spice.*$", lambda match: include + "\n" + top_level(self.root), body)
         else:
             body = include + "\n" + body
-        (self.folder / f"{name}.sp").write_text(f"{title}\n{self.header}\n{body}\n")
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        problems = [line.strip() for line in log.splitlines() if re.search(FAILED, line)]
-        if done.returncode or problems:
-            raise measure.MeasurementError(f"{name}: {(problems or ['ngspice exit code ' + str(done.returncode)])[0]}")
-        return log
+        return run_deck(self.folder, name, f"{title}\n{self.header}\n{body}\n")
 
 
 def header_parameter(header, name):
@@ -234,8 +226,7 @@ def main(arguments):
     except (measure.MeasurementError, KeyError, OSError) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 
