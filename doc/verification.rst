@@ -164,10 +164,10 @@ codes.
      - input error against output level from 0.23 to 0.87 V (offset and finite gain), phase-2 loop crossover, noise on s in phase 2 and on vout in the hold
    * - benches/step.sp
      - the step bench
-     - phase-2 residual of a 0.15 V step and the slew rate
+     - the slew rate, which grows the residual of large steps, and a first value of the phase-2 residual
    * - benches/model/conversion.sp
-     - whole circuit, one conversion each of +0, -255 and +255
-     - c(v) from the amplifier output after each bit cycle, the reset's residual, the pedestal from the held output 1.88 us after the load against vout before the gate opens
+     - whole circuit, +0, +1, -255 and +255 back to back at 10 MHz
+     - c(v) from the amplifier output after each bit cycle of +0, -255 and +255, the reset's residual, the pedestal from the held output 1.88 us after the load against vout before the gate opens, and the halving factor of a real conversion from +1 less +0
 
 ``inl_lsb`` and ``dnl_lsb`` are the worst over the eight corners of 3-sigma mismatch: Cx/Cy and
 Cr/(Cx + Cy) each at plus and minus 3 sigma from cap_cmim's 1 % um / sqrt(area) and the unit count,
@@ -177,6 +177,11 @@ adds the ``.noise`` of s in phase 2 (scaled by the share that the charge left on
 kT/C of Cx and Cr in every cycle, carried to the output by the halving factor, the reset's kT/C,
 and the ``.noise`` of vout with the hold gate conducting, integrated from 1 kHz to 10 GHz. The
 bench writes the INL and DNL of every code to model_codes.csv in its run folder.
+
+The phase-2 residual that the model uses is the one for which its halving factor equals that of
+the conversion of +1, whose zero bits after the first only halve, so it carries the real phase
+generator's timing (8.7e-4 at ss_cold, against 2.7e-4 on the step bench's ideal phases); c(v) and
+the residual are fitted in turn, three times.
 
 The ``agreement`` bench runs the same decks at tt and the codes bench's deck, and compares the
 model's held output with the whole circuit's on the 16 codes. Three of those codes (+0, -255 and

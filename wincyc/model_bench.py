@@ -17,8 +17,8 @@ from .ngspice import print_figures, run_deck, top_level
 from .levels import LSB, tag
 
 # codes whose conversions give c(v) and the pedestal at the two ends and the middle of the range,
-# and +1, whose zero bits after the first only halve
-CONVERSIONS = ((0, 0), (1, 255), (0, 255), (0, 1))
+# and +1, whose zero bits after the first only halve, in the order of the conversion deck
+CONVERSIONS = ((0, 0), (0, 1), (1, 255), (0, 255))
 SETTLING_FITS = 3
 CAPACITORS = {"cx": "xcx", "cy": "xcy", "cr": "xcr"}
 
@@ -120,19 +120,20 @@ def block_parameters(runner):
     eta = (step["o_settled"] - step["o_end"]) / size
     print(f"eta_step = {eta:.3e}")
 
-    # conversions of +0, -255 and +255: amplifier output after each bit cycle, and the hold
+    # conversions of +0, +1, -255 and +255 back to back: amplifier output after each bit cycle, and the hold
+    log = runner.deck("benches/model/conversion.sp", "model_conversions")
+    names = [f"o_{tag(*code)}_{cycle}" for code in CONVERSIONS for cycle in range(1, 8)] + ["o_vm"]
+    names += [f"{kind}_{tag(*code)}" for code in CONVERSIONS if code != (0, 1) for kind in ("tracked", "held")]
+    values = measure.read_named(log, names)
     runs, pedestals = {}, []
-    for sign, magnitude in CONVERSIONS:
-        name = f"model_conversion_{tag(sign, magnitude)}"
-        log = runner.deck("benches/model/conversion.sp", name,
-                          {".param lowest=0 ones=0 down=0": f".param lowest={magnitude & 1} ones={int(magnitude > 1)} down={sign}"})
-        values = measure.read_named(log, [f"o_{cycle}" for cycle in range(1, 8)] + ["o_vm", "opened", "tracked", "held"])
-        runs[(sign, magnitude)] = [values[f"o_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
-        if magnitude == 1:
+    for code in CONVERSIONS:
+        runs[code] = [values[f"o_{tag(*code)}_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
+        if code == (0, 1):
             continue
-        pedestals.append((values["tracked"], values["held"] - values["tracked"]))
-        print(f"tracked_{tag(sign, magnitude)}_v = {values['tracked']:.6f}")
-        print(f"pedestal_{tag(sign, magnitude)}_mv = {(values['held'] - values['tracked']) * 1e3:.4f}")
+        tracked, held = values[f"tracked_{tag(*code)}"], values[f"held_{tag(*code)}"]
+        pedestals.append((tracked, held - tracked))
+        print(f"tracked_{tag(*code)}_v = {tracked:.6f}")
+        print(f"pedestal_{tag(*code)}_mv = {(held - tracked) * 1e3:.4f}")
 
     units = capacitor_units(runner.root)
     parameters = model.Parameters(

@@ -19,7 +19,11 @@ def top_level(root):
 def run_deck(folder, name, text):
     """Write NAME.sp, run it in batch and keep NAME.log; any ngspice error voids the run."""
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    # the command line is written as the run starts, so that the CPU table can time a run whose
+    # log gives no analysis time (AC, DC and noise) from it to the log, as it does signoff's runs
+    (folder / f"{name}.log.cmd").write_text(f"cd {folder} && {' '.join(command)}\n")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line.strip() for line in log.splitlines() if re.search(FAILED, line)]

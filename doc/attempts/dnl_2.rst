@@ -16,3 +16,9 @@ ff_cold. DNL with 3-sigma mismatch 0.260, 0.303, 0.508 and 0.257 LSB: missed at 
 0.008 LSB. The codes bench at ss_cold now gives -0.26 LSB between +127 and +128 and -0.34 LSB
 between -128 and -127. What remains at ss_cold is the phase-2 residual in a real conversion,
 8.7e-4 against 2.7e-4 on the step bench's ideal phases.
+
+The model bench then ran its four conversions back to back in one deck, as it does now, in place
+of one run each; the vout that a hold window starts from and the runs' time points differ. With
+the same design it gives 0.226, 0.253, 0.497 and 0.272 LSB at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim`` at every corner, core and amplifier extracted): met at ss_cold by 0.003 LSB,
+less than the scatter of the halving factor's estimate (about 0.05 LSB, attempt 3).
