@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, and the review of the first landing and of the revised plan added cases 18 to 30. The last column names the run that covers each fix, and signoff/pending lists every run that is not built yet.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, and the review of the first landing and of the revised plan added cases 18 to 30. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 3
      - The model had no injection or pedestal term, so model and transistors would differ by more than 0.5 LSB.
      - serious
-     - The model takes a per-cycle offset from a core run at code zero and a pedestal curve from a hold run.
-     - agreement bench (model not built yet, listed as pending)
+     - The model takes a per-cycle offset from a core run at code zero and a pedestal curve from a hold run. The agreement bench then showed the offset depends on the level each cycle ends at, so c(v) and the pedestal now come from conversions of +0, -255 and +255 (doc/failures.rst).
+     - agreement bench at tt, 0.22 LSB; model tests of a known offset and unequal pedestals (tests/test_model.py)
    * - 4
      - Opening the hold gate at 950 ns leaves too little time for a full-scale step, and reading at exactly 1.0 us misses the pedestal.
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 12
      - The ngspice supply current leaves out the sequencer.
      - minor
-     - The flow's power estimate is to be added beside it.
-     - sequencer flow (not built yet)
+     - The flow's power estimate stands beside it in the datasheet, labelled as an estimate.
+     - sequencer_flow bench (power_uw), doc/datasheet.rst
    * - 13
      - Cy's reset switch at 500 ohm puts its loop pole near 265 MHz.
      - minor
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 19
      - A series resistor after the hold would cost tracking time and still pass the pedestal that each refresh removes and restores.
      - serious
-     - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels. The refresh row (1.38 LSB at ss_hot) and the pedestal at ff_cold and 0.25 V (-0.54 mV) stay unmet, listed in signoff/pending with their attempts in doc/attempts/.
+     - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels. The refresh row (1.36 LSB at ss_hot) and the pedestal at ff_cold and 0.25 V (-0.54 mV) and at ss_hot and 0.85 V (+0.30 mV) stay unmet, listed in signoff/pending with their attempts in doc/attempts/.
      - refresh bench at ss_hot (``refresh_error_lsb``); pedestal bench at 0.25, 0.55 and 0.85 V (``pedestal_mv``, ``refresh_spike_mv``)
    * - 20
      - The bench list at the first cut's cost comes to about 1.65 times the CI budget.

@@ -96,7 +96,8 @@ input error account for, and the hold gate stepping vout by -0.8 mV as it opened
 conversion, against -0.16 mV on the steady pedestal bench. The model now takes c(v), a quadratic
 in the level a cycle ends at, from conversions of +0, -255 and +255, and the pedestal from the
 same conversions, as the held output 1.88 us after the load against vout just before the gate
-opens. The largest difference is 0.23 LSB. The level-dependent term acts as an error in the
+opens, and the halving factor of a real conversion from +1 less +0. The largest difference is
+0.22 LSB in the whole run of CI on 2026-12-24. The level-dependent term acts as an error in the
 halving factor, so the model's DNL without mismatch rose from 0.03 to 0.27 LSB at tt; the whole
 circuit shows it too, as 0.21 LSB between +127 and +128 on the codes bench. The mechanism behind
 it was not isolated: a coupling of 0.65 fF from the summing-side plates to the output, read from

@@ -261,13 +261,13 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran on a clean clone of this repository on 2026-12-24, on 8 cores with an
-empty HOME and a copy of the shared folder beside it, and ended with exit status 0 after 1175 s:
-``signoff run`` took 1117 s on signoff/wincyc.toml (SIGNOFF OPEN: every failing item is on the
-pending list), 6 s on signoff/wincyc_amp.toml and 8 s on signoff/wincyc_core.toml (both SIGNOFF
-PASS); the set-up, build and tests took the rest. Its figures are the README's table of results. An
-earlier run of the same circuits and benches, before two changes to the measurement code that
-share helpers and leave every figure as it was, gave the same figures to the last digit (1138 s).
+The whole of ``.ci/run`` ran on a clean clone of this repository at commit a978ab3 on 2026-12-24,
+on 8 cores with an empty HOME and a copy of the shared folder beside it, and ended with exit status
+0 after 1773 s: ``signoff run`` took 1692 s on signoff/wincyc.toml (SIGNOFF OPEN: every failing
+item is on the pending list; its three planted faults were caught, in 387 s), 7 s on
+signoff/wincyc_amp.toml and 11 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up,
+build and tests took the rest. Its figures are the README's table of results and the datasheet's.
+The sequencer's flow took 88 s of wall time and 98 CPU s on 2 cores.
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
@@ -285,6 +285,13 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - ff_cold
      - Runs
      - CPU s
+   * - agreement
+     - 27.0*
+     -
+     -
+     -
+     - 5
+     - 637*
    * - amp_offset
      - n/a
      -
@@ -293,82 +300,89 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - 30
      - 21*
    * - codes
-     - 24.3
-     - 22.0
-     - 22.6
      - 25.8
+     - 22.1
+     - 24.5
+     - 26.3
      - 4
-     - 1648
+     - 1719
    * - drift
-     - 23.1
-     - 22.8
-     -
-     - 23.0
-     - 15
-     - 1858
-   * - injection
      - 26.0
-     - 21.8
-     - 21.3
-     - 21.3
+     - 26.1
+     -
+     - 25.8
+     - 15
+     - 2100
+   * - injection
+     - 26.6
+     - 23.5
+     - 22.9
+     - 26.2
      - 4
-     - 123
+     - 135
+   * - model
+     - 27.3*
+     - 26.1*
+     - 27.1*
+     - 30.5*
+     - 16
+     - 691*
    * - offset
-     - 23.3
+     - 26.2
      -
      -
      -
      - 30
-     - 992
+     - 1115
    * - pedestal
-     - 22.7*
-     - 19.8*
-     - 20.4*
-     - 23.3*
+     - 30.2*
+     - 23.2*
+     - 22.8*
+     - 27.3*
      - 12
-     - 426*
+     - 513*
    * - phases
-     - 15.1*
-     - 12.3*
-     - 12.7*
-     - 16.4*
+     - 14.7*
+     - 11.8*
+     - 12.2*
+     - 13.8*
      - 8
-     - 277*
+     - 258*
    * - refresh
      -
-     - 21.1
+     - 25.8
      -
      -
      - 1
-     - 117
+     - 143
    * - reset_hold
-     - 23.1
+     - 23.9
      -
      -
      -
      - 1
-     - 142
+     - 146
    * - settle
-     - 19.9
-     - 18.2
-     - 19.2
-     - 20.6
+     - 19.6
+     - 18.6
+     - 19.5
+     - 21.5
      - 4
-     - 1218
+     - 1237
    * - settle_fast
-     - 24.7
+     - 26.9
      -
-     - 23.6
+     - 23.7
      -
      - 2
-     - 585
+     - 614
    * - stability
      - n/a
      - n/a
      - n/a
      - n/a
      - 5
-     - 10*
+     - 11*
    * - startup
      - 0.4*
      - 0.4*
@@ -378,28 +392,28 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - 33*
    * - step
      -
-     - 33.3*
-     - 35.9*
+     - 40.5*
+     - 41.9*
      -
      - 2
-     - 48*
+     - 58*
    * - supply
-     - 35.6
+     - 33.5
      -
      -
      -
      - 1
-     - 160
+     - 151
    * - total
-     - 20.3*
-     - 16.6*
-     - 15.6*
-     - 17.8*
-     - 123
-     - 7659
+     - 22.9*
+     - 18.6*
+     - 17.1*
+     - 19.8*
+     - 144
+     - 9582
 
-The spec check took 1109 s of wall time and its runs 7659 CPU s. The set-up, build and tests
+The spec check took 1304 s of wall time and its runs 9582 CPU s; the faults and the flow add about 1,100 CPU s. The set-up, build and tests
 (44 s of wall time) and the two drawn blocks' configurations (14 s) were not timed in CPU seconds.
-The whole circuit costs 18 to 26 CPU s per simulated microsecond (codes, settle, drift, offset,
+The whole circuit costs about 19 to 27 CPU s per simulated microsecond (codes, settle, drift, offset,
 injection, refresh, reset_hold), under the 45 of the plan's Simulation cost section. Not timed,
 with no ngspice deck in their runs: sequencer and sequencer_reset (Icarus).

@@ -1,0 +1,334 @@
+wincyc datasheet
+================
+
+wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2. It sets the
+reference of a processor core's voltage regulator for adaptive voltage scaling. A write of a
+code starts a conversion of ten cycles of a 10 MHz clock, and the held output updates 1.0 us
+later. The output steps up or down from VM = 0.55 V, so both directions use the same capacitors
+and no reference below VM is needed. The held output is refreshed by reconverting the same code
+every 1.0 us while no new code is written.
+
+Block diagram
+-------------
+
+::
+
+            vm  vmp  vsum                                    vout (2 pF hold + 1 pF regulator input)
+             |   |    |                                        ^
+      +------v---v----v-------+   o   +------------------+     |
+      |  wincyc_core (drawn)  |------>| wincyc_hold      |-----+
+      |  Cx, Cy, Cr, switches |       | gate and dummies |
+      +--^----------------^---+       +--------^---------+
+       s |  o             | p1 p2 p1e p2e pr   | ph phb phd phdb
+      +--v-----------+    | pre selp selm      |
+      |  wincyc_amp  |  +-+--------------------+--+
+      |  (drawn)     |  |  wincyc_phases           |<-- clk
+      +--^-----------+  |  RC dead times, no latch |
+         | pb           +--^-----------------------+
+      +--+----------+      | rst_cycle bit_cycle hold_cycle up down
+      | wincyc_bias |   +--+------------------------+
+      +-------------+   |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
+                        +---------------------------+--> busy
+
+Each bit cycle, the sharing capacitor Cx samples VM against the summing-node level VSUM in
+phase 1 and is placed beside the feedback capacitor Cy in phase 2, which halves the output's
+distance from VM. The reference capacitor Cr adds the bit, its plate moving from VM+ to VM for an
+up code and from VM to VM+ for a down code. Bits are taken LSB first, and a reset cycle before
+them sets the output to VM.
+
+Transfer function
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - code
+     - direction bit ``code[8]`` and magnitude ``code[7:0]``
+   * - output
+     - vout = VM + (1 - 2 code[8]) code[7:0] VREF / 256
+   * - VREF
+     - VM+ - VM = 0.30 V
+   * - LSB
+     - 1.172 mV
+   * - range
+     - 0.2512 V (-255) to 0.8488 V (+255); +0 and -0 both give VM
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - analog and logic supply
+   * - vm, vmp, vsum
+     - input
+     - 0.55, 0.85, 0.35 V
+     - references from the system, each specified with 200 ohm source impedance and 20 pF at the pin
+   * - clk
+     - input
+     - logic
+     - 10 MHz conversion clock; phase 1 is its high half, phase 2 its low half
+   * - rst_n
+     - input
+     - logic
+     - reset, active low, synchronised to clk
+   * - load
+     - input
+     - logic
+     - write strobe, sampled on the rising clk edge
+   * - code[8:0]
+     - input
+     - logic
+     - direction bit and magnitude, sampled with load
+   * - busy
+     - output
+     - logic
+     - high from an accepted write until the last kept code is held
+   * - vout
+     - output
+     - 0.25 to 0.85 V
+     - held output, for the regulator's 1 pF input
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Timing
+   * - write
+     - load high at a rising clk edge writes ``code``
+   * - conversion
+     - ten clk cycles: reset, eight bit cycles, hold
+   * - write while idle or refreshing
+     - starts a conversion at once; vout holds the code 1.0 us after the write edge
+   * - write while busy
+     - the code is kept and converted after the running conversion; vout holds it within 2.0 us of the write edge, and a later write replaces the kept code
+   * - busy
+     - rises with an accepted write, falls on the edge that ends the hold cycle of the last kept code
+   * - refresh
+     - with load low, the held code is converted again every ten cycles; the hold gate conducts from the end of the last bit cycle and opens 970 to 990 ns after the conversion starts
+   * - reset
+     - rst_n low stops the sequencer after any hold window in progress; afterwards +0 is converted once with busy high and then refreshed, so vout goes to VM
+
+Electrical characteristics
+--------------------------
+
+Over 1.08 to 1.32 V and -40 to 125 C, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Typical is tt; minimum and maximum are over
+the corners that the row runs at. The source column says whether a figure comes from the whole
+circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
+from the error model.
+
+Figures from the whole run of ``.ci/run`` on a clean clone on 2026-12-24 (the run record of doc/verification.rst). The
+table gives them over the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+   * - resolution
+     -
+     -
+     - 9
+     -
+     -
+     - bits
+   * - supply current while converting
+     - tt, three whole conversions
+     -
+     - 294 uA
+     -
+     - 400 uA
+     - extracted
+   * - sequencer power
+     - flow's estimate at its fast corner (1.32 V, -40 C), the higher of its two corners
+     -
+     -
+     - 33.7 uW (estimate)
+     -
+     - flow
+   * - 16 codes, distance from the endpoint line
+     -
+     - 0.087 LSB
+     - 0.194 LSB
+     - 0.297 LSB
+     - 2 LSB
+     - extracted
+   * - offset of the endpoint line
+     -
+     - -0.13 mV
+     - -0.02 mV
+     - +0.30 mV
+     - +-10 mV
+     - extracted
+   * - offset at code zero, mean -+ 3 sigma
+     - tt, 30 mismatch samples
+     - -4.19 mV
+     -
+     - +2.73 mV
+     - +-10 mV
+     - extracted
+   * - INL, 3-sigma capacitor and offset mismatch
+     - all 511 codes
+     - 0.212 LSB
+     - 0.331 LSB
+     - 0.379 LSB
+     - 1 LSB
+     - model
+   * - DNL, 3-sigma capacitor and offset mismatch
+     - all 511 codes
+     - 0.226 LSB
+     - 0.226 LSB
+     - 0.497 LSB
+     - 0.5 LSB
+     - model
+   * - output noise, rms
+     - estimate from .noise plus kT/C
+     - 0.159 mV
+     - 0.210 mV
+     - 0.214 mV
+     - 0.4 mV
+     - model
+   * - model against the whole circuit
+     - 16 codes, tt
+     -
+     - 0.224 LSB
+     -
+     - 0.5 LSB
+     - model, extracted
+   * - settling error over the hold interval from 1.0 us
+     - -255, +255, -255, +128, +255, -128 at 10 MHz
+     - 0.094 LSB
+     - 0.094 LSB
+     - 0.328 LSB
+     - 0.5 LSB
+     - extracted
+   * - settling error at a 20 MHz clock
+     - tt and ss_cold only
+     -
+     - 2.07 LSB
+     - 10.7 LSB
+     - 0.5 LSB (stretch, missed)
+     - extracted
+   * - full-scale drift
+     - 1.08 to 1.32 V, -40 to 125 C, on the tt, ss and ff processes
+     - 0.94 LSB
+     - 1.07 LSB
+     - 1.48 LSB
+     - 1.5 LSB
+     - extracted
+   * - zero drift
+     - as above
+     - 0.11 LSB
+     - 0.11 LSB
+     - 0.23 LSB
+     - 1.5 LSB
+     - extracted
+   * - amplifier phase margin
+     - worst of reset, phase 1, phase 2 and hold
+     - 65.3 deg
+     - 72.3 deg
+     - 81.3 deg
+     - 60 deg
+     - extracted
+   * - bias start-up time
+     - from a 10 us supply ramp or the zero-current state
+     - 0.096 us
+     - 0.160 us
+     - 0.252 us
+     - 2 us
+     - schematic (bias), extracted (amplifier)
+   * - hold pedestal
+     - steady output near 0.25, 0.55 and 0.85 V
+     - -0.54 mV
+     - -0.15 to +0.17 mV
+     - +0.30 mV
+     - +-0.29 mV (missed)
+     - extracted
+   * - held output over four refreshes
+     - ss_hot
+     -
+     -
+     - 1.36 LSB
+     - 0.5 LSB (missed)
+     - extracted
+   * - sequencer setup and hold slack
+     - flow, slow and fast corners, 5 % derate
+     -
+     -
+     - 4.54 ns and 0.124 ns
+     - 0 ns or more
+     - flow
+   * - sequencer routing violations
+     - after detailed routing, 256 cells
+     -
+     -
+     - 0
+     - 0
+     - flow
+
+The DNL at ss_cold meets its limit by 0.003 LSB, less than the scatter of the model's halving
+factor (about 0.05 LSB). The remaining error there is the phase-2 residual in a real conversion,
+and doc/attempts/dnl_1.rst to _3.rst record the trim of Cx that brought the figure under the limit.
+The supply current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's
+power estimate (33.7 uW, about 26 uA at 1.32 V) stands for it and is an estimate from the flow's
+default switching activity, not a simulation of the sequencer's own pattern. The hold pedestal and
+refresh rows are open and are listed with their attempts in signoff/pending.
+
+Curves
+------
+
+Each curve is drawn by scripts/datasheet_plots.py (``make datasheet-plots``) from the run folders
+of the run named above.
+
+.. figure:: datasheet_transfer_error.png
+
+   Distance of the 16 codes from the endpoint line at each corner, from the codes bench (extracted
+   core and amplifier), with the model's INL at tt without mismatch for comparison. The red lines
+   are the 2 LSB limit.
+
+.. figure:: datasheet_linearity.png
+
+   INL and DNL of every code from the model at each corner, at the 3-sigma corner of capacitor and
+   offset mismatch that gives the worst DNL. The major carries (+-127 to +-128 and +-63 to +-64)
+   carry the halving factor's error.
+
+.. figure:: datasheet_settling.png
+
+   vout at tt through the settle bench's -255 to +255 step (extracted core and amplifier), and
+   vout less its value 1.88 us after the load, in LSB; the dashed line is 1.0 us and the red lines
+   the 0.5 LSB limit. The spike just before 1.0 us is the hold gate opening.
+
+Layout
+------
+
+wincyc_core (216.6 x 106.4 um) and wincyc_amp (105.4 x 77.9 um) are drawn by layout/draw.py
+from the kit's PCells. Both pass the kit's DRC and LVS and the project's own latch-up and
+wide-metal spacing script with no violation. wincyc_bias, wincyc_hold and wincyc_phases are not
+drawn yet, and the sequencer's routed block from the flow is not placed beside them.
+
+.. figure:: layout_core.png
+
+   wincyc_core: Cx, Cy and Cr in one row of units in a ring of dummies, the switches below.
+
+.. figure:: layout_amp.png
+
+   wincyc_amp: the interdigitated input pair and mirror with dummies, the output stage and the
+   Miller capacitor.

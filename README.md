@@ -23,13 +23,13 @@ wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that
 
 ## Results
 
-Figures from the whole run of `.ci/run` on a clean clone on 2026-12-24 (`signoff run` of each configuration in signoff/). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. The error model is not built, so no figure comes from a model. doc/verification.rst describes the benches and gives the CPU time of each.
+Figures from the whole run of `.ci/run` on a clean clone on 2026-12-24 (`signoff run` of each configuration in signoff/). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. INL, DNL and noise come from the error model (wincyc/model.py), whose parameters come from block and conversion runs at the same corner. doc/datasheet.rst is the reference manual with the full electrical characteristics and curves; doc/verification.rst describes the benches and gives the CPU time of each.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| 16 codes, distance from the endpoint line | 2 LSB | 0.253 | 0.183 | 0.390 | 0.399 | met |
-| offset of that line (own row) | +-10 mV | -0.02 | +0.30 | +0.12 | -0.14 | met |
-| settling error over the hold interval from 1.0 us | 0.5 LSB | 0.093 | 0.324 | 0.327 | 0.319 | met |
+| 16 codes, distance from the endpoint line | 2 LSB | 0.194 | 0.087 | 0.292 | 0.297 | met |
+| offset of that line (own row) | +-10 mV | -0.02 | +0.30 | +0.12 | -0.13 | met |
+| settling error over the hold interval from 1.0 us | 0.5 LSB | 0.094 | 0.323 | 0.328 | 0.308 | met |
 | hold tracking of a -255 to +255 step (own row) | 0.25 LSB | | 0.017 | 0.003 | | met |
 | offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.21 to +2.75 | | | | met |
 | supply current while converting | 400 uA | 294 | | | | met |
@@ -44,14 +44,17 @@ Figures from the whole run of `.ci/run` on a clean clone on 2026-12-24 (`signoff
 | injection per bit cycle at code zero (own row) | +-0.5 mV | -0.14 | -0.02 | -0.004 | -0.23 | met |
 | phase-order faults of the generator alone, sequencer delay 0 and 5 ns (own row) | 0 | 0 | 0 | 0 | 0 | met |
 | hold gate opening after the load edge (own rows) | 970 to 990 ns | 980.0 | 987.4 | 987.6 | 974.0 | met |
-| hold pedestal at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.16 to +0.17 | +0.10 to +0.28 | +0.12 to +0.28 | -0.54 to +0.07 | missed at ff_cold, pending |
-| held output over four refreshes (own row) | 0.5 LSB | | 1.38 | | | missed, pending |
+| hold pedestal at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.15 to +0.17 | +0.11 to +0.30 | +0.12 to +0.28 | -0.54 to +0.07 | missed at ff_cold and ss_hot, pending |
+| held output over four refreshes (own row) | 0.5 LSB | | 1.36 | | | missed, pending |
 | rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.07, 0.86 | | | | met |
-| Cx/Cy ratio error of the extracted core (wincyc_core) | 0.2 % | 0.008 to 0.034 over tt, ss_hot, ff_cold | | | | met |
+| Cx/Cy ratio error of the extracted core, with the deliberate 0.16 % Cx trim (wincyc_core) | 0.2 % | up to 0.185 over tt, ss_hot, ff_cold | | | | met |
 | phase margin of the extracted amplifier with an ideal bias (wincyc_amp) | 60 deg | 65.3 to 74.2 over tt, ss_hot, ff_cold | | | | met |
 | DRC, LVS and own layout rules of wincyc_core and wincyc_amp | 0 | 0 | | | | met |
-| INL, DNL, noise, model agreement | 1, 0.5 LSB, 0.4 mV, 0.5 LSB | | | | | model not built, pending |
-| sequencer slack and routing | 0 | | | | | flow not built, pending |
+| INL, 3-sigma mismatch (model) | 1 LSB | 0.331 | 0.212 | 0.299 | 0.379 | met |
+| DNL, 3-sigma mismatch (model) | 0.5 LSB | 0.226 | 0.253 | 0.497 | 0.272 | met, at ss_cold by 0.003 LSB |
+| output noise, estimate (model) | 0.4 mV | 0.210 | 0.211 | 0.159 | 0.214 | met |
+| model against the whole circuit, 16 codes | 0.5 LSB | 0.224 | | | | met |
+| sequencer setup and hold slack, routing violations (OpenROAD flow) | 0 | 4.54 ns, 0.124 ns, 0 | | | | met; power estimate 33.7 uW |
 
 signoff/pending lists every row above that is not met or not built, with its reason; doc/attempts/ keeps the attempts at each missed row.
 
