@@ -35,8 +35,8 @@ Figures from the whole run of `.ci/run` on a clean clone on 2026-12-24 (`signoff
 | supply current while converting | 400 uA | 294 | | | | met |
 | phase margin, worst of four configurations | 60 deg | 72.3 | 76.9 | 81.3 | 65.3 | met; 64.9 at ff_cold moved to 125 C and 1.08 V |
 | bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.10 | met |
-| full-scale drift over supply and temperature | 1.5 LSB | 1.07 | 0.94 | | 1.49 | met, at ff_cold by 0.01 LSB |
-| zero drift over supply and temperature | 1.5 LSB | 0.11 | 0.22 | | 0.20 | met |
+| full-scale drift over supply and temperature | 1.5 LSB | 1.07 | 0.94 | | 1.48 | met, at ff_cold by 0.02 LSB |
+| zero drift over supply and temperature | 1.5 LSB | 0.11 | 0.23 | | 0.20 | met |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
 | settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.08 | | 10.74 | | missed, gates nothing |
 | amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.54 | | | | met |
