@@ -13,6 +13,8 @@ from .ngspice import print_figures, run_deck, top_level
 POINTS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125), (1.2, 27)]
 # the first +0 only brings vout to VM, so that no later step exceeds half scale
 MEASURED = [1, 2, 3]
+
+
 def point_header(header, vdd, temp):
     lines = [line for line in header.splitlines() if not re.match(r"(?i)\s*\.(temp\b|param\s+vdd\s*=)", line)]
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])

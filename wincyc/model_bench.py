@@ -27,14 +27,10 @@ class Runner:
     def __init__(self, folder, header, netlist, root):
         self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
 
-    def deck(self, source, name, replace=None):
+    def deck(self, source, name):
         """A committed deck with signoff's header and cells; a whole-circuit deck gets the top level too."""
         lines = (self.root / source).read_text().splitlines()
         title, body = lines[0], "\n".join(lines[1:])
-        for old, new in (replace or {}).items():
-            if old not in body:
-                raise measure.MeasurementError(f"{source} has no line '{old}'")
-            body = body.replace(old, new)
         include = f'.include "{self.netlist}"'
         if re.search(r"(?im)^\.include .*wincyc\.spice", body):
             body = re.sub(r"(?im)^\.include .*wincyc\.spice.*$", lambda match: include + "\n" + top_level(self.root), body)
