@@ -1,4 +1,4 @@
-wincyc pedestal: two hold cycles at a steady amplifier output, spikes and pedestal on vout
+wincyc pedestal: hold cycles at a steady amplifier output, after a write and in a refresh
 
 .param level=0.55
 vsupply vdd 0 pwl(0 0 50n {vdd})
@@ -12,11 +12,14 @@ vvsum vsum_source 0 {vsum}
 rvsum vsum_source vsum 200
 cvsum vsum 0 20p
 
-* clk, and a hold cycle from 500 and from 1500 ns whose enable follows the edge by 1 ns
-* like the sequencer's, since source corners 1e-21 s apart stop ngspice with "timestep too small"
+* clk, and hold cycles from 300, 600 and 900 ns whose enable follows the edge by 1 ns like the
+* sequencer's, since source corners 1e-21 s apart stop ngspice with "timestep too small". The
+* first two are writes (busy high), the first taking vout up from zero; the third is a refresh.
 vclk clk_source 0 pulse(0 {vdd} 99.5n 1n 1n 49n 100n)
 rclk clk_source clk 100
-vhold hold_cycle 0 pwl(0 0 501n 0 501.5n {vdd} 601n {vdd} 601.5n 0 1501n 0 1501.5n {vdd} 1601n {vdd} 1601.5n 0)
+vhold hold_cycle 0 pwl(0 0 301n 0 301.5n {vdd} 401n {vdd} 401.5n 0 601n 0 601.5n {vdd} 701n {vdd} 701.5n 0
++ 901n 0 901.5n {vdd} 1001n {vdd} 1001.5n 0)
+vbusy busy 0 pwl(0 0 201n 0 201.5n {vdd} 701n {vdd} 701.5n 0)
 vrst rst_cycle 0 0
 vbit bit_cycle 0 0
 vup up 0 0
@@ -25,32 +28,36 @@ vdown down 0 0
 xbias vdd 0 pb wincyc_bias
 xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phd phdb wincyc_hold
-xphases vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phd phdb wincyc_phases
+xhold vdd 0 o vout ph phb phw phwb wincyc_hold
+xphases vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 cregulator vout 0 1p
 
-* the summing node is charged through 100 kohm until 300 ns, which sets o to the level
+* the summing node is charged through 100 kohm until 250 ns, which sets o to the level
 vshift o s_dc {level - vsum}
-vcharge charge 0 pwl(0 1 300n 1 301n 0)
+vcharge charge 0 pwl(0 1 250n 1 251n 0)
 scharge s s_dc charge 0 charging
 .model charging sw vt=0.5 vh=0.1 ron=100k roff=1e15
 
 .control
 save v(vout) v(o) v(ph) v(vdd)
-tran 0.5n 1.65u uic
-meas tran supply find v(vdd) at=1u
+tran 0.5n 1.07u uic
+meas tran supply find v(vdd) at=0.5u
 let high = 0.9*supply
-meas tran opened when v(ph)=$&high fall=2
-meas tran tracked find v(vout) at=opened
-meas tran held find v(vout) at=1.64u
-meas tran before find v(vout) at=1.49u
-meas tran highest max v(vout) from=1.49u to=1.65u
-meas tran lowest min v(vout) from=1.49u to=1.65u
-let pedestal_mv = 1e3*(held - tracked)
-let refresh_spike_mv = 1e3*max(highest - before, before - lowest)
-let output_v = tracked
+meas tran write_opened when v(ph)=$&high fall=2
+meas tran write_tracked find v(vout) at=write_opened
+meas tran write_held find v(vout) at=0.86u
+meas tran refresh_opened when v(ph)=$&high fall=3
+meas tran refresh_tracked find v(vout) at=refresh_opened
+meas tran refresh_held find v(vout) at=1.065u
+meas tran highest max v(vout) from=0.86u to=1.065u
+meas tran lowest min v(vout) from=0.86u to=1.065u
+let pedestal_mv = 1e3*(write_held - write_tracked)
+let refresh_pedestal_mv = 1e3*(refresh_held - refresh_tracked)
+let refresh_spike_mv = 1e3*max(highest - write_held, write_held - lowest)
+let output_v = write_tracked
 echo "output_v = $&output_v"
 echo "pedestal_mv = $&pedestal_mv"
+echo "refresh_pedestal_mv = $&refresh_pedestal_mv"
 echo "refresh_spike_mv = $&refresh_spike_mv"
 .endc
 .end

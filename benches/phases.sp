@@ -1,6 +1,6 @@
 wincyc phases: phase order of wincyc_phases alone, its switches as load, enables seqdelay after each edge
 
-.param period=100n seqdelay=0
+.param period=100n
 * enable edges: rising-edge enables of cycle c, and up, which follows the falling edge before cycle c
 .func edge(c) {c*period + seqdelay}
 .func half(c) {c*period - period/2 + seqdelay}
@@ -23,13 +23,16 @@ vdown down 0 pwl(0 0 {edge(2)} 0 {edge(2)+0.5n} {vdd} {edge(3)} {vdd} {edge(3)+0
 + {edge(4)} 0 {edge(4)+0.5n} {vdd} {edge(6)} {vdd} {edge(6)+0.5n} 0 {edge(7)} 0 {edge(7)+0.5n} {vdd}
 + {edge(8)} {vdd} {edge(8)+0.5n} 0 {edge(9)} 0 {edge(9)+0.5n} {vdd} {edge(10)} {vdd} {edge(10)+0.5n} 0
 + {edge(12)} 0 {edge(12)+0.5n} {vdd} {edge(13)} {vdd} {edge(13)+0.5n} 0)
+* busy: high from each write to the end of its hold cycle
+vbusy busy 0 pwl(0 0 {edge(1)} 0 {edge(1)+0.5n} {vdd} {edge(11)} {vdd} {edge(11)+0.5n} 0
++ {edge(13)} 0 {edge(13)+0.5n} {vdd} {edge(23)} {vdd} {edge(23)+0.5n} 0)
 vup up 0 pwl(0 0 {half(14)} 0 {half(14)+0.5n} {vdd} {half(15)} {vdd} {half(15)+0.5n} 0
 + {half(16)} 0 {half(16)+0.5n} {vdd} {half(18)} {vdd} {half(18)+0.5n} 0 {half(19)} 0 {half(19)+0.5n} {vdd}
 + {half(20)} {vdd} {half(20)+0.5n} 0 {half(21)} 0 {half(21)+0.5n} {vdd} {half(22)} {vdd} {half(22)+0.5n} 0
 + {half(24)} 0 {half(24)+0.5n} {vdd})
 
 xdut vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
-+ pr prb pre preb selp selpb selm selmb ph phb phd phdb wincyc_phases
++ pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 
 * the core's and the hold's switches as load, their plates on dc levels
 vvm vm 0 {vm}
@@ -38,7 +41,7 @@ vvsum vsum 0 {vsum}
 vo o 0 {vm}
 rs s vsum 1meg
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phd phdb wincyc_hold
+xhold vdd 0 o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
 
 .control

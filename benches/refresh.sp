@@ -38,11 +38,11 @@ rcode6 code_drive code6 100
 rcode7 code_drive code7 100
 rcode8 code_drive code8 100
 
-.save v(vout) v(xdut.ph) v(vdd)
+.save v(vout) v(xdut.ph) v(xdut.phw) v(vdd)
 .control
 set wr_singlescale
 tran 0.5n 5.53u uic
-wrdata vout.txt v(vout) v(xdut.ph) v(vdd)
+wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(vdd)
 rusage time
 .endc
 

@@ -40,11 +40,11 @@ rcode6 code_low_drive code6 100
 rcode7 code_low_drive code7 100
 rcode8 code8_drive code8 100
 
-.save v(vout) v(xdut.ph) v(vm) v(vdd)
+.save v(vout) v(xdut.ph) v(xdut.phw) v(vm) v(vdd)
 .control
 set wr_singlescale
 tran 0.5n 6.13u uic
-wrdata vout.txt v(vout) v(xdut.ph) v(vm) v(vdd)
+wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(vm) v(vdd)
 rusage time
 .endc
 

@@ -34,13 +34,13 @@ vselm selm 0 pwl(0 {vdd} 48n {vdd} 48.2n 0 51n 0 51.2n {vdd} 98n {vdd} 98.2n 0 1
 vselmb selmb 0 pwl(0 0 48n 0 48.2n {vdd} 51n {vdd} 51.2n 0 98n 0 98.2n {vdd} 151n {vdd} 151.2n 0)
 vph ph 0 0
 vphb phb 0 {vdd}
-vphd phd 0 0
-vphdb phdb 0 {vdd}
+vphw phw 0 0
+vphwb phwb 0 {vdd}
 
 xbias vdd 0 pb wincyc_bias
 xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phd phdb wincyc_hold
+xhold vdd 0 o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
 
 * slew fixture: inverting stage with equal capacitors driving the closed hold gate and the

@@ -1,16 +1,28 @@
-* wincyc_hold: output hold gate and capacitor
+* wincyc_hold: output hold gates and capacitor
 
-.subckt wincyc_hold vdd vss o vout ph phb phd phdb
+.subckt wincyc_hold vdd vss o vout ph phb phw phwb
 
-* hold gate
-* about 3 kohm at ss_cold with l = 0.5 um, so 3 pF settles in a tenth of the hold cycle
-xmhn o ph vout vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmhp o phb vout vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* wide gate, opens first
+* The long NMOS has the lowest threshold, so it conducts across the mid-range dead zone at
+* ss_cold (about 2 kohm at 0.55 V). Its channel charge at low levels is large, so it opens about
+* 28 ns before the narrow gate, which returns that charge to o.
+* About 1.5 kohm of rppd in series sets the wide path's resistance at the fast corners, where the
+* gate alone is a few hundred ohm and o, pulled hard by the 3 pF, overshot a full-scale step by
+* 13 to 20 %. At ss_cold the gate's own resistance dominates.
+xrw o wide vss rppd w=2u l=11.2u b=0
+xmwn wide phw vout vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.24p ad=1.52p ps=14.24u pd=9.52u
+xmwp wide phwb vout vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
-* half-size dummy gate on vout
-* clocked in antiphase, it takes back the channel charge that the gate leaves on vout
-xdhn vout phdb vout vss sg13_lv_nmos w=4.24u l=0.5u ng=2 as=1.44p ad=0.81p ps=9.84u pd=5.0u
-xdhp vout phd vout vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* narrow gate, opens last
+* Minimum length carries the least charge for its conductance. About 2.3 kohm at 0.25 V and
+* 2.4 kohm at 0.85 V at ss_cold, so the wide gate's charge is returned in 25 ns.
+xmnn o ph vout vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnp o phb vout vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* no dummies
+* An NMOS held on through the hold passes its gate current into vout (several nA at ff_hot), and
+* every PMOS on vout adds about 0.12 nA per um of width from its n-well, so the 5 um of PMOS
+* gates are all that vout carries.
 
 * hold capacitor, 8 x 250 fF
 xch1 vout vss cap_cmim w=12.8u l=12.8u

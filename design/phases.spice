@@ -1,6 +1,6 @@
 * wincyc_phases: non-overlapped switch phases from the sequencer's cycle enables
 
-.subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phd phdb
+.subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy
 
 * non-overlap ring
 * phase 1 is clk high. Each early phase falls about 1 ns before its late copy, and the
@@ -50,16 +50,26 @@ xgselp selp_n phi1 up_d phi2 down_d vdd vss sg13g2_a22oi_1    $ cr on vmp
 xgselm selm_n phi1 up_n phi2 down_n vdd vss sg13g2_a22oi_1    $ cr on vm
 
 * hold phase
-* ph closes with hold_cycle, after the last p2 has fallen, and opens about 28 ns after the
-* hold cycle's falling clk edge, so the gate is open 10 ns or more before the next cycle.
+* ph opens about 28 ns after the hold cycle's falling clk edge, so the gate is open 10 ns or
+* more before the next cycle.
 * The delay starts from clk_n rather than phi2, so the dead time's spread stays out of it.
 xghold2 hold2_n hold_d clk_n vdd vss sg13g2_nand2_1
-* about 67 kohm and 600 fF
-xrhdly hold2_n hdly vss rppd w=0.5u l=127u b=0
+* about 63 kohm and 600 fF
+xrhdly hold2_n hdly vss rppd w=0.5u l=119u b=0
 xchdly hdly vss cap_cmim w=20u l=20u
 xhsq1 hdly_n hdly vdd vss sg13g2_inv_1                $ squares the slow ramp
 xhsq2 hdly_sq hdly_n vdd vss sg13g2_inv_1
-xgph ph_n hold_d hdly_sq vdd vss sg13g2_nand2_1
+* The narrow gate closes with hold_d in a conversion that a write started (busy high). In a
+* refresh it closes about 6 ns after the hold cycle's falling clk edge, because o moves by a few
+* tenths of a mV at that edge and vout would follow it out and back; the narrow gate then has
+* about 20 ns to correct the droop. It opens on hdly_sq in both, and second_dly returns before
+* hdly_sq does, so it cannot close again after the hold cycle.
+* about 45 kohm and 200 fF
+xrsecond hold2_n second_dly vss rppd w=0.5u l=84u b=0
+xcsecond second_dly vss cap_cmim w=11.5u l=11.5u
+xgwrite write_close_n hold_d busy vdd vss sg13g2_nand2_1
+xgclose close write_close_n second_dly vdd vss sg13g2_nand2_1
+xgph ph_n close hdly_sq vdd vss sg13g2_nand2_1
 
 * switch drivers
 * Each true phase is one stage from its gate and its complement one stage later, so a
@@ -82,23 +92,43 @@ xdselm selm selm_n vdd vss sg13g2_inv_2               $ 30 fF
 xdselmb selmb selm vdd vss sg13g2_inv_2
 
 * hold gate drivers
-* ph and phb come from equal inverters through 45 kohm each, so both gate edges take
-* about 1.5 ns and cross together.
+* Each gate closes on a slower edge (60 to 100 kohm, about 4 to 5 ns at tt) than it opens (45 to
+* 50 kohm), which softens the pull on o as a step starts and keeps the opening on time. Closing
+* edges of 10 ns starved the gates at ss_cold, where a step to 0.70 V ended 90 mV short. The
+* capacitors make each complement's load about equal to its gate's, so the edges cross together.
 xdph ph_drive ph_n vdd vss sg13g2_inv_1
-xdphb phb_drive ph_drive vdd vss sg13g2_inv_1
-xrph ph_drive ph vss rppd w=0.5u l=84u b=0
-xrphb phb_drive phb vss rppd w=0.5u l=84u b=0
+xmphu ph_up ph_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphu ph_up ph vss rppd w=0.5u l=190u b=0
+xmphd ph_down ph_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphd ph_down ph vss rppd w=0.5u l=84u b=0
+xcph ph vss cap_cmim w=5u l=5u
+xmphbu phb_up ph_drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphbu phb_up phb vss rppd w=0.5u l=84u b=0
+xmphbd phb_down ph_drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphbd phb_down phb vss rppd w=0.5u l=190u b=0
+xcphb phb vss cap_cmim w=5u l=5u
 
-* dummy gate drivers
-* The dummies on vout turn on with the gate's opening, taking back the charge it leaves
-* there, but turn off about 2 ns after its closing, so their charge goes into o, which the
-* amplifier holds, rather than onto the still open vout as a spike.
-xrdummy ph_drive dummy_delay vss rppd w=0.5u l=38u b=0
-xcdummy dummy_delay vss cap_cmim w=10u l=10u
-xdphdb phdb_drive ph_drive dummy_delay vdd vss sg13g2_nand2_1
-xdphd phd_drive phdb_drive vdd vss sg13g2_inv_1
-xrphd phd_drive phd vss rppd w=0.5u l=84u b=0
-xrphdb phdb_drive phdb vss rppd w=0.5u l=84u b=0
+* wide gate drivers
+* The wide gate closes with hold_d and opens about 6 ns after the hold cycle's falling clk edge
+* (second_dly), 15 to 25 ns before the narrow one, and only in a conversion that a write started
+* (busy high). At ss_cold the amplifier slews into the 3 pF at about 11 V/us, so a step up to
+* 0.70 V needs nearly all of that time through the wide gate. A refresh
+* finds vout already at its code, so the narrow gate alone corrects the droop, and the wide
+* gate's charge never reaches a settled output. hdly_sq keeps it open when clk rises at the end
+* of the hold cycle while hold_d is still high.
+xgw1 wide_hold_n hold_d hdly_sq vdd vss sg13g2_nand2_1
+xgw2 wide_busy_n hold2_n busy vdd vss sg13g2_nand2_1
+xgw3 phw_drive wide_hold_n wide_busy_n vdd vss sg13g2_nor2_1
+xdphw phw_n phw_drive vdd vss sg13g2_inv_1
+xmphwu phw_up phw_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphwu phw_up phw vss rppd w=0.5u l=114u b=0
+xmphwd phw_down phw_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphwd phw_down phw vss rppd w=0.5u l=95u b=0
+xmphwbu phwb_up phw_drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphwbu phwb_up phwb vss rppd w=0.5u l=95u b=0
+xmphwbd phwb_down phw_drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrphwbd phwb_down phwb vss rppd w=0.5u l=114u b=0
+xcphwb phwb vss cap_cmim w=6u l=6u
 
 * estimated wire loads of the ring and delay nodes
 cwphi1 phi1 vss 5f

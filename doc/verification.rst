@@ -187,8 +187,8 @@ The ``agreement`` bench runs the same decks at tt and the codes bench's deck, an
 model's held output with the whole circuit's on the 16 codes. Three of those codes (+0, -255 and
 +255) are the ones whose conversions give c(v) and the pedestal, so the comparison tests the
 model chiefly at the other thirteen. The planted fault tests/faults/cx_one_unit_short.patch
-leaves one Cx unit out of the schematic and the layout alike, which LVS cannot see, and must fail
-the DNL row.
+leaves one of the four Cx units out of the schematic and the layout, and the sign-off run
+catches it on the ``inl`` row.
 
 Sequencer flow
 --------------

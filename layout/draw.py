@@ -4,7 +4,11 @@ import os
 import re
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit")
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+if not os.path.isdir(KLAYOUT_PYTHON):
+    sys.exit(f"{KLAYOUT_PYTHON}: no such folder, so PDK_ROOT holds no ihp-sg13g2 kit")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402

@@ -6,11 +6,20 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def layer_properties():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit")
+    path = os.path.join(os.environ["PDK_ROOT"], LAYER_PROPERTIES)
+    if not os.path.isfile(path):
+        raise SystemExit(f"{path}: no such file, so PDK_ROOT holds no ihp-sg13g2 kit")
+    return path
 
 
 def plot(gds, png, width):
+    properties = layer_properties()
     if not os.path.isfile(gds):
         raise SystemExit(f"{gds}: no such layout")
     view = lay.LayoutView()
@@ -18,7 +27,7 @@ def plot(gds, png, width):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layer_props(properties)
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
     box = box.enlarged(0.02 * box.width(), 0.02 * box.width())

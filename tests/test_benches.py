@@ -3,11 +3,12 @@ import math
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from wincyc import benches, cpu, measure, post, stimulus
+from wincyc import benches, cpu, drift, measure, post, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "injection", "refresh", "reset_hold"]
@@ -207,6 +208,57 @@ def test_drift_deck_follows_its_schedule():
     for index, conversion in enumerate(schedule.conversions):
         at = spice_number(re.search(rf"(?m)^\.meas tran held_{index} find v\(vout\) at=(\S+)$", text)[1])
         assert conversion.held_from < at < conversion.held_from + 10 * conversion.period - 20e-9
+
+
+def test_drift_deck_reads_supply_at_the_pin_and_senses_temperature():
+    text = benches.drift_deck("* header", "cells.spice", "* top", 1.08, -40)
+    assert re.search(r"(?m)^vsupply vdd_source 0 pwl\(0 0 50n \{vdd\}\)$", text)
+    assert re.search(r"(?m)^rgrid vdd_source vdd 2$", text)
+    assert re.search(r"(?m)^\.meas tran vdd_mean avg v\(vdd\) ", text)
+    assert re.search(r"(?m)^itsense 0 tsense 1e-06$", text)
+    assert re.search(r"(?m)^xtsense tsense 0 Rparasitic r=1e\+06$", text)
+    assert re.search(r"(?m)^\.meas tran tsense_v avg v\(tsense\) ", text)
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        pytest.fail(f"{folder}: no such folder")
+    return folder
+
+
+def test_drift_sense_law_is_the_kits():
+    models = kit_models()
+    body = re.search(r"(?ims)^\.subckt Rparasitic .*?^\.ends", (models / "resistors_mod.lib").read_text())[0]
+    assert float(re.search(r"(?i)\bTC1=(\S+)", body)[1]) == benches.SENSE_TC1
+    assert float(re.search(r"(?i)\bTC2=(\S+)", body)[1]) == 0
+    corners = re.findall(r"(?ims)^\.LIB (res_\w+)$(.*?)^\.ENDL", (models / "cornerRES.lib").read_text())
+    plain = [(name, text) for name, text in corners if not name.endswith("_stat")]
+    assert len(plain) >= 3
+    for name, text in plain:
+        assert float(re.search(r"(?m)^\s*\.param res_rpara\s*=\s*(\S+)", text)[1]) == 1.0, name
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_drift_sense_reads_the_simulator_temperature(tmp_path, temp):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "sense.sp"
+    deck.write_text(f"""sense
+.lib {kit_models() / 'cornerRES.lib'} res_wcs
+.temp {temp}
+itsense 0 tsense {benches.SENSE_CURRENT:g}
+xtsense tsense 0 Rparasitic r={benches.SENSE_RESISTANCE:g}
+.tran 1n 10n uic
+.meas tran tsense_v avg v(tsense) from=2n to=10n
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    volts = float(re.search(r"(?m)^tsense_v\s*=\s*(\S+)", done.stdout)[1])
+    assert drift.sensed_temperature(volts) == pytest.approx(temp, abs=0.01)
 
 
 def test_drift_codes_never_step_over_half_scale():

@@ -145,25 +145,44 @@ def test_read_table_refuses_bad_input(tmp_path):
         measure.read_table(tmp_path / "absent.txt", 2)
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN", "Infinity"])
+def test_read_table_refuses_a_sample_that_is_not_finite(tmp_path, word):
+    path = tmp_path / "vout.txt"
+    rows = [[0, 0.5], [1, 0.5], [2, word], [3, 0.5], [4, 0.5]]
+    path.write_text("".join(f"{time} {value}\n" for time, value in rows))
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        measure.read_table(path, 1)
+
+
+def test_read_table_refuses_a_time_that_is_not_finite(tmp_path):
+    path = tmp_path / "vout.txt"
+    path.write_text("0 0.5\nnan 0.5\n2 0.5\n")
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        measure.read_table(path, 1)
+
+
 # figures of the whole-circuit benches from waveforms with known answers
 
-def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2):
+def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2, wide_lead=0.0):
     """vout.txt with a 1 ns step: events are (closing, opening, tracked, held) of each hold window.
 
     vout holds start_level, takes the tracked level while a gate is closed and the held level once
-    it opens; probes map a name to a function of time, written between ph and vdd.
+    it opens. ph is high from closing to opening; phw, the wide gate, closes wide_lead earlier and
+    opens 20 ns before ph. probes map a name to a function of time, written between phw and vdd.
     """
     probes = probes or {}
     rows, time, step = [], 0.0, 1e-9
     while time <= stop + step / 2:
-        value, gate = start_level, 0.0
+        value, gate, wide = start_level, 0.0, 0.0
         for closing, opening, tracked, held in events:
-            if closing <= time < opening:
-                value, gate = tracked, vdd
+            if closing - wide_lead <= time < opening:
+                value = tracked
+                gate = vdd if time >= closing else 0.0
+                wide = vdd if time < opening - 20e-9 else 0.0
             elif time >= opening:
                 value = held
         extra = " ".join(f"{probe(time):.9f}" for probe in probes.values())
-        rows.append(f"{time:.12e} {value:.9f} {gate} {extra} {vdd}".replace("  ", " "))
+        rows.append(f"{time:.12e} {value:.9f} {gate} {wide} {extra} {vdd}".replace("  ", " "))
         time += step
     (folder / "vout.txt").write_text("\n".join(rows) + "\n")
 
@@ -202,6 +221,15 @@ def test_settle_finds_the_worst_step_in_both_orders(tmp_path, capsys, errors, wo
     assert figures["lowest_summing_node_v"] == pytest.approx(0.35)
 
 
+def test_settle_window_ends_at_the_wide_gate_closing(tmp_path, capsys):
+    # the wide gate closes 4 ns before ph and vout starts its next step there, which the held
+    # interval must leave out, while the same step at ph alone would count
+    schedule = benches.SCHEDULES["settle"]
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, {1: 0.2}), {"s": lambda time: 0.35}, wide_lead=4e-9)
+    assert post.main(["settle", str(tmp_path)]) == 0
+    assert printed(capsys)["error_lsb"] == pytest.approx(0.2, rel=1e-3)
+
+
 def test_settle_counts_a_spike_inside_the_window_and_not_the_next_closing(tmp_path, capsys):
     schedule = benches.SCHEDULES["settle"]
     events = settle_events(schedule)
@@ -238,6 +266,41 @@ def test_settle_reports_tracking_at_the_gate_opening(tmp_path, capsys, tracking)
     # the gate opens 9.5 periods and 25 ns after the load, and closes 70 ns before that
     assert figures["hold_open_ns"] == pytest.approx(975, abs=1)
     assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_known_answer_for_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rising = [0.25, 0.80, 0.91, 0.86, 0.85]
+    assert measure.overshoot(times, rising, 0.0, 4.0, 0.25, 0.85) == pytest.approx(0.1)
+    falling = [0.85, 0.30, 0.22, 0.24, 0.25]
+    assert measure.overshoot(times, falling, 0.0, 4.0, 0.85, 0.25) == pytest.approx(0.05)
+    # a waveform that stops short has no overshoot, and the window bounds what is seen
+    assert measure.overshoot(times, [0.25, 0.5, 0.8, 0.84, 0.84], 0.0, 4.0, 0.25, 0.85) == pytest.approx(-0.01 / 0.6)
+    assert measure.overshoot(times, rising, 3.0, 4.0, 0.25, 0.85) == pytest.approx(0.01 / 0.6)
+
+
+def test_overshoot_refuses_a_small_step_or_a_window_outside_the_run():
+    times, values = [0.0, 1.0, 2.0], [0.55, 0.56, 0.55]
+    with pytest.raises(measure.MeasurementError):
+        measure.overshoot(times, values, 0.0, 2.0, 0.55, 0.56)
+    with pytest.raises(measure.MeasurementError):
+        measure.overshoot(times, values, 0.0, 3.0, 0.25, 0.85)
+    with pytest.raises(measure.MeasurementError):
+        measure.overshoot(times, values, 2.0, 1.0, 0.25, 0.85)
+
+
+@pytest.mark.parametrize("extra, worst", [({1: 30e-3, 2: -60e-3}, 10.0), ({1: 60e-3, 2: -30e-3}, 10.0)])
+def test_settle_overshoot_is_the_worst_step_in_both_orders(tmp_path, capsys, extra, worst):
+    # -255 to +255 tracks past +255 by extra[1], +255 to -255 past -255 by -extra[2]
+    schedule = benches.SCHEDULES["settle"]
+    events = [(closing, opening, tracked + extra.get(index, 0.0), held)
+              for index, (closing, opening, tracked, held) in enumerate(settle_events(schedule))]
+    write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["overshoot_pct"] == pytest.approx(worst, rel=2e-2)
+    assert figures["overshoot_1_p255_pct"] == pytest.approx(100 * extra[1] / SPAN, rel=2e-2)
+    assert figures["overshoot_2_m255_pct"] == pytest.approx(-100 * extra[2] / SPAN, rel=2e-2)
 
 
 def test_settle_fast_reads_its_own_schedule(tmp_path, capsys):
@@ -372,16 +435,104 @@ def test_drift_refuses_a_missing_point_or_code():
         drift.spreads({"a": {(0, 255): 0.85}, "b": {(0, 255): 0.85}})
 
 
+DRIFT_LOG = ("held_0 = 0.55\nheld_1 = 0.8488\nheld_2 = 0.5501\nheld_3 = 0.2512\n"
+             "vdd_mean = 1.0791\ntsense_v = 1.34594\nidd_ua = 250.5\n")
+
+
 def test_drift_reads_the_measured_conversions_of_a_point():
-    log = "held_0 = 0.55\nheld_1 = 0.8488\nheld_2 = 0.5501\nheld_3 = 0.2512\nvdd_mean = 1.08\nidd_ua = 250.5\n"
-    held, vdd, idd = drift.held_outputs(log)
+    held, readings = drift.held_outputs(DRIFT_LOG)
     # the first +0 only brings vout to VM and is not one of the measured values
     assert held == {(0, 255): 0.8488, (0, 0): 0.5501, (1, 255): 0.2512}
-    assert (vdd, idd) == (1.08, 250.5)
+    assert readings["vdd"] == 1.0791 and readings["idd"] == 250.5
+    assert readings["temp"] == pytest.approx(125, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    ("held_3 = 0.2512", "held_3 = failed"),
+    ("idd_ua = 250.5\n", ""),
+    ("tsense_v = 1.34594\n", ""),
+    ("tsense_v = 1.34594", "tsense_v = nan"),
+    ("tsense_v = 1.34594", "tsense_v = 0"),
+    ("tsense_v = 1.34594", "tsense_v = -1.3"),
+    ("vdd_mean = 1.0791", "vdd_mean = 1.0791v"),
+])
+def test_drift_refuses_a_garbled_point_log(change):
     with pytest.raises(measure.MeasurementError):
-        drift.held_outputs(log.replace("held_3 = 0.2512", "held_3 = failed"))
+        drift.held_outputs(DRIFT_LOG.replace(*change))
+
+
+@pytest.mark.parametrize("volts, temp", [(0.76349, -40), (1.0, 27), (1.34594, 125)])
+def test_drift_senses_temperature_by_the_kit_law(volts, temp):
+    # 1 uA into 1 Mohm, with TC1 = 3.53e-3 from 27 C
+    assert drift.sensed_temperature(volts) == pytest.approx(temp, abs=0.01)
+
+
+def test_drift_point_matches_its_set_point():
+    drift.check_point(1.08, -40, {"vdd": 1.0791, "temp": -39.99, "idd": 223.0})
+    drift.check_point(1.32, 125, {"vdd": 1.3191, "temp": 125.4, "idd": 386.0})
+    drift.check_point(1.2, 27, {"vdd": 1.2 * 0.991, "temp": 27.9, "idd": 300.0})
+
+
+@pytest.mark.parametrize("vdd, temp, readings", [
+    # another point's supply, in both orders, and half the supply
+    (1.08, -40, {"vdd": 1.3191, "temp": -40.0}),
+    (1.32, -40, {"vdd": 1.0791, "temp": -40.0}),
+    (1.08, -40, {"vdd": 0.54, "temp": -40.0}),
+    (1.2, 27, {"vdd": 1.2 * 0.988, "temp": 27.0}),
+    # another point's temperature, in both orders, the sign swapped and just over the tolerance
+    (1.08, 125, {"vdd": 1.0791, "temp": -40.0}),
+    (1.08, -40, {"vdd": 1.0791, "temp": 125.0}),
+    (1.08, -40, {"vdd": 1.0791, "temp": 40.0}),
+    (1.2, 27, {"vdd": 1.1991, "temp": 28.2}),
+    (1.2, 27, {"vdd": float("nan"), "temp": 27.0}),
+])
+def test_drift_point_that_ran_elsewhere_fails(vdd, temp, readings):
     with pytest.raises(measure.MeasurementError):
-        drift.held_outputs(log.replace("idd_ua = 250.5\n", ""))
+        drift.check_point(vdd, temp, readings)
+
+
+def point_log(vdd, temp, drop=0.0008):
+    volts = 1 + drift.SENSE_TC1 * (temp - drift.SENSE_TNOM)
+    return (f"held_0 = 0.55\nheld_1 = 0.8488\nheld_2 = 0.5501\nheld_3 = 0.2512\n"
+            f"vdd_mean = {vdd - drop:.5f}\ntsense_v = {volts:.6f}\nidd_ua = 300.0\n")
+
+
+def run_drift(tmp_path, monkeypatch, logs):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(drift, "top_level", lambda root: "* top")
+    decks = []
+
+    def run_deck(folder, name, text):
+        decks.append(text)
+        return logs(len(decks) - 1)
+
+    monkeypatch.setattr(drift, "run_deck", run_deck)
+    return drift.main(), decks
+
+
+def test_drift_prints_each_point_reading(tmp_path, monkeypatch, capsys):
+    status, decks = run_drift(tmp_path, monkeypatch, lambda index: point_log(*drift.POINTS[index]))
+    assert status == 0 and len(decks) == 5
+    assert ".temp 125" in decks[1] and ".param vdd=1.08" in decks[1]
+    figures = printed(capsys)
+    assert figures["temp_1p08v_125c_c"] == pytest.approx(125, abs=0.01)
+    assert figures["temp_1p32v_m40c_c"] == pytest.approx(-40, abs=0.01)
+    assert figures["vdd_1p32v_m40c_v"] == pytest.approx(1.3192, abs=1e-4)
+    assert figures["full_scale_drift_lsb"] == 0
+
+
+def test_drift_point_with_another_temperature_gives_no_figure(tmp_path, monkeypatch, capsys):
+    # the third point, 1.32 V and -40 C, runs at 27 C
+    logs = [point_log(*point) for point in drift.POINTS]
+    logs[2] = point_log(1.32, 27)
+    status, decks = run_drift(tmp_path, monkeypatch, lambda index: logs[index])
+    assert status == 1 and len(decks) == 3
+    output = capsys.readouterr()
+    assert output.out == "" and "sensed 27.00 C" in output.err
 
 
 def test_drift_point_header_sets_the_point():

@@ -68,8 +68,39 @@ def write(path, waves, stop=2100):
     return path
 
 
-def run(tmp_path, waves):
-    return phase_order.figures(*phase_order.read_waves(write(tmp_path / "phases.txt", waves)))
+def enable(cycles, last=21):
+    """PWL points of an enable that is high through the given cycles, moving 0.5 ns after each cycle's edge."""
+    points = [f"0 {HIGH if 0 in cycles else 0}"]
+    for cycle in range(1, last):
+        before, after = (HIGH if cycle - 1 in cycles else 0), (HIGH if cycle in cycles else 0)
+        points.append(f"{{edge({cycle})}} {before} {{edge({cycle})+0.5n}} {after}")
+    return points
+
+
+def deck(reset=(0, 10), bits=tuple(range(1, 9)) + tuple(range(11, 19)), hold=(9, 19), stop="2100n"):
+    """A stimulus in the form of benches/phases.sp for the waves of good(): clk rises at 0 and every 100 ns."""
+    bit_points = enable(bits)
+    return f"""test phases
+
+.param period=100n
+.func edge(c) {{c*period}}
+vsupply vdd 0 pwl(0 0 20n {{vdd}})
+vclk clk_drive 0 pulse(0 {{vdd}} 0 0.1n 0.1n {{period/2 - 0.1n}} {{period}})
+vrst rst_cycle 0 pwl({" ".join(enable(reset))})
+* a continuation line, as in the bench
+vbit bit_cycle 0 pwl({" ".join(bit_points[:10])}
++ {" ".join(bit_points[10:])})
+vhold hold_cycle 0 pwl({" ".join(enable(hold))})
+.control
+tran 0.5n {stop} uic
+.endc
+.end
+"""
+
+
+def run(tmp_path, waves, stimulus=None):
+    expected = phase_order.expected_windows(stimulus or deck())
+    return phase_order.figures(*phase_order.read_waves(write(tmp_path / "phases.txt", waves)), *expected)
 
 
 def next_cycle():
@@ -95,6 +126,28 @@ def test_worst_opening_in_both_orders(tmp_path):
     figures = run(tmp_path, swapped)
     assert figures["hold_open_min_ns"] == pytest.approx(978, abs=0.1)
     assert figures["hold_open_ns"] == pytest.approx(981, abs=0.1)
+
+
+def test_phase_one_falling_12_ns_early_is_counted(tmp_path):
+    waves = good()
+    waves["p1"][3] = (waves["p1"][3][0], waves["p1e"][3][1] - 12)
+    figures = run(tmp_path, waves)
+    assert figures["early_edges"] == 1
+    assert figures["order_faults"] == 1
+
+
+def test_select_falling_12_ns_before_phase_two_ends_is_counted(tmp_path):
+    waves = good()
+    # the minus select of cycle 2, phase 2, in the first conversion
+    index = waves["selm"].index((253.5, 301.1))
+    waves["selm"][index] = (253.5, 300.1 - 12)
+    assert run(tmp_path, waves)["early_edges"] == 1
+
+
+def test_hold_closing_12_ns_before_phase_two_ends_is_counted(tmp_path):
+    waves = good()
+    waves["ph"][1] = (1888, 1981)
+    assert run(tmp_path, waves)["early_edges"] == 1
 
 
 def test_late_phase_falls_before_early_one(tmp_path):
@@ -132,6 +185,105 @@ def test_late_opening_is_counted(tmp_path):
     figures = run(tmp_path, waves)
     assert figures["late_openings"] == 1
     assert figures["hold_open_ns"] == pytest.approx(1010, abs=0.1)
+
+
+def test_missing_second_hold_window_fails(tmp_path):
+    waves = good()
+    waves["ph"] = waves["ph"][:1]
+    with pytest.raises(MeasurementError, match="ph has 1 of 2 windows"):
+        run(tmp_path, waves)
+
+
+def test_missing_bit_window_fails(tmp_path):
+    waves = good()
+    del waves["p2e"][5]
+    with pytest.raises(MeasurementError, match="p2e has 15 of 16"):
+        run(tmp_path, waves)
+
+
+def test_window_the_stimulus_leaves_closed_fails(tmp_path):
+    waves = good()
+    # phase 2 of the first hold cycle carries no bit
+    waves["p2e"].append((953.5, 1000.1))
+    with pytest.raises(MeasurementError, match="where the stimulus opens no window"):
+        run(tmp_path, waves)
+
+
+def test_split_window_fails(tmp_path):
+    waves = good()
+    start, end = waves["pre"][0]
+    waves["pre"][0:1] = [(start, start + 20), (start + 25, end)]
+    with pytest.raises(MeasurementError, match="opens twice"):
+        run(tmp_path, waves)
+
+
+def test_stimulus_with_a_third_hold_fails_the_good_waves(tmp_path):
+    with pytest.raises(MeasurementError, match="ph has 2 of 3"):
+        run(tmp_path, good(), deck(hold=(9, 19, 20)))
+
+
+def test_window_cut_by_the_stop_is_allowed_and_not_required(tmp_path):
+    # a stop 30 ns after the last clk edge leaves that phase 1 short of its half period
+    expected, period = phase_order.expected_windows(deck(stop="2030n"))
+    allowed, required = expected["p1e"]
+    assert len(allowed) == 21 and len(required) == 20
+    assert period == pytest.approx(100 * NS)
+
+
+def test_bench_stimulus_gives_its_windows():
+    # signoff's header sets the sequencer delay after the title line
+    title, body = phase_order.DECK.read_text().split("\n", 1)
+    expected, period = phase_order.expected_windows(f"{title}\n.param seqdelay=5n\n{body}")
+    counts = {name: (len(allowed), len(required)) for name, (allowed, required) in expected.items()}
+    # bits run in cycles 2 to 9, 12 and 14 to 21, and the stop cuts the phase 2 of cycle 24 short
+    # resets are in cycles 1, 11, 13 and 23, and holds in 10 and 22
+    assert counts["p1e"] == counts["clk"] == (24, 24)
+    assert counts["p2e"] == counts["p2"] == (18, 17)
+    assert counts["pre"] == counts["pr"] == (4, 4)
+    assert counts["ph"] == (2, 2)
+    assert expected["ph"][1] == [pytest.approx(999.5 * NS), pytest.approx(2199.5 * NS)]
+    assert period == pytest.approx(100 * NS)
+
+
+def test_expressions_follow_spice_scales():
+    functions = {"edge": (["c"], "c*period + seqdelay")}
+    params = {"period": 1e-7, "seqdelay": 5e-9}
+    assert phase_order.evaluate("{edge(3)+0.5n}", params, functions) == pytest.approx(305.5e-9)
+    assert phase_order.evaluate("2.45u", params, functions) == pytest.approx(2.45e-6)
+    assert phase_order.evaluate("1meg", params, functions) == pytest.approx(1e6)
+    assert phase_order.evaluate("{-period/2}", params, functions) == pytest.approx(-50e-9)
+
+
+@pytest.mark.parametrize("text", ["{edge(1}", "{unknown + 1}", "{period**2}", "{__import__('os')}", "{edge(1, 2)}"])
+def test_garbled_expression_fails(text):
+    with pytest.raises(MeasurementError):
+        phase_order.evaluate(text, {"period": 1e-7}, {"edge": (["c"], "c*period")})
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        phase_order.read_deck(tmp_path / "phases.sp")
+
+
+@pytest.mark.parametrize("change", [
+    ("tran 0.5n 2100n uic", ""),
+    ("vclk clk_drive 0 pulse(", "vclk clk_drive 0 sin("),
+    ("vhold hold_cycle", "* vhold hold_cycle"),
+    (".func edge(c) {c*period}", ".func edge(c) {c*period"),
+    ("{edge(3)+0.5n}", "{edge(3)+oops}"),
+])
+def test_garbled_deck_fails(change):
+    with pytest.raises(MeasurementError):
+        phase_order.expected_windows(deck().replace(*change))
+
+
+def test_main_reads_waves_and_deck(tmp_path, capsys):
+    write(tmp_path / "phases.txt", good())
+    (tmp_path / "phases.sp").write_text(deck())
+    assert phase_order.main([str(tmp_path)], deck=tmp_path / "phases.sp") == 0
+    assert "order_faults = 0" in capsys.readouterr().out
+    assert phase_order.main([str(tmp_path)], deck=tmp_path / "absent.sp") == 1
+    assert "order_faults" not in capsys.readouterr().out
 
 
 def test_missing_file_fails(tmp_path):

@@ -11,6 +11,13 @@ REPEAT = ((1, 128),)
 REFERENCES = ((0, 255), (1, 255), (0, 128), (1, 128))
 DRIFT_CODES = ((0, 0), (0, 255), (0, 0), (1, 255))
 
+# the drift decks' temperature sense: a current into the kit's Rparasitic (resistors_mod.lib), whose
+# value follows 1 + TC1 (T - TNOM) with res_rpara = 1 at every resistor corner
+SENSE_CURRENT = 1e-6
+SENSE_RESISTANCE = 1e6
+SENSE_TC1 = 3.53e-3
+SENSE_TNOM = 27.0
+
 # held outputs are read 1.88 us after their load, 20 ns before the next hold gate closes,
 # and references 100 ns after their 1.0 us
 LATE = 1.88e-6
@@ -38,7 +45,11 @@ DRIFT_DECK = """wincyc drift point at {vdd} V and {temp} C
 .include "{netlist}"
 {top}
 
-vsupply vdd 0 pwl(0 0 50n {{vdd}})
+* supply through the supply bench's grid resistance to the pin and its decoupling, without the
+* bond wire, whose ringing is that bench's subject, so that vdd is read after a real drop
+vsupply vdd_source 0 pwl(0 0 50n {{vdd}})
+rgrid vdd_source vdd 2
+cdecouple vdd 0 20p
 vvm vm_drive 0 {{vm}}
 rvm vm_drive vm 200
 cvm vm 0 20p
@@ -59,10 +70,15 @@ rrst rst_drive rst_n 100
 rload load_drive load 100
 {code_resistors}
 
-.save v(vout) v(vdd) i(vsupply)
+* temperature sense, outside the circuit
+itsense 0 tsense {sense_current}
+xtsense tsense 0 Rparasitic r={sense_resistance}
+
+.save v(vout) v(vdd) i(vsupply) v(tsense)
 .tran 0.5n {stop} uic
 {measures}
 .meas tran vdd_mean avg v(vdd) from={start} to={stop}
+.meas tran tsense_v avg v(tsense) from={start} to={stop}
 .meas tran supply_mean avg i(vsupply) from={start} to={end}
 .meas tran idd_ua param='-supply_mean*1e6'
 
@@ -82,5 +98,6 @@ def drift_deck(header, netlist, top, vdd, temp):
         vdd=vdd, temp=temp, header=header, netlist=netlist, top=top,
         sources="\n".join(clock_sources(schedule) + logic_sources(schedule)),
         code_resistors="\n".join(f"rcode{position} code{position}_drive code{position} 100" for position in range(9)),
+        sense_current=f"{SENSE_CURRENT:g}", sense_resistance=f"{SENSE_RESISTANCE:g}",
         stop=number(schedule.stop), start=number(schedule.conversions[1].load),
         end=number(schedule.conversions[-1].held_from), measures="\n".join(drift_measures(schedule)))

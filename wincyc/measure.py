@@ -4,6 +4,8 @@ import re
 from .levels import FULL_SCALE, LSB, SPAN, VM, parse_label
 
 SPAN_TOLERANCE = 0.01
+# steps smaller than this are left out of the overshoot figure
+MIN_STEP = 0.1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -96,6 +98,8 @@ def read_table(path, columns):
                 values = [float(word) for word in words]
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a row of numbers") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasurementError(f"{path}:{number}: a sample is not finite")
             if len(values) != columns + 1:
                 raise MeasurementError(f"{path}:{number}: {len(values)} numbers, expected {columns + 1}")
             rows.append(values)
@@ -116,6 +120,22 @@ def window_error(times, values, start, stop, reference):
     inside = [abs(value - reference) for time, value in zip(times, values) if start <= time <= stop]
     inside += [abs(interpolate(times, values, time) - reference) for time in (start, stop)]
     return max(inside)
+
+
+def overshoot(times, values, start, stop, initial, final):
+    """Largest excursion past final in the step's own direction over [start, stop], as a fraction of
+    the step from initial; zero or less when the waveform never passes final."""
+    step = final - initial
+    if abs(step) < MIN_STEP:
+        raise MeasurementError(f"a step of {step * 1e3:.2f} mV is too small to judge an overshoot")
+    if not start < stop:
+        raise MeasurementError(f"empty window {start} to {stop}")
+    if start < times[0] or stop > times[-1]:
+        raise MeasurementError(f"window {start} to {stop} lies outside the run, {times[0]} to {times[-1]}")
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    inside += [interpolate(times, values, time) for time in (start, stop)]
+    direction = 1 if step > 0 else -1
+    return max((value - final) * direction for value in inside) / abs(step)
 
 
 def interpolate(times, values, time):

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import measure
 from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
 from .levels import LSB, VM, label, tag as level_tag
+from .stimulus import CYCLES
 
 # vout is read this long before the hold gate opens, and this long after it opened for the held value
 BEFORE_OPENING = 1e-9
@@ -17,17 +18,22 @@ REFRESHES = 4
 
 
 class Waves:
-    """Columns of vout.txt: time, vout, v(xdut.ph), then the bench's own probes, then v(vdd) last."""
+    """Columns of vout.txt: time, vout, v(xdut.ph), v(xdut.phw), the bench's own probes, v(vdd) last.
+
+    A hold window closes with whichever gate closes first (the wide gate, in a write) and opens with
+    the narrow gate ph, which opens last.
+    """
 
     def __init__(self, folder, names):
-        rows = measure.read_table(Path(folder) / "vout.txt", len(names) + 3)
+        rows = measure.read_table(Path(folder) / "vout.txt", len(names) + 4)
         self.times = [row[0] for row in rows]
         self.vout = [row[1] for row in rows]
         middle = [row[-1] / 2 for row in rows]
-        ph = [row[2] for row in rows]
-        self.closings = measure.edges(self.times, ph, middle, rising=True)
+        ph, wide = [row[2] for row in rows], [row[3] for row in rows]
+        self.closings = sorted(measure.edges(self.times, ph, middle, rising=True)
+                               + measure.edges(self.times, wide, middle, rising=True))
         self.openings = measure.edges(self.times, ph, middle, rising=False)
-        self.probes = {name: [row[3 + index] for row in rows] for index, name in enumerate(names)}
+        self.probes = {name: [row[4 + index] for row in rows] for index, name in enumerate(names)}
 
     def at(self, time, values=None):
         return measure.interpolate(self.times, self.vout if values is None else values, time)
@@ -92,6 +98,23 @@ def settle(folder, name):
         if error > worst:
             worst, where = error, conversion
 
+    # overshoot while the gates track, from the start of the hold cycle to the narrow gate's opening;
+    # the first conversion takes vout up from the power-up level, which the first_conversion bench judges
+    largest = None
+    for index, conversion in enumerate(conversions):
+        if conversion.period == FIVE_MHZ or index == 0:
+            continue
+        start = conversion.load + (CYCLES - 1) * conversion.period
+        initial = waves.at(start)
+        if abs(references[conversion.code] - initial) < measure.MIN_STEP:
+            continue
+        share = measure.overshoot(waves.times, waves.vout, start, waves.gate(conversion)[1], initial,
+                                  references[conversion.code])
+        print(f"overshoot_{index}_{tag(conversion.code)}_pct = {share * 100:.3f}")
+        largest = share if largest is None else max(largest, share)
+    if largest is None:
+        raise measure.MeasurementError("no step large enough to judge an overshoot")
+
     # tracking of the -255 to +255 step when its gate opens
     index = next(index for index, conversion in enumerate(conversions[1:], 1)
                  if conversion.code == (0, 255) and conversions[index - 1].code == (1, 255))
@@ -105,6 +128,7 @@ def settle(folder, name):
     summing = [value for time, value in zip(waves.times, waves.probes["s"]) if time >= conversions[0].load]
     print(f"worst step to {label(*where.code)} loaded at {where.load * 1e9:.0f} ns")
     print(f"lowest_summing_node_v = {min(summing):.4f}")
+    print(f"overshoot_pct = {largest * 100:.3f}")
     print(f"error_lsb = {worst:.4f}")
 
 
