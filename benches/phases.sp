@@ -41,7 +41,7 @@ vvsum vsum 0 {vsum}
 vo o 0 {vm}
 rs s vsum 1meg
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phw phwb wincyc_hold
+xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
 
 .control

@@ -40,7 +40,7 @@ vphwb phwb 0 {vdd}
 xbias vdd 0 pb wincyc_bias
 xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phw phwb wincyc_hold
+xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
 
 * slew fixture: inverting stage with equal capacitors driving the closed hold gate and the
@@ -53,7 +53,7 @@ cslew_in slew_in slew_s 1p
 cslew_feedback slew_o slew_s 1p
 vhold_on hold_on 0 {vdd}
 vhold_onb hold_onb 0 0
-xhold_slew vdd 0 slew_o slew_vout hold_on hold_onb hold_on hold_onb wincyc_hold
+xhold_slew vdd 0 vmp slew_o slew_vout hold_on hold_onb hold_on hold_onb wincyc_hold
 cslew_regulator slew_vout 0 1p
 vslew_shift slew_o slew_dc {0.8-vsum}
 rslew_dc slew_s slew_dc 100meg

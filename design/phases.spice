@@ -110,14 +110,14 @@ xcphb phb vss cap_cmim w=5u l=5u
 
 * wide gate drivers
 * The wide gate closes with hold_d and opens about 6 ns after the hold cycle's falling clk edge
-* (second_dly), 15 to 25 ns before the narrow one, and only in a conversion that a write started
-* (busy high). At ss_cold the amplifier slews into the 3 pF at about 11 V/us, so a step up to
-* 0.70 V needs nearly all of that time through the wide gate. A refresh
-* finds vout already at its code, so the narrow gate alone corrects the droop, and the wide
-* gate's charge never reaches a settled output. hdly_sq keeps it open when clk rises at the end
-* of the hold cycle while hold_d is still high.
+* (second_dly), 15 to 30 ns before the narrow one, and only in a conversion that a write started
+* (busy high). At ss_cold o itself is still settling from the 3 pF until a few ns after that
+* edge, and in the mid range the narrow gate cannot follow it there, so the wide gate stays
+* closed until then. A refresh finds vout already at its code, so the narrow gate alone corrects
+* the droop, and the wide gate's charge never reaches a settled output. hdly_sq keeps it open
+* when clk rises at the end of the hold cycle while hold_d is still high.
 xgw1 wide_hold_n hold_d hdly_sq vdd vss sg13g2_nand2_1
-xgw2 wide_busy_n hold2_n busy vdd vss sg13g2_nand2_1
+xgw2 wide_busy_n second_dly busy vdd vss sg13g2_nand2_1
 xgw3 phw_drive wide_hold_n wide_busy_n vdd vss sg13g2_nor2_1
 xdphw phw_n phw_drive vdd vss sg13g2_inv_1
 xmphwu phw_up phw_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -128,7 +128,7 @@ xmphwbu phwb_up phw_drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xrphwbu phwb_up phwb vss rppd w=0.5u l=95u b=0
 xmphwbd phwb_down phw_drive vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrphwbd phwb_down phwb vss rppd w=0.5u l=114u b=0
-xcphwb phwb vss cap_cmim w=6u l=6u
+xcphwb phwb vss cap_cmim w=7u l=7u
 
 * estimated wire loads of the ring and delay nodes
 cwphi1 phi1 vss 5f

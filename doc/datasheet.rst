@@ -17,17 +17,18 @@ Block diagram
              |   |    |                                        ^
       +------v---v----v-------+   o   +------------------+     |
       |  wincyc_core (drawn)  |------>| wincyc_hold      |-----+
-      |  Cx, Cy, Cr, switches |       | gate and dummies |
+      |  Cx, Cy, Cr, switches |       | wide, narrow gate|
       +--^----------------^---+       +--------^---------+
-       s |  o             | p1 p2 p1e p2e pr   | ph phb phd phdb
+       s |  o             | p1 p2 p1e p2e pr   | ph phb phw phwb
       +--v-----------+    | pre selp selm      |
       |  wincyc_amp  |  +-+--------------------+--+
       |  (drawn)     |  |  wincyc_phases           |<-- clk
       +--^-----------+  |  RC dead times, no latch |
-         | pb           +--^-----------------------+
-      +--+----------+      | rst_cycle bit_cycle hold_cycle up down
-      | wincyc_bias |   +--+------------------------+
-      +-------------+   |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
+         | pb           +--^--------------------^--+
+      +--+----------+      | rst_cycle bit_cycle | busy
+      | wincyc_bias |      | hold_cycle up down  |
+      +-------------+   +--+---------------------+--+
+                        |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
                         +---------------------------+--> busy
 
 Each bit cycle, the sharing capacitor Cx samples VM against the summing-node level VSUM in

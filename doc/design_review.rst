@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, and the review of the first landing and of the revised plan added cases 18 to 30. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, the review of the first landing and of the revised plan added cases 18 to 30, and the review of the built converter and of the plan's revision for margin added cases 31 to 49. Cases 32, 42 and 49 (the halving factor) and 44, 45 and 47 (the fast mode) have their fixes planned and are not built yet; their rows say so. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,98 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - The supply bench feeds vdd through 1 nH and 2 ohm (a bond wire and the supply grid) with 20 pF at the pin, and prints the ripple at the pin and two held outputs beside the supply current.
      - supply bench (``vdd_ripple_mv``, ``v_m128``, ``v_p64``)
+   * - 31
+     - At ff, 1.32 V and 125 C the held output leaked away between refreshes (settle 1.42 LSB at -255, refresh 4.84 LSB): 3.9 nA of gate current from the NMOS dummy held on through the hold, and about 1 nA from the n-well of each 8 um PMOS.
+     - serious
+     - A fifth corner, ff_hot, from the locked limits. The hold has no device on at vout through the hold and no dummies; its PMOS wells sit on vmp, which cuts their junction leakage to 0.07 nA per um, and the refresh row runs at ss_hot and ff_hot.
+     - settle, codes and refresh at ff_hot: {r31}
+   * - 32
+     - DNL at ss_cold met only with Cx units 0.16 % longer than Cy's.
+     - serious
+     - Not built yet: equal units with the halving factor's budget are the next piece of work.
+     - none yet; the trim stands (core_ratio row)
+   * - 33
+     - Four attempts at the hold pedestal and refresh changed only the dummies; at 0.25 V the gate's NMOS carried all the channel charge, and one resistor set both gate edges.
+     - serious
+     - Two gates. A wide gate (12 um, 0.5 um NMOS for the mid range, 5 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started and opens on the hold cycle's falling clk edge; a narrow minimum-length gate opens about 28 ns later and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
+     - pedestal bench at five corners and three levels, after a write and in a refresh: {r33a}; refresh at ss_hot and ff_hot: {r33b}
+   * - 34
+     - The phase-order measurement counted a follower edge only within 10 ns of its reference, and a missing second hold window passed.
+     - serious
+     - Each follower's high interval is paired with the reference interval it overlaps, and every window that the run's own stimulus asks for must be present. The bench also ran its 5 ns sequencer delay at 0 ns, since its deck set the delay after signoff's header; it no longer does.
+     - tests/test_phase_order.py; phases bench at five corners and both delays: {r34}
+   * - 35
+     - README's table mixed two runs.
+     - minor
+     - README and the datasheet take their figures from one named run.
+     - the clean-clone CI run named in both
+   * - 36
+     - The crossing at ss_cold with fast passives gave a pedestal of +0.40 mV.
+     - minor
+     - The new hold was run at that crossing.
+     - make crossing: {r36}
+   * - 37
+     - The layout-rule tests skipped silently without klayout.db.
+     - minor
+     - tests/test_rules.py imports it plainly.
+     - tests
+   * - 38
+     - No drift point showed that its temperature took effect, and the supply figure echoed the source.
+     - minor
+     - Each point reads vdd at the pin after 2 ohm of grid and senses its temperature from a current into the kit's Rparasitic; the bench fails when a reading is off its point by over 1 % or 1 C.
+     - drift bench; tests of the check in both directions
+   * - 39
+     - A bare nan in a waveform passed.
+     - minor
+     - Non-finite samples fail when a table is read.
+     - tests/test_measure.py
+   * - 40
+     - The planted Cx fault was described in three ways.
+     - minor
+     - One description, the INL row, which the fault's command runs at tt.
+     - the fault's run in the CI run
+   * - 41
+     - A first conversion after power-up was held 0.27 mV above the same code converted next.
+     - minor
+     - The first hold takes vout up from 0 V, the largest step it ever tracks, and the amplifier slews slowest at ss_cold. The datasheet states the first conversion's error, and a row holds it to the settling limit.
+     - first_conversion bench at ss_cold: {r41}
+   * - 42
+     - With equal units DNL at ss_cold still came to about 0.52 LSB.
+     - serious
+     - Not built yet (the halving factor's budget).
+     - none yet
+   * - 43
+     - A droop budget of 0.1 LSB allowed 0.38 nA, against about 1 nA from the 8 um PMOS gate alone.
+     - serious
+     - Droop budget of 0.2 LSB at every code at ff_hot; the PMOS width is set for leakage and tracking together (7.5 um on a vmp well, about 0.55 nA at 0.25 V).
+     - settle and refresh at ff_hot: {r43}
+   * - 44
+     - The fast mode's 20 ns phase 2 needs about twice the current.
+     - serious
+     - Not built yet (the fast mode).
+     - none yet
+   * - 45
+     - fast taken only with a write leaves refreshes and the +0 after reset at the 10 MHz hold delay.
+     - serious
+     - Not built yet (the fast mode).
+     - none yet
+   * - 46
+     - Thirty minutes on 8 cores held about 10,700 CPU s, not 14,000.
+     - serious
+     - The pedestal bench was shortened from 1.65 to 1.07 us, and the planted Cx fault runs the model at tt alone instead of re-running its row at every corner.
+     - CPU table of the CI run: {r46}
+   * - 47
+     - An RC stage spreads by about 1.6 over the corners.
+     - minor
+     - Not built yet (the fast mode).
+     - none yet
+   * - 48
+     - vout overshot a full-scale step while the gate tracked (51 mV at tt, 104 mV at ff_cold).
+     - serious
+     - The 1.5 kohm in series with the wide gate sets that path's resistance at the fast corners, and the gates close on edges of 4 to 8 ns. A project row holds the overshoot under 10 % of every step of 0.1 V or more between written codes.
+     - settle bench at every corner (``overshoot_pct``): {r48}
+   * - 49
+     - Phase 2 at ss_cold settles with about 30 to 37 MHz of loop bandwidth.
+     - serious
+     - Not built yet (the halving factor's budget).
+     - none yet

@@ -102,3 +102,90 @@ halving factor, so the model's DNL without mismatch rose from 0.03 to 0.27 LSB a
 circuit shows it too, as 0.21 LSB between +127 and +128 on the codes bench. The mechanism behind
 it was not isolated: a coupling of 0.65 fF from the summing-side plates to the output, read from
 the extracted core, explains about half of it.
+
+Held output leaked away at the fast hot corner
+----------------------------------------------
+
+At ff, 1.32 V and 125 C the held -255 of the one-gate hold moved 1.42 LSB between refreshes
+(settle bench, extracted core and amplifier) and 4.84 LSB over four refreshes. Operating points
+of the hold's devices gave 6 nA into vout at 0.25 V, 3.9 nA of it gate current from the NMOS dummy,
+which stayed on through the hold. A DC run of single devices at ff_hot (this page's runs of the
+hold were made with ``signoff sim`` or plain ngspice runs of small decks, which were not kept)
+gave 0.12 nA per um of PMOS width from its n-well into a node at 0.25 V, the same at 0.13 and
+0.5 um channels and with or without drain area, 0.94 nA per um from an NMOS held on with its
+channel at 0.25 V, and under 0.04 nA per um from an off NMOS. The hold now has no device on at
+vout through the hold, no dummies, and PMOS gates on a well at vmp, which cuts their leakage to
+0.07 nA per um; the 7.5 um of PMOS on vout leak about 0.55 nA at 0.25 V and ff_hot.
+
+One minimum-length gate could not serve both ends of the range
+--------------------------------------------------------------
+
+A first cut with a 4 um, 0.13 um PMOS and a 4 um, 0.5 um NMOS and no dummies gave a pedestal of
+-2.0 to -3.2 mV at 0.25 V at tt, ff_cold and ff_hot (pedestal bench, schematic), all of it the
+NMOS's channel charge, since at 0.25 V its overdrive is largest. Five times slower gate edges
+only halved it, because the 3 pF on vout keeps the charge split in the fast regime for any edge
+that leaves time to track. A minimum-length NMOS small enough for the pedestal conducts 2.7 uS
+per um at 0.55 V at ss_cold, against 59 uS per um at 0.5 um length, so the mid range needs the
+long NMOS. The hold now has a wide gate with the long NMOS, which opens first, and a narrow
+minimum-length gate, which opens last and returns the wide gate's charge to o.
+
+Late closing reopened the gate after the hold cycle
+---------------------------------------------------
+
+The first two-gate cut closed the narrow gate on a delayed copy of hold_d that also fell late.
+At the end of the hold cycle that copy was still high when the hold delay's output returned, so
+the narrow gate closed again for a few ns at the start of the next conversion, and the pedestal
+bench measured that glitch's edge (-0.4 to -1.5 mV at every corner). The closing copy is now
+gated with hold_d itself, and the narrow gate's enable cannot outlast hold_d. The phases bench's
+order check would count such a glitch as an extra hold window.
+
+Refresh disturbed by the wide gate and by o at the falling clk edge
+-------------------------------------------------------------------
+
+With both gates closing on every refresh, the refresh bench read 1.57 LSB at ss_hot and 3.48 LSB
+at ff_hot (schematic hold and phases): the wide gate's opening put a dip of about 3 mV on vout
+for 10 ns, and the gate closed while o still moved from the phase-1 edges. Gating the wide gate
+with busy, so that a refresh uses the narrow gate alone, gave 0.19 and 0.71 LSB. The rest was o
+itself, which moves by about 0.4 mV at the hold cycle's falling clk edge, so a refresh now closes
+the narrow gate about 6 ns after that edge: 0.13 and 0.21 LSB.
+
+Fast gate closing made vout overshoot
+-------------------------------------
+
+With gate edges of 1 to 4 ns, vout overshot a full-scale step up by 13 % at tt and 20 % at
+ff_cold (settle bench, schematic), more than the first cut, because the new gates are stronger at
+the fast corners. Closing edges of about 10 ns brought it under 7 % but starved the gates at
+ss_cold, where the step to +128 ended 90 mV short: the amplifier then charges the 3 pF at about
+11 V/us through gates that conduct only once their drive is well past threshold. Opening the
+wide gate 6 ns later gave ss_cold its time back but left vout unsettled at ff_hot (0.52 LSB),
+where o needs about 25 ns to recover from the wide gate's opening. The hold now has 1.5 kohm of
+rppd in series with the wide gate, which dominates that path at the fast corners, a wide NMOS of
+8 um for the mid range at ss_cold, PMOS wells on vmp for the range near 0.70 V, and closing edges
+of 4 to 8 ns.
+
+Stability bench without a DC path at vout
+-----------------------------------------
+
+In the reset, phase 1 and phase 2 configurations both hold gates are open, and with no device on
+at vout the node had no DC path at all; the operating point failed at tt and ff_cold through gmin
+and source stepping and the transient fallback. The old hold's NMOS dummy, on in those
+configurations, had given vout one through its gate current. The bench now puts 100 Mohm from
+vout to ground, open far below the crossover.
+
+Settle window ended at the wrong gate
+-------------------------------------
+
+The settle and reset_hold figures ended each hold interval 2 ns before ``ph`` closed. The wide
+gate closes a few ns before ``ph`` in a write, so the next step's first millivolts fell inside the
+window and the settle bench read 6 to 11 LSB for steps that had settled to 0.03 LSB. The whole-
+circuit decks now save the wide gate's ``phw`` too, and a hold interval ends at the first gate to
+close.
+
+Phases bench ran one sequencer delay twice
+------------------------------------------
+
+benches/phases.sp set ``seqdelay=0`` on its own ``.param`` line after signoff's header, and
+ngspice keeps the later value, so the runs labelled 5 ns ran with no delay. The deck no longer
+sets it, and the phase-order figure reads the run's own deck, header included, for the windows
+it expects. At 5 ns the generator gave no order fault and hold openings of 973.5 to 988 ns at
+every corner.

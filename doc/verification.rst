@@ -40,6 +40,11 @@ Corners
      - 1.32 V
      - -40 C
      - best case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 125 C
+     - best case
 
 The row ``stability_fast_hot_low_supply`` moves ff_cold to 125 C and 1.08 V, a crossing that once
 stopped short of the margin (doc/failures.rst).
@@ -65,7 +70,7 @@ temperature.
      - ``max_error_lsb`` from the line through -255 and +255, ``gain_error_lsb``, ``offset_mv``, ``mirror_error_lsb``
    * - settle
      - -255, +255, -255, +128, +255, -128 at 10 MHz, -128 once more at 10 MHz, then +255, -255, +128, -128 at 5 MHz as references
-     - ``error_lsb``, the largest distance from the reference over each step's whole hold interval from 1.0 us to 2 ns before the next closing; ``tracking_lsb`` on the -255 to +255 step as the gate opens; ``hold_open_ns``
+     - ``error_lsb``, the largest distance from the reference over each step's whole hold interval from 1.0 us to 2 ns before the next gate closes; ``tracking_lsb`` on the -255 to +255 step as the narrow gate opens; ``overshoot_pct``, the largest excursion past the reference while the gates track, as a share of the step, over the steps of 0.1 V or more between written codes; ``hold_open_ns``
    * - settle_fast
      - the same steps at 20 MHz
      - ``error_lsb`` (stretch row)
@@ -73,8 +78,8 @@ temperature.
      - one conversion of +0, 30 mismatch samples at tt
      - ``zero_offset_mv``
    * - drift
-     - +0, +255, +0, -255 at 1.08 and 1.32 V, -40 and 125 C, and at 1.2 V, 27 C, on the corner's process, so no step exceeds half scale
-     - ``full_scale_drift_lsb``, ``zero_drift_lsb``; each point's mean supply, supply current and held outputs
+     - +0, +255, +0, -255 at 1.08 and 1.32 V, -40 and 125 C, and at 1.2 V, 27 C, on the corner's process, so no step exceeds half scale; vdd through 2 ohm with 20 pF at the pin
+     - ``full_scale_drift_lsb``, ``zero_drift_lsb``; each point's supply at the pin, its temperature sensed from 1 uA into the kit's Rparasitic of 1 Mohm (the bench fails when either is off its point by over 1 % or 1 C), supply current and held outputs
    * - supply
      - +255, -128, +64, -255, vdd through 1 nH and 2 ohm with 20 pF at the pin
      - ``idd_ua`` over three whole conversions, ``vdd_ripple_mv`` and two held outputs
@@ -82,8 +87,11 @@ temperature.
      - one conversion of +0, amplifier output read after each bit cycle
      - ``injection_per_cycle_mv``
    * - refresh
-     - one load of -255, then four refreshes with load low, at ss_hot
-     - ``refresh_error_lsb``, and the pedestal of each refresh
+     - one load of -255, then four refreshes with load low, at ss_hot and ff_hot
+     - ``refresh_error_lsb``, the largest move of vout from its held value over the four refreshes, spikes included, and the pedestal of each refresh
+   * - first_conversion
+     - +127 written straight after power-up and written again, at ss_cold
+     - ``first_error_lsb``, the first held output against the second; ``second_from_ideal_lsb``
    * - reset_hold
      - -255, +255, -255, +255, rst_n low from 4.43 to 4.85 us, inside the last tracking window
      - ``hold_after_reset_lsb`` (the interrupted hold completes), ``zero_after_reset_mv`` (the +0 after the reset)
@@ -121,11 +129,11 @@ Block benches
      - amplifier and core through one phase-2 step at the slow corners; an inverting stage driving the closed hold gate for the rates
      - ``eta``, the unsettled fraction at the end of phase 2; ``slew_v_per_us``
    * - phases
-     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay
+     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay, busy high from each write to the end of its hold cycle
      - ``order_faults`` (wincyc/phase_order.py), ``hold_open_ns``, ``hold_open_min_ns``
    * - pedestal
-     - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V, two hold cycles
-     - ``pedestal_mv``, ``refresh_spike_mv``
+     - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V: a write taking vout up from 0 V, a second write, and a refresh
+     - ``pedestal_mv`` (the second write), ``refresh_pedestal_mv``, ``refresh_spike_mv`` (the largest move of vout through the refresh)
    * - core_ratio (wincyc_core configuration)
      - extracted core alone, charge moved in phase 1 and phase 2
      - ``cx_cy_error_pct``, which holds the deliberate 0.16 % by which the Cx units are longer (doc/attempts/dnl_2.rst)
@@ -187,8 +195,9 @@ The ``agreement`` bench runs the same decks at tt and the codes bench's deck, an
 model's held output with the whole circuit's on the 16 codes. Three of those codes (+0, -255 and
 +255) are the ones whose conversions give c(v) and the pedestal, so the comparison tests the
 model chiefly at the other thirteen. The planted fault tests/faults/cx_one_unit_short.patch
-leaves one of the four Cx units out of the schematic and the layout, and the sign-off run
-catches it on the ``inl`` row.
+leaves one of the four Cx units out of the schematic and the layout. Its command runs the model
+bench at tt with ``signoff sim`` and must print the ``inl`` row as missed; the sign-off run counts
+the fault as caught only then.
 
 Sequencer flow
 --------------

@@ -43,7 +43,7 @@ vphwb phwb 0 {vdd*(1-on_ph)}
 xbias bias_supply 0 pb wincyc_bias
 xamp amp_supply 0 pb vsum inn o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
-xhold vdd 0 o vout ph phb phw phwb wincyc_hold
+xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
 
 * loop broken at the inverting gate
