@@ -42,6 +42,9 @@ xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
 xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
+* vout floats while the gates are open, with no device on in the hold; 100 Mohm gives Newton's
+* method its dc level and is open far below every frequency and time of interest
+rvout vout 0 100meg
 
 * slew fixture: inverting stage with equal capacitors driving the closed hold gate and the
 * regulator input, o resting near 0.8 V so that a 0.5 V input step swings it across the range and back

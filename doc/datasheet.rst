@@ -37,6 +37,35 @@ distance from VM. The reference capacitor Cr adds the bit, its plate moving from
 up code and from VM to VM+ for a down code. Bits are taken LSB first, and a reset cycle before
 them sets the output to VM.
 
+Output hold
+-----------
+
+vout is held on 2 pF of cap_cmim beside the regulator's 1 pF input, and two gates connect it to
+the amplifier's output o in the hold cycle. No device is on at vout while it holds, and the PMOS
+gates sit in a well on vmp, which vout never exceeds, so the held output leaks at most about
+0.6 nA at 0.25 V and ff_hot (a droop of about 0.2 mV between refreshes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Devices
+     - Closes
+     - Opens
+   * - wide
+     - 8 um, 0.5 um NMOS (the mid range at ss_cold) and 5 um, 0.13 um PMOS, each with 1.5 kohm of rppd at its source on a step up
+     - with the hold cycle, in a conversion that a write started (busy high)
+     - about 6 ns after the hold cycle's falling clk edge
+   * - narrow
+     - 1.5 um NMOS and 2.5 um PMOS at 0.13 um
+     - with the hold cycle after a write; about 6 ns after the falling clk edge in a refresh
+     - 970 to 990 ns after the conversion starts
+
+The narrow gate opens last and returns the wide gate's channel charge to o, so the pedestal is
+that of the small gate alone. A refresh converts the code again with the narrow gate alone,
+which corrects the droop without the wide gate's charge ever reaching a settled output. Each
+gate closes on an edge of about 4 to 5 ns, which softens the pull on o as a step starts.
+
 Transfer function
 -----------------
 
@@ -118,7 +147,7 @@ Timing
    * - busy
      - rises with an accepted write, falls on the edge that ends the hold cycle of the last kept code
    * - refresh
-     - with load low, the held code is converted again every ten cycles; the hold gate conducts from the end of the last bit cycle and opens 970 to 990 ns after the conversion starts
+     - with load low, the held code is converted again every ten cycles and the narrow gate alone tracks it in the second half of the hold cycle; in every conversion the last gate opens 970 to 990 ns after the conversion starts
    * - reset
      - rst_n low stops the sequencer after any hold window in progress; afterwards +0 is converted once with busy high and then refreshed, so vout goes to VM
 
@@ -126,7 +155,7 @@ Electrical characteristics
 --------------------------
 
 Over 1.08 to 1.32 V and -40 to 125 C, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
-ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Typical is tt; minimum and maximum are over
+ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Typical is tt; minimum and maximum are over
 the corners that the row runs at. The source column says whether a figure comes from the whole
 circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
 from the error model.

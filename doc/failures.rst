@@ -158,10 +158,15 @@ the fast corners. Closing edges of about 10 ns brought it under 7 % but starved 
 ss_cold, where the step to +128 ended 90 mV short: the amplifier then charges the 3 pF at about
 11 V/us through gates that conduct only once their drive is well past threshold. Opening the
 wide gate 6 ns later gave ss_cold its time back but left vout unsettled at ff_hot (0.52 LSB),
-where o needs about 25 ns to recover from the wide gate's opening. The hold now has 1.5 kohm of
-rppd in series with the wide gate, which dominates that path at the fast corners, a wide NMOS of
-8 um for the mid range at ss_cold, PMOS wells on vmp for the range near 0.70 V, and closing edges
-of 4 to 8 ns.
+where o needs about 25 ns to recover from the wide gate's opening. A resistor of 1.5 kohm
+between o and the wide gate brought the overshoot to 7 % but, on a step down, sat in the wide
+NMOS's source and turned it off in the mid range: the drift bench's +0 after +255 at the slow
+process, 1.08 V and -40 C held 27 mV above VM. The hold now has 1.5 kohm at each wide device's
+source on a step up (the vout side of the NMOS, the o side of the PMOS), an 8 um wide NMOS for
+the mid range at ss_cold, PMOS wells on vmp for the range near 0.70 V, closing edges of 4 to
+5 ns, and a wide gate that opens about 6 ns after the hold cycle's falling clk edge, once o has
+settled at ss_cold. The full-scale step up still overshoots by 11.9 % at ff_cold
+(doc/attempts/hold_overshoot_3.rst).
 
 Stability bench without a DC path at vout
 -----------------------------------------

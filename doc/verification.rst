@@ -254,11 +254,33 @@ its default level near 0.55 V only, and the offset bench without mismatch.
      - +0.07
      - -0.68
 
-Every block works at every crossing. One figure misses its limit: the pedestal at
-ss_cold_fast_passives, +0.40 mV against +-0.29 mV (+0.23 mV at ss_cold with its own passives).
-Its cause was not isolated; the passives set the speed of the 45 kohm rppd gate drivers, and so
-how the gate's channel charge splits between o and vout. It belongs with the hold pedestal row
-that signoff/pending lists (missed at ff_cold), and is not mended yet.
+Every block worked at every crossing. One figure missed its limit: the pedestal at
+ss_cold_fast_passives, +0.40 mV against +-0.29 mV, with the one-gate hold of that day.
+
+The two-gate hold was run again at the three crossings of passives and supply, at all three
+levels, with ``signoff sim crossing/wincyc_crossing.toml pedestal --at level=0.25,0.55,0.85`` on
+2026-12-24 (schematic hold and phase generator, extracted core and amplifier, the design as
+committed). The startup, stability, phases and offset benches were not run again there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``pedestal_mv`` after a write, 0.25 / 0.55 / 0.85 V
+     - ``refresh_pedestal_mv``, 0.25 / 0.55 / 0.85 V
+   * - ss_cold_fast_passives
+     - +0.019 / +0.076 / +0.145
+     - +0.013 / +0.066 / +0.133
+   * - ff_cold_slow_passives
+     - -0.051 / +0.043 / +0.157
+     - -0.052 / +0.032 / +0.145
+   * - ff_hot_low
+     - -0.022 / +0.105 / +0.205
+     - -0.017 / +0.079 / +0.206
+
+Every figure meets the +-0.29 mV of the hold_pedestal rows. The crossings stay outside CI, since
+signoff's corners set passives and transistors together for every row and a sixth corner would
+cost about 1,300 CPU s.
 
 Simulator settings
 ------------------

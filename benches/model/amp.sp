@@ -45,6 +45,9 @@ xamp amp_supply 0 pb vsum inn o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
 xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
 cregulator vout 0 1p
+* vout floats while the gates are open, with no device on in the hold; 100 Mohm gives Newton's
+* method its dc level and is open far below every frequency and time of interest
+rvout vout 0 100meg
 
 * loop broken at the inverting gate
 * 1 TH to o - (vm - vsum), or to o in reset, gives the summing node its dc level and is open
