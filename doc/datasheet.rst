@@ -160,8 +160,8 @@ the corners that the row runs at. The source column says whether a figure comes 
 circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
 from the error model.
 
-Figures from the whole run of ``.ci/run`` on a clean clone on 2026-12-24 (the run record of doc/verification.rst). The
-table gives them over the four corners.
+Figures from the whole run of ``.ci/run`` on a clean clone of commit 3984452 on 2026-12-24 (the run record of doc/verification.rst). The
+table gives them over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ table gives them over the four corners.
    * - supply current while converting
      - tt, three whole conversions
      -
-     - 294 uA
+     - 295 uA
      -
      - 400 uA
      - extracted
@@ -196,85 +196,85 @@ table gives them over the four corners.
      - flow
    * - 16 codes, distance from the endpoint line
      -
-     - 0.087 LSB
-     - 0.194 LSB
-     - 0.297 LSB
+     - 0.046 LSB
+     - 0.107 LSB
+     - 0.887 LSB
      - 2 LSB
      - extracted
    * - offset of the endpoint line
      -
-     - -0.13 mV
-     - -0.02 mV
-     - +0.30 mV
+     - -0.47 mV
+     - +0.04 mV
+     - +0.14 mV
      - +-10 mV
      - extracted
    * - offset at code zero, mean -+ 3 sigma
      - tt, 30 mismatch samples
-     - -4.19 mV
+     - -4.14 mV
      -
-     - +2.73 mV
+     - +2.79 mV
      - +-10 mV
      - extracted
    * - INL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.212 LSB
-     - 0.331 LSB
-     - 0.379 LSB
+     - 0.133 LSB
+     - 0.133 LSB
+     - 0.292 LSB
      - 1 LSB
      - model
    * - DNL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.226 LSB
-     - 0.226 LSB
-     - 0.497 LSB
+     - 0.228 LSB
+     - 0.228 LSB
+     - 0.4996 LSB
      - 0.5 LSB
      - model
    * - output noise, rms
      - estimate from .noise plus kT/C
-     - 0.159 mV
-     - 0.210 mV
-     - 0.214 mV
+     - 0.143 mV
+     - 0.191 mV
+     - 0.265 mV
      - 0.4 mV
      - model
    * - model against the whole circuit
      - 16 codes, tt
      -
-     - 0.224 LSB
+     - 0.315 LSB
      -
      - 0.5 LSB
      - model, extracted
    * - settling error over the hold interval from 1.0 us
      - -255, +255, -255, +128, +255, -128 at 10 MHz
-     - 0.094 LSB
-     - 0.094 LSB
-     - 0.328 LSB
+     - 0.033 LSB
+     - 0.033 LSB
+     - 0.242 LSB
      - 0.5 LSB
      - extracted
    * - settling error at a 20 MHz clock
      - tt and ss_cold only
      -
-     - 2.07 LSB
-     - 10.7 LSB
-     - 0.5 LSB (stretch, missed)
+     - 1.46 LSB
+     - 30.7 LSB
+     - 0.5 LSB (stretch, missed; the fast mode is not built yet)
      - extracted
    * - full-scale drift
      - 1.08 to 1.32 V, -40 to 125 C, on the tt, ss and ff processes
-     - 0.94 LSB
-     - 1.07 LSB
-     - 1.48 LSB
+     - 0.42 LSB
+     - 0.76 LSB
+     - 1.37 LSB
      - 1.5 LSB
      - extracted
    * - zero drift
      - as above
-     - 0.11 LSB
-     - 0.11 LSB
-     - 0.23 LSB
+     - 0.56 LSB
+     - 0.58 LSB
+     - 1.10 LSB
      - 1.5 LSB
      - extracted
    * - amplifier phase margin
      - worst of reset, phase 1, phase 2 and hold
-     - 65.3 deg
-     - 72.3 deg
+     - 64.0 deg
+     - 72.2 deg
      - 81.3 deg
      - 60 deg
      - extracted
@@ -285,19 +285,33 @@ table gives them over the four corners.
      - 0.252 us
      - 2 us
      - schematic (bias), extracted (amplifier)
-   * - hold pedestal
+   * - hold pedestal, after a write and in a refresh
      - steady output near 0.25, 0.55 and 0.85 V
-     - -0.54 mV
-     - -0.15 to +0.17 mV
-     - +0.30 mV
-     - +-0.29 mV (missed)
+     - -0.14 mV
+     - -0.02 to +0.16 mV
+     - +0.19 mV
+     - +-0.29 mV
      - extracted
    * - held output over four refreshes
-     - ss_hot
+     - ss_hot and ff_hot
      -
      -
-     - 1.36 LSB
-     - 0.5 LSB (missed)
+     - 0.29 LSB
+     - 0.5 LSB
+     - extracted
+   * - overshoot of vout while the gates track a step
+     - steps of 0.1 V or more between written codes
+     -
+     - 5.8 %
+     - 11.9 %
+     - 10 % (own row, missed at ff_cold and ff_hot)
+     - extracted
+   * - first conversion after power-up, against the same code converted next
+     - +127, ss_cold
+     -
+     -
+     - 0.28 LSB
+     - 0.5 LSB (own row)
      - extracted
    * - sequencer setup and hold slack
      - flow, slow and fast corners, 5 % derate
@@ -314,13 +328,19 @@ table gives them over the four corners.
      - 0
      - flow
 
-The DNL at ss_cold meets its limit by 0.003 LSB, less than the scatter of the model's halving
-factor (about 0.05 LSB). The remaining error there is the phase-2 residual in a real conversion,
-and doc/attempts/dnl_1.rst to _3.rst record the trim of Cx that brought the figure under the limit.
-The supply current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's
+The DNL at ss_cold meets its limit by 0.0004 LSB, with the Cx units drawn 0.16 % longer than
+Cy's (doc/attempts/dnl_1.rst to _3.rst); equal units and the halving factor's budget are the next
+piece of work. The supply current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's
 power estimate (33.7 uW, about 26 uA at 1.32 V) stands for it and is an estimate from the flow's
-default switching activity, not a simulation of the sequencer's own pattern. The hold pedestal and
-refresh rows are open and are listed with their attempts in signoff/pending.
+default switching activity, not a simulation of the sequencer's own pattern.
+
+The first conversion after power-up takes vout up from 0 V, the largest step it ever tracks, and
+at ss_cold, where the amplifier slews slowest, it is held 0.28 LSB above the same code converted
+next; the next refresh or write removes the difference. A full-scale step up overshoots by up to
+11.9 % of the step (71 mV at ff_cold) for about 15 ns while the gates track, inside the write's
+hold cycle with busy high. The regulator sees it. Its area is about 1 mV us, so a first-order reference filter of
+1 MHz turns it into a bump of about 7 mV and one of 100 kHz into about 0.7 mV. The row is open
+in signoff/pending with three recorded attempts.
 
 Curves
 ------

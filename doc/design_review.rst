@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ff, 1.32 V and 125 C the held output leaked away between refreshes (settle 1.42 LSB at -255, refresh 4.84 LSB): 3.9 nA of gate current from the NMOS dummy held on through the hold, and about 1 nA from the n-well of each 8 um PMOS.
      - serious
      - A fifth corner, ff_hot, from the locked limits. The hold has no device on at vout through the hold and no dummies; its PMOS wells sit on vmp, which cuts their junction leakage to 0.07 nA per um, and the refresh row runs at ss_hot and ff_hot.
-     - settle, codes and refresh at ff_hot: {r31}
+     - settle, codes and refresh at ff_hot: settle 0.24 LSB and codes 0.30 LSB at ff_hot, refresh 0.29 LSB at ff_hot, in the CI run named in README
    * - 32
      - DNL at ss_cold met only with Cx units 0.16 % longer than Cy's.
      - serious
@@ -176,12 +176,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Four attempts at the hold pedestal and refresh changed only the dummies; at 0.25 V the gate's NMOS carried all the channel charge, and one resistor set both gate edges.
      - serious
      - Two gates. A wide gate (12 um, 0.5 um NMOS for the mid range, 5 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started and opens on the hold cycle's falling clk edge; a narrow minimum-length gate opens about 28 ns later and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
-     - pedestal bench at five corners and three levels, after a write and in a refresh: {r33a}; refresh at ss_hot and ff_hot: {r33b}
+     - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB
    * - 34
      - The phase-order measurement counted a follower edge only within 10 ns of its reference, and a missing second hold window passed.
      - serious
      - Each follower's high interval is paired with the reference interval it overlaps, and every window that the run's own stimulus asks for must be present. The bench also ran its 5 ns sequencer delay at 0 ns, since its deck set the delay after signoff's header; it no longer does.
-     - tests/test_phase_order.py; phases bench at five corners and both delays: {r34}
+     - tests/test_phase_order.py; phases bench at five corners and both delays: no fault, openings 973.5 to 987.7 ns
    * - 35
      - README's table mixed two runs.
      - minor
@@ -191,7 +191,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The crossing at ss_cold with fast passives gave a pedestal of +0.40 mV.
      - minor
      - The new hold was run at that crossing.
-     - make crossing: {r36}
+     - make crossing: +0.01 to +0.15 mV at ss_cold with fast passives (doc/verification.rst, Crossing runs)
    * - 37
      - The layout-rule tests skipped silently without klayout.db.
      - minor
@@ -216,7 +216,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A first conversion after power-up was held 0.27 mV above the same code converted next.
      - minor
      - The first hold takes vout up from 0 V, the largest step it ever tracks, and the amplifier slews slowest at ss_cold. The datasheet states the first conversion's error, and a row holds it to the settling limit.
-     - first_conversion bench at ss_cold: {r41}
+     - first_conversion bench at ss_cold: 0.28 LSB
    * - 42
      - With equal units DNL at ss_cold still came to about 0.52 LSB.
      - serious
@@ -226,7 +226,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A droop budget of 0.1 LSB allowed 0.38 nA, against about 1 nA from the 8 um PMOS gate alone.
      - serious
      - Droop budget of 0.2 LSB at every code at ff_hot; the PMOS width is set for leakage and tracking together (7.5 um on a vmp well, about 0.55 nA at 0.25 V).
-     - settle and refresh at ff_hot: {r43}
+     - settle and refresh at ff_hot: settle 0.24 LSB and refresh 0.29 LSB at ff_hot
    * - 44
      - The fast mode's 20 ns phase 2 needs about twice the current.
      - serious
@@ -241,7 +241,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Thirty minutes on 8 cores held about 10,700 CPU s, not 14,000.
      - serious
      - The pedestal bench was shortened from 1.65 to 1.07 us, and the planted Cx fault runs the model at tt alone instead of re-running its row at every corner.
-     - CPU table of the CI run: {r46}
+     - CPU table of the CI run: see the run record; the planted Cx fault's run costs one model run instead of five
    * - 47
      - An RC stage spreads by about 1.6 over the corners.
      - minor
@@ -251,7 +251,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - vout overshot a full-scale step while the gate tracked (51 mV at tt, 104 mV at ff_cold).
      - serious
      - The 1.5 kohm in series with the wide gate sets that path's resistance at the fast corners, and the gates close on edges of 4 to 8 ns. A project row holds the overshoot under 10 % of every step of 0.1 V or more between written codes.
-     - settle bench at every corner (``overshoot_pct``): {r48}
+     - settle bench at every corner (``overshoot_pct``): 3.3 to 5.8 % at tt, ss_hot and ss_cold, 11.9 % at ff_cold and 10.3 % at ff_hot, open in signoff/pending
    * - 49
      - Phase 2 at ss_cold settles with about 30 to 37 MHz of loop bandwidth.
      - serious

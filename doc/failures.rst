@@ -175,7 +175,11 @@ In the reset, phase 1 and phase 2 configurations both hold gates are open, and w
 at vout the node had no DC path at all; the operating point failed at tt and ff_cold through gmin
 and source stepping and the transient fallback. The old hold's NMOS dummy, on in those
 configurations, had given vout one through its gate current. The bench now puts 100 Mohm from
-vout to ground, open far below the crossover.
+vout to ground, open far below the crossover. The model's amplifier deck and the step bench have
+the same configurations and were missed: the first clean-clone CI run of the two-gate hold lost
+the model's figures at tt and ff_cold, and with them the planted Cx fault's clean run, and the
+step bench's operating point converged only through the transient fallback. Both decks now have
+the same 100 Mohm.
 
 Settle window ended at the wrong gate
 -------------------------------------

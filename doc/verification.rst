@@ -292,13 +292,18 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran on a clean clone of this repository at commit a978ab3 on 2026-12-24,
+The whole of ``.ci/run`` ran on a clean clone of this repository at commit 3984452 on 2026-12-24,
 on 8 cores with an empty HOME and a copy of the shared folder beside it, and ended with exit status
-0 after 1773 s: ``signoff run`` took 1692 s on signoff/wincyc.toml (SIGNOFF OPEN: every failing
-item is on the pending list; its three planted faults were caught, in 387 s), 7 s on
-signoff/wincyc_amp.toml and 11 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up,
-build and tests took the rest. Its figures are the README's table of results and the datasheet's.
-The sequencer's flow took 88 s of wall time and 98 CPU s on 2 cores.
+0 after 2153 s: ``signoff run`` took 2090 s on signoff/wincyc.toml (SIGNOFF OPEN: the two failing
+items, hold_overshoot and injection_per_cycle, are on the pending list; its three planted faults
+were caught, in 449 s), 9 s on signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both
+SIGNOFF PASS); the set-up, build and tests took the rest. The run is over the 30 minutes that CI
+aims at on 8 cores, by about 6 minutes: the fifth corner, the first_conversion bench and the
+refresh row at ff_hot added about 1,300 CPU s, and the cuts made (the shorter pedestal bench and
+the Cx fault's single model run) did not pay for all of it. Its figures are the README's table of
+results and the datasheet's. A first clean-clone run of the commit before it ended with exit status
+1, because the model's amplifier deck and the step bench found no operating point with the held
+output floating (doc/failures.rst); the commit run here gave both a DC path.
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
@@ -314,137 +319,162 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - Runs
      - CPU s
    * - agreement
-     - 27.0*
+     - 29.7*
+     -
      -
      -
      -
      - 5
-     - 637*
+     - 701*
    * - amp_offset
      - n/a
      -
      -
      -
+     -
      - 30
-     - 21*
+     - 25*
    * - codes
-     - 25.8
-     - 22.1
-     - 24.5
-     - 26.3
-     - 4
-     - 1719
+     - 28.3
+     - 25.1
+     - 27.1
+     - 28.6
+     - 27.9
+     - 5
+     - 2384
    * - drift
-     - 26.0
-     - 26.1
+     - 28.6
+     - 28.4
      -
-     - 25.8
+     - 28.3
+     -
      - 15
-     - 2100
+     - 2300
+   * - first_conversion
+     -
+     -
+     - 28.6*
+     -
+     -
+     - 1
+     - 97*
    * - injection
-     - 26.6
-     - 23.5
-     - 22.9
-     - 26.2
-     - 4
-     - 135
+     - 24.2
+     - 25.6
+     - 35.5
+     - 31.6
+     - 32.7
+     - 5
+     - 204
    * - model
-     - 27.3*
-     - 26.1*
-     - 27.1*
-     - 30.5*
-     - 16
-     - 691*
+     - 31.9*
+     - 28.0*
+     - 27.8*
+     - 31.0*
+     - 31.4*
+     - 20
+     - 936*
    * - offset
-     - 26.2
+     - 27.0
+     -
      -
      -
      -
      - 30
-     - 1115
+     - 1149
    * - pedestal
-     - 30.2*
-     - 23.2*
-     - 22.8*
-     - 27.3*
-     - 12
-     - 513*
+     - 30.7*
+     - 32.3*
+     - 31.3*
+     - 36.8*
+     - 39.1*
+     - 15
+     - 547*
    * - phases
+     - 16.2*
+     - 16.6*
      - 14.7*
-     - 11.8*
-     - 12.2*
-     - 13.8*
-     - 8
-     - 258*
+     - 15.9*
+     - 16.2*
+     - 10
+     - 390*
    * - refresh
      -
-     - 25.8
+     - 25.1
      -
      -
-     - 1
-     - 143
+     - 28.7
+     - 2
+     - 298
    * - reset_hold
-     - 23.9
+     - 29.4
+     -
      -
      -
      -
      - 1
-     - 146
+     - 180
    * - settle
-     - 19.6
-     - 18.6
-     - 19.5
-     - 21.5
-     - 4
-     - 1237
+     - 23.8
+     - 22.0
+     - 23.3
+     - 23.3
+     - 21.6
+     - 5
+     - 1779
    * - settle_fast
-     - 26.9
+     - 29.0
      -
-     - 23.7
+     - 27.3
+     -
      -
      - 2
-     - 614
+     - 682
    * - stability
      - n/a
      - n/a
      - n/a
      - n/a
-     - 5
-     - 11*
+     - n/a
+     - 6
+     - 14*
    * - startup
      - 0.4*
      - 0.4*
-     - 0.4*
      - 0.5*
-     - 4
-     - 33*
+     - 0.4*
+     - 0.4*
+     - 5
+     - 41*
    * - step
      -
-     - 40.5*
-     - 41.9*
+     - 36.5*
+     - 38.5*
+     -
      -
      - 2
-     - 58*
+     - 53*
    * - supply
-     - 33.5
+     - 40.3
+     -
      -
      -
      -
      - 1
-     - 151
+     - 182
    * - total
-     - 22.9*
-     - 18.6*
-     - 17.1*
-     - 19.8*
-     - 144
-     - 9582
+     - 25.0*
+     - 20.7*
+     - 19.9*
+     - 21.6*
+     - 19.3*
+     - 160
+     - 11961
 
-The spec check took 1304 s of wall time and its runs 9582 CPU s; the faults and the flow add about 1,100 CPU s. The set-up, build and tests
-(44 s of wall time) and the two drawn blocks' configurations (14 s) were not timed in CPU seconds.
-The whole circuit costs about 19 to 27 CPU s per simulated microsecond (codes, settle, drift, offset,
-injection, refresh, reset_hold), under the 45 of the plan's Simulation cost section. Not timed,
-with no ngspice deck in their runs: sequencer and sequencer_reset (Icarus).
+The spec check took 1640 s of wall time; the runs above took 11961 CPU s.
+* includes runs whose log gives no analysis time, timed from start to end of the log.
+Not timed, no ngspice deck in their runs: sequencer, sequencer_flow, sequencer_reset.

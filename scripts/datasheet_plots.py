@@ -76,7 +76,7 @@ def linearity(run, out):
 
 def settling(run, out):
     """The -255 to +255 step of the settle bench at tt, and vout against its held value."""
-    rows = measure.read_table(run / "spec" / "settle" / "tt" / "vout.txt", 4)
+    rows = measure.read_table(run / "spec" / "settle" / "tt" / "vout.txt", 5)
     conversion = SCHEDULES["settle"].conversions[1]
     start, stop = conversion.load - 0.1e-6, conversion.load + 2.0e-6
     times = [row[0] for row in rows if start <= row[0] <= stop]

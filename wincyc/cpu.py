@@ -9,7 +9,7 @@ from pathlib import Path
 from .measure import NUMBER, MeasurementError
 
 SCALES = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 STOPPED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted")
 
 
