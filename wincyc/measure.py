@@ -111,15 +111,19 @@ def read_table(path, columns):
     return rows
 
 
-def window_error(times, values, start, stop, reference):
-    """Largest distance from reference over [start, stop], which must lie inside the waveform."""
+def window_values(times, values, start, stop):
+    """Samples over [start, stop] and the waveform at both ends; the window must lie inside the run."""
     if not start < stop:
         raise MeasurementError(f"empty window {start} to {stop}")
     if start < times[0] or stop > times[-1]:
         raise MeasurementError(f"window {start} to {stop} lies outside the run, {times[0]} to {times[-1]}")
-    inside = [abs(value - reference) for time, value in zip(times, values) if start <= time <= stop]
-    inside += [abs(interpolate(times, values, time) - reference) for time in (start, stop)]
-    return max(inside)
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    return inside + [interpolate(times, values, time) for time in (start, stop)]
+
+
+def window_error(times, values, start, stop, reference):
+    """Largest distance from reference over [start, stop], which must lie inside the waveform."""
+    return max(abs(value - reference) for value in window_values(times, values, start, stop))
 
 
 def overshoot(times, values, start, stop, initial, final):
@@ -128,14 +132,8 @@ def overshoot(times, values, start, stop, initial, final):
     step = final - initial
     if abs(step) < MIN_STEP:
         raise MeasurementError(f"a step of {step * 1e3:.2f} mV is too small to judge an overshoot")
-    if not start < stop:
-        raise MeasurementError(f"empty window {start} to {stop}")
-    if start < times[0] or stop > times[-1]:
-        raise MeasurementError(f"window {start} to {stop} lies outside the run, {times[0]} to {times[-1]}")
-    inside = [value for time, value in zip(times, values) if start <= time <= stop]
-    inside += [interpolate(times, values, time) for time in (start, stop)]
     direction = 1 if step > 0 else -1
-    return max((value - final) * direction for value in inside) / abs(step)
+    return max((value - final) * direction for value in window_values(times, values, start, stop)) / abs(step)
 
 
 def interpolate(times, values, time):
