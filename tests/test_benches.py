@@ -30,7 +30,7 @@ class Deck:
     def __init__(self, text):
         self.text = text
         self.sources, self.resistors = {}, {}
-        netlist = re.sub(r"(?ms)^\.control$.*?^\.endc$", "", text)
+        netlist = re.sub(r"(?ms)^\.control$.*?^\.endc$", "", text).replace("\n+", " ")
         for line in netlist.splitlines()[1:]:
             words = line.split()
             if not words or line.startswith("*"):

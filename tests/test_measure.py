@@ -201,15 +201,31 @@ def printed(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
 
-def settle_events(schedule, errors=None, tracking=0.0):
-    errors, values = errors or {}, []
+def settle_events(schedule, errors=None, tracking=None, held=None):
+    """Hold windows of a settle schedule, and of the refresh that follows its last load.
+
+    errors move a conversion's held level, tracking (index: LSB) its tracked level, held (index: LSB)
+    both, as a history would.
+    """
+    errors, tracking, held, values = errors or {}, tracking or {}, held or {}, []
     for index, conversion in enumerate(schedule.conversions):
-        level = ideal(*conversion.code)
-        values.append((level + (tracking * LSB if index == 1 else 0.0), level + errors.get(index, 0.0) * LSB))
-    return gates(schedule, values)
+        level = ideal(*conversion.code) + held.get(index, 0.0) * LSB
+        values.append((level + tracking.get(index, 0.0) * LSB, level + errors.get(index, 0.0) * LSB))
+    events = gates(schedule, values)
+    last = schedule.conversions[-1]
+    if last.held_from + 9 * last.period < schedule.stop:
+        _, _, _, level = events[-1]
+        closing = last.held_from + 9 * last.period + 5e-9
+        events.append((closing, last.held_from + 9.5 * last.period + 25e-9, level, level))
+    return events
 
 
-@pytest.mark.parametrize("errors, worst, where", [({1: 0.3, 3: -0.7}, 0.7, 3), ({1: -0.7, 3: 0.3}, 0.7, 1)])
+def step_index(schedule, code, before):
+    return next(index for index, conversion in enumerate(schedule.conversions[1:], 1)
+                if conversion.code == code and schedule.conversions[index - 1].code == before)
+
+
+@pytest.mark.parametrize("errors, worst, where", [({2: 0.3, 4: -0.7}, 0.7, 4), ({2: -0.7, 4: 0.3}, 0.7, 2)])
 def test_settle_finds_the_worst_step_in_both_orders(tmp_path, capsys, errors, worst, where):
     schedule = benches.SCHEDULES["settle"]
     write_waves(tmp_path, schedule.stop, settle_events(schedule, errors), {"s": lambda time: 0.35})
@@ -240,16 +256,16 @@ def test_settle_counts_a_spike_inside_the_window_and_not_the_next_closing(tmp_pa
     write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
     assert post.main(["settle", str(tmp_path)]) == 0
     figures = printed(capsys)
-    assert figures["error_2_m255_lsb"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["error_1_p255_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_2_p255_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["error_1_m255_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_settle_leaves_out_the_repeat_whose_interval_the_slower_clock_stretches(tmp_path, capsys):
-    schedule = benches.SCHEDULES["settle"]
+    schedule = benches.SCHEDULES["settle_fast"]
     repeat = len(benches.STEPS)
     assert schedule.conversions[repeat].code == schedule.conversions[repeat - 1].code
     write_waves(tmp_path, schedule.stop, settle_events(schedule, {repeat - 1: 0.3, repeat: 0.9}), {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
+    assert post.main(["settle_fast", str(tmp_path)]) == 0
     figures = printed(capsys)
     # the last step's window ends where the repeat's gate closes, so it sees 0.3 and not the repeat's 0.9
     assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
@@ -259,13 +275,58 @@ def test_settle_leaves_out_the_repeat_whose_interval_the_slower_clock_stretches(
 @pytest.mark.parametrize("tracking", [0.2, -0.2])
 def test_settle_reports_tracking_at_the_gate_opening(tmp_path, capsys, tracking):
     schedule = benches.SCHEDULES["settle"]
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking=tracking), {"s": lambda time: 0.35})
+    step = step_index(schedule, (0, 255), (1, 255))
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking={step: tracking}), {"s": lambda time: 0.35})
     assert post.main(["settle", str(tmp_path)]) == 0
     figures = printed(capsys)
     assert figures["tracking_lsb"] == pytest.approx(0.2, rel=1e-3)
     # the gate opens 9.5 periods and 25 ns after the load, and closes 70 ns before that
     assert figures["hold_open_ns"] == pytest.approx(975, abs=1)
     assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shifts, worst, where", [({"up": 0.4, "down": -0.2}, 0.4, "up"), ({"up": -0.2, "down": 0.4}, 0.4, "down")])
+def test_settle_history_is_the_worst_code_after_a_full_scale_step_in_both_orders(tmp_path, capsys, shifts, worst, where):
+    # +0 held after +255 and after -255 away from +0 held after itself, over the whole hold interval
+    schedule = benches.SCHEDULES["settle"]
+    steps = {"up": step_index(schedule, (0, 0), (1, 255)), "down": step_index(schedule, (0, 0), (0, 255))}
+    held = {steps[name]: shift for name, shift in shifts.items()}
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, held=held), {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["history_lsb"] == pytest.approx(worst, rel=1e-3)
+    assert figures[f"history_{steps[where]}_p0_lsb"] == pytest.approx(worst, rel=1e-3)
+    assert figures["error_lsb"] == pytest.approx(worst, rel=1e-3)
+    # +31 follows a full-scale step too, and a code after itself is no history
+    assert f"history_{step_index(schedule, (0, 31), (0, 255))}_p31_lsb" in figures
+    assert not any(name.startswith(f"history_{index}_") for index in post.references_of(schedule.conversions)
+                   for name in figures)
+
+
+def test_settle_tracks_the_step_into_vm(tmp_path, capsys):
+    schedule = benches.SCHEDULES["settle"]
+    step = step_index(schedule, (0, 0), (0, 255))
+    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking={step: -0.3}), {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["tracking_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures[f"tracking_{step}_p0_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["history_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settle_references_are_codes_after_themselves_or_the_slower_conversions():
+    settle = benches.SCHEDULES["settle"].conversions
+    indices = post.references_of(settle)
+    assert {settle[index].code for index in indices} == {conversion.code for conversion in settle}
+    assert all(settle[index - 1].code == settle[index].code for index in indices)
+    fast = benches.SCHEDULES["settle_fast"].conversions
+    assert all(fast[index].period > fast[0].period for index in post.references_of(fast))
+
+
+def test_settle_has_no_value_without_the_refresh_after_its_last_load(tmp_path):
+    schedule = benches.SCHEDULES["settle"]
+    write_waves(tmp_path, schedule.stop, settle_events(schedule)[:-1], {"s": lambda time: 0.35})
+    assert post.main(["settle", str(tmp_path)]) == 1
 
 
 def test_overshoot_known_answer_for_both_directions():
@@ -293,14 +354,16 @@ def test_overshoot_refuses_a_small_step_or_a_window_outside_the_run():
 def test_settle_overshoot_is_the_worst_step_in_both_orders(tmp_path, capsys, extra, worst):
     # -255 to +255 tracks past +255 by extra[1], +255 to -255 past -255 by -extra[2]
     schedule = benches.SCHEDULES["settle"]
-    events = [(closing, opening, tracked + extra.get(index, 0.0), held)
+    up, down = step_index(schedule, (0, 255), (1, 255)), step_index(schedule, (1, 255), (0, 255))
+    where = {up: extra[1], down: extra[2]}
+    events = [(closing, opening, tracked + where.get(index, 0.0), held)
               for index, (closing, opening, tracked, held) in enumerate(settle_events(schedule))]
     write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
     assert post.main(["settle", str(tmp_path)]) == 0
     figures = printed(capsys)
     assert figures["overshoot_pct"] == pytest.approx(worst, rel=2e-2)
-    assert figures["overshoot_1_p255_pct"] == pytest.approx(100 * extra[1] / SPAN, rel=2e-2)
-    assert figures["overshoot_2_m255_pct"] == pytest.approx(-100 * extra[2] / SPAN, rel=2e-2)
+    assert figures[f"overshoot_{up}_p255_pct"] == pytest.approx(100 * extra[1] / SPAN, rel=2e-2)
+    assert figures[f"overshoot_{down}_m255_pct"] == pytest.approx(-100 * extra[2] / SPAN, rel=2e-2)
 
 
 def test_settle_fast_reads_its_own_schedule(tmp_path, capsys):

@@ -9,6 +9,10 @@ STEPS = ((1, 255), (0, 255), (1, 255), (0, 128), (0, 255), (1, 128))
 # the last step is loaded once more at the fast rate, so that its hold interval ends as one at that rate does
 REPEAT = ((1, 128),)
 REFERENCES = ((0, 255), (1, 255), (0, 128), (1, 128))
+# full-scale steps both ways, and steps from +255 and from -255 into VM (+0), a mid code (+31),
+# +128 and -128; each code is also converted after itself, which is its reference
+SETTLE = ((1, 255), (1, 255), (0, 255), (0, 255), (1, 255), (0, 0), (0, 0), (0, 255), (0, 0), (0, 255),
+          (0, 31), (0, 31), (1, 255), (0, 31), (1, 255), (0, 128), (0, 128), (0, 255), (1, 128), (1, 128))
 DRIFT_CODES = ((0, 0), (0, 255), (0, 0), (1, 255))
 
 # the drift decks' temperature sense: a current into the kit's Rparasitic (resistors_mod.lib), whose
@@ -29,7 +33,7 @@ RESET_RISE = 4.85e-6
 
 SCHEDULES = {
     "codes": back_to_back([(TEN_MHZ, SIXTEEN)], 17.4e-6),
-    "settle": back_to_back([(TEN_MHZ, STEPS + REPEAT), (FIVE_MHZ, REFERENCES)], 15.62e-6),
+    "settle": back_to_back([(TEN_MHZ, SETTLE)], 21.45e-6),
     "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (FIVE_MHZ, REFERENCES)], 12.12e-6, release=137.5e-9),
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
+from .benches import REFERENCE_READ, SCHEDULES
 from .levels import LSB, VM, label, tag as level_tag
 from .stimulus import CYCLES
 
@@ -68,41 +68,76 @@ def codes(folder):
         print(f"{name} = {figures[name]:.4f}")
 
 
+FULL_SCALE = ((0, 255), (1, 255))
+
+
+def references_of(conversions):
+    """Indices of the reference conversions: those at a slower clock where a bench has them, else
+    each code converted right after itself."""
+    rate = min(conversion.period for conversion in conversions)
+    slower = [index for index, conversion in enumerate(conversions) if conversion.period != rate]
+    if slower:
+        return slower
+    return [index for index, conversion in enumerate(conversions[1:], 1) if conversion.code == conversions[index - 1].code]
+
+
 def settle(folder, name):
     schedule = SCHEDULES[name]
     waves = Waves(folder, ["s"])
     conversions = schedule.conversions
+    rate = min(conversion.period for conversion in conversions)
 
     # references, read once they have held for a while
     references, reference_gates = {}, {}
-    for conversion in conversions:
-        if conversion.period == FIVE_MHZ:
-            references[conversion.code] = waves.at(conversion.held_from + REFERENCE_READ)
-            reference_gates[conversion.code] = waves.gate(conversion)
+    reference_indices = references_of(conversions)
+    for index in reference_indices:
+        conversion = conversions[index]
+        references.setdefault(conversion.code, waves.at(conversion.held_from + REFERENCE_READ))
+        reference_gates.setdefault(conversion.code, waves.gate(conversion))
     measure.check_span(references)
-    if missing := [code for code in REFERENCES if code not in references]:
+    if missing := sorted({conversion.code for conversion in conversions} - set(references)):
         raise measure.MeasurementError(f"no reference for {', '.join(label(*code) for code in missing)}")
 
-    # every fast step against its reference over its whole hold interval
+    # every step at the bench's rate against its reference over its whole hold interval, which ends
+    # where the next hold gate closes (a refresh's, after the last load)
     worst, where = -1.0, None
     for index, conversion in enumerate(conversions):
-        if conversion.period == FIVE_MHZ:
+        if conversion.period != rate:
             continue
-        following = conversions[index + 1]
-        if following.period != conversion.period:
-            # the repeated last step: the clock slows after it, which stretches its hold interval
-            continue
-        stop = waves.gate(following)[0] - CLOSING_MARGIN
+        if index + 1 < len(conversions):
+            following = conversions[index + 1]
+            if following.period != conversion.period:
+                # the repeated last step: the clock slows after it, which stretches its hold interval
+                continue
+            stop = waves.gate(following)[0] - CLOSING_MARGIN
+        else:
+            start = conversion.load + (CYCLES + 8.5) * conversion.period
+            closing = next((time for time in waves.closings if start < time <= schedule.stop), None)
+            if closing is None:
+                raise measure.MeasurementError(f"no refresh closes a hold gate after {label(*conversion.code)}")
+            stop = closing - CLOSING_MARGIN
         error = measure.window_error(waves.times, waves.vout, conversion.held_from, stop, references[conversion.code]) / LSB
         print(f"error_{index}_{tag(conversion.code)}_lsb = {error:.4f}")
         if error > worst:
             worst, where = error, conversion
 
+    # the held output after a full-scale step against the same code held after itself
+    history = None
+    if not any(conversions[index].period != rate for index in reference_indices):
+        for index, conversion in enumerate(conversions[1:], 1):
+            before = conversions[index - 1].code
+            if before in FULL_SCALE and before != conversion.code:
+                difference = abs(waves.at(conversion.held_from + REFERENCE_READ) - references[conversion.code]) / LSB
+                print(f"history_{index}_{tag(conversion.code)}_lsb = {difference:.4f}")
+                history = difference if history is None else max(history, difference)
+        if history is None:
+            raise measure.MeasurementError("no code follows a full-scale step")
+
     # overshoot while the gates track, from the start of the hold cycle to the narrow gate's opening;
     # the first conversion takes vout up from the power-up level, which the first_conversion bench judges
     largest = None
     for index, conversion in enumerate(conversions):
-        if conversion.period == FIVE_MHZ or index == 0:
+        if conversion.period != rate or index == 0:
             continue
         start = conversion.load + (CYCLES - 1) * conversion.period
         initial = waves.at(start)
@@ -115,20 +150,31 @@ def settle(folder, name):
     if largest is None:
         raise measure.MeasurementError("no step large enough to judge an overshoot")
 
-    # tracking of the -255 to +255 step when its gate opens
-    index = next(index for index, conversion in enumerate(conversions[1:], 1)
-                 if conversion.code == (0, 255) and conversions[index - 1].code == (1, 255))
-    step = conversions[index]
-    opening = waves.gate(step)[1]
-    tracked = waves.at(opening - BEFORE_OPENING)
-    reference = waves.at(reference_gates[(0, 255)][1] - BEFORE_OPENING)
-    print(f"hold_open_ns = {(opening - step.load) * 1e9:.2f}")
-    print(f"tracking_lsb = {abs(tracked - reference) / LSB:.4f}")
+    # tracking when the last gate opens, on the -255 to +255 step and on the steps from full scale into VM
+    tracked_steps = [index for index, conversion in enumerate(conversions[1:], 1)
+                     if conversion.period == rate and conversions[index - 1].code in FULL_SCALE
+                     and (conversion.code, conversions[index - 1].code) in (((0, 255), (1, 255)), ((0, 0), (0, 255)), ((0, 0), (1, 255)))]
+    if not any(conversions[index].code == (0, 255) for index in tracked_steps):
+        raise measure.MeasurementError("no -255 to +255 step")
+    tracking = 0.0
+    for index in tracked_steps:
+        step = conversions[index]
+        opening = waves.gate(step)[1]
+        tracked = waves.at(opening - BEFORE_OPENING)
+        reference = waves.at(reference_gates[step.code][1] - BEFORE_OPENING)
+        error = abs(tracked - reference) / LSB
+        print(f"tracking_{index}_{tag(step.code)}_lsb = {error:.4f}")
+        tracking = max(tracking, error)
+        if step.code == (0, 255):
+            print(f"hold_open_ns = {(opening - step.load) * 1e9:.2f}")
+    print(f"tracking_lsb = {tracking:.4f}")
 
     summing = [value for time, value in zip(waves.times, waves.probes["s"]) if time >= conversions[0].load]
     print(f"worst step to {label(*where.code)} loaded at {where.load * 1e9:.0f} ns")
     print(f"lowest_summing_node_v = {min(summing):.4f}")
     print(f"overshoot_pct = {largest * 100:.3f}")
+    if history is not None:
+        print(f"history_lsb = {history:.4f}")
     print(f"error_lsb = {worst:.4f}")
 
 
