@@ -129,8 +129,8 @@ Block benches
      - amplifier and core through one phase-2 step at the slow corners; an inverting stage driving the closed hold gate for the rates
      - ``eta``, the unsettled fraction at the end of phase 2; ``slew_v_per_us``
    * - phases
-     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay, busy high from each write to the end of its hold cycle
-     - ``order_faults`` (wincyc/phase_order.py), ``hold_open_ns``, ``hold_open_min_ns``
+     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay: a write of -173, its refresh, and a write of +173 taken at the end of the refresh's hold cycle, with busy high from each write to the end of its hold cycle and low through the refresh
+     - ``order_faults`` (wincyc/phase_order.py), which applies the narrow gate's order rules to the wide gate (phw) and counts every hold gate window that is missing or out of place (the wide gate's are expected only with busy high); ``hold_open_ns`` and ``hold_open_min_ns``, the refresh included
    * - pedestal
      - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V: a write taking vout up from 0 V, a second write, and a refresh
      - ``pedestal_mv`` (the second write), ``refresh_pedestal_mv``, ``refresh_spike_mv`` (the largest move of vout through the refresh)

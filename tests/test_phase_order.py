@@ -8,8 +8,8 @@ HIGH = 1.2
 EDGE = 0.1
 
 
-def conversion_intervals(start, hold_open, up_bits=(), down_bits=()):
-    """High intervals of each probe for one conversion that starts at start (ns)."""
+def conversion_intervals(start, hold_open, up_bits=(), down_bits=(), written=True):
+    """High intervals of each probe for one conversion that starts at start (ns), written or a refresh."""
     waves = {name: [] for name in COLUMNS}
     for cycle in range(10):
         edge = start + 100 * cycle
@@ -30,7 +30,12 @@ def conversion_intervals(start, hold_open, up_bits=(), down_bits=()):
             waves["selp"].append((edge + 53.5, edge + 101.1))
         else:
             waves["selm"].append((edge + 53.5, edge + 101.1))
-    waves["ph"].append((start + 905, start + hold_open))
+    if written:
+        waves["ph"].append((start + 905, start + hold_open))
+        waves["phw"].append((start + 905, start + 956))
+    else:
+        # the narrow gate alone, from phase 2 of the hold cycle
+        waves["ph"].append((start + 956, start + hold_open))
     return waves
 
 
@@ -42,7 +47,7 @@ def merge(*parts):
     return waves
 
 
-def write(path, waves, stop=2100):
+def write(path, waves, stop=3100):
     """PWL waves with 0.1 ns edges, sampled at every corner of every wave."""
     corners = {0.0, float(stop)}
     for intervals in waves.values():
@@ -68,7 +73,7 @@ def write(path, waves, stop=2100):
     return path
 
 
-def enable(cycles, last=21):
+def enable(cycles, last=31):
     """PWL points of an enable that is high through the given cycles, moving 0.5 ns after each cycle's edge."""
     points = [f"0 {HIGH if 0 in cycles else 0}"]
     for cycle in range(1, last):
@@ -77,7 +82,8 @@ def enable(cycles, last=21):
     return points
 
 
-def deck(reset=(0, 10), bits=tuple(range(1, 9)) + tuple(range(11, 19)), hold=(9, 19), stop="2100n"):
+def deck(reset=(0, 10, 20), bits=tuple(range(1, 9)) + tuple(range(11, 19)) + tuple(range(21, 29)), hold=(9, 19, 29),
+         busy=tuple(range(20)), stop="3100n"):
     """A stimulus in the form of benches/phases.sp for the waves of good(): clk rises at 0 and every 100 ns."""
     bit_points = enable(bits)
     return f"""test phases
@@ -91,6 +97,7 @@ vrst rst_cycle 0 pwl({" ".join(enable(reset))})
 vbit bit_cycle 0 pwl({" ".join(bit_points[:10])}
 + {" ".join(bit_points[10:])})
 vhold hold_cycle 0 pwl({" ".join(enable(hold))})
+vbusy busy 0 pwl({" ".join(enable(busy))})
 .control
 tran 0.5n {stop} uic
 .endc
@@ -104,17 +111,19 @@ def run(tmp_path, waves, stimulus=None):
 
 
 def next_cycle():
-    return {name: [] for name in COLUMNS} | {"clk": [(2000, 2050)], "p1e": [(2003.5, 2050.1)], "p1": [(2003.5, 2051.1)]}
+    return {name: [] for name in COLUMNS} | {"clk": [(3000, 3050)], "p1e": [(3003.5, 3050.1)], "p1": [(3003.5, 3051.1)]}
 
 
-def good():
+def good(refresh_open=979.5):
+    """Two written conversions and a refresh of the second."""
     return merge(conversion_intervals(0, 978, up_bits=(2, 5)), conversion_intervals(1000, 981, down_bits=(1, 3)),
-                 next_cycle())
+                 conversion_intervals(2000, refresh_open, down_bits=(1, 3), written=False), next_cycle())
 
 
 def test_good_order_and_hold_opening(tmp_path):
     figures = run(tmp_path, good())
     assert figures["order_faults"] == 0
+    assert figures["early_edges"] == figures["late_openings"] == figures["window_faults"] == 0
     assert figures["hold_open_min_ns"] == pytest.approx(978, abs=0.1)
     assert figures["hold_open_ns"] == pytest.approx(981, abs=0.1)
     assert figures["min_gap_ns"] == pytest.approx(2.4, abs=0.05)
@@ -122,10 +131,15 @@ def test_good_order_and_hold_opening(tmp_path):
 
 def test_worst_opening_in_both_orders(tmp_path):
     swapped = merge(conversion_intervals(0, 981, up_bits=(2, 5)), conversion_intervals(1000, 978, down_bits=(1, 3)),
-                    next_cycle())
+                    conversion_intervals(2000, 979.5, down_bits=(1, 3), written=False), next_cycle())
     figures = run(tmp_path, swapped)
     assert figures["hold_open_min_ns"] == pytest.approx(978, abs=0.1)
     assert figures["hold_open_ns"] == pytest.approx(981, abs=0.1)
+
+
+def test_refresh_opening_is_read(tmp_path):
+    assert run(tmp_path, good(refresh_open=985))["hold_open_ns"] == pytest.approx(985, abs=0.1)
+    assert run(tmp_path, good(refresh_open=975))["hold_open_min_ns"] == pytest.approx(975, abs=0.1)
 
 
 def test_phase_one_falling_12_ns_early_is_counted(tmp_path):
@@ -187,17 +201,74 @@ def test_late_opening_is_counted(tmp_path):
     assert figures["hold_open_ns"] == pytest.approx(1010, abs=0.1)
 
 
-def test_missing_second_hold_window_fails(tmp_path):
+def test_wide_gate_closing_12_ns_before_phase_two_ends_is_counted(tmp_path):
     waves = good()
-    waves["ph"] = waves["ph"][:1]
-    with pytest.raises(MeasurementError, match="ph has 1 of 2 windows"):
+    waves["phw"][1] = (1888, 1956)
+    figures = run(tmp_path, waves)
+    assert figures["early_edges"] == 1
+    assert figures["order_faults"] == 1
+
+
+def test_wide_gate_window_before_phase_two_ends_is_counted(tmp_path):
+    waves = good()
+    # the whole window in phase 2 of the last bit cycle, and none in the hold cycle
+    waves["phw"][0] = (860, 895)
+    figures = run(tmp_path, waves)
+    assert figures["early_edges"] == 1
+    assert figures["window_faults"] == 2
+    assert figures["order_faults"] == 3
+
+
+def test_wide_gate_opening_after_the_next_phase_one_is_counted(tmp_path):
+    waves = good()
+    waves["phw"][1] = (1905, 2006)
+    figures = run(tmp_path, waves)
+    assert figures["late_openings"] == 1
+    assert figures["order_faults"] == 1
+
+
+def test_wide_gate_window_in_a_refresh_is_counted(tmp_path):
+    waves = good()
+    waves["phw"].append((2905, 2956))
+    figures = run(tmp_path, waves)
+    assert figures["window_faults"] == 1
+    assert figures["order_faults"] == 1
+
+
+def test_missing_refresh_hold_window_is_counted(tmp_path):
+    waves = good()
+    del waves["ph"][2]
+    figures = run(tmp_path, waves)
+    assert figures["window_faults"] == 1
+    assert figures["order_faults"] == 1
+
+
+def test_missing_written_hold_windows_are_counted(tmp_path):
+    waves = good()
+    del waves["ph"][1]
+    del waves["phw"][0]
+    figures = run(tmp_path, waves)
+    assert figures["window_faults"] == 2
+    assert figures["order_faults"] == 2
+
+
+def test_split_wide_gate_window_is_counted(tmp_path):
+    waves = good()
+    waves["phw"][0:1] = [(905, 920), (925, 956)]
+    assert run(tmp_path, waves)["window_faults"] == 1
+
+
+def test_hold_gate_that_never_closes_fails(tmp_path):
+    waves = good()
+    waves["ph"] = []
+    with pytest.raises(MeasurementError, match="never closes"):
         run(tmp_path, waves)
 
 
 def test_missing_bit_window_fails(tmp_path):
     waves = good()
     del waves["p2e"][5]
-    with pytest.raises(MeasurementError, match="p2e has 15 of 16"):
+    with pytest.raises(MeasurementError, match="p2e has 23 of 24"):
         run(tmp_path, waves)
 
 
@@ -217,9 +288,14 @@ def test_split_window_fails(tmp_path):
         run(tmp_path, waves)
 
 
-def test_stimulus_with_a_third_hold_fails_the_good_waves(tmp_path):
-    with pytest.raises(MeasurementError, match="ph has 2 of 3"):
-        run(tmp_path, good(), deck(hold=(9, 19, 20)))
+def test_stimulus_with_a_fourth_hold_counts_the_missing_window(tmp_path):
+    assert run(tmp_path, good(), deck(hold=(9, 19, 25, 29)))["window_faults"] == 1
+
+
+def test_stimulus_busy_through_the_refresh_expects_a_wide_gate_window(tmp_path):
+    figures = run(tmp_path, good(), deck(busy=tuple(range(30))))
+    assert figures["window_faults"] == 1
+    assert figures["order_faults"] == 1
 
 
 def test_window_cut_by_the_stop_is_allowed_and_not_required(tmp_path):
@@ -229,19 +305,25 @@ def test_window_cut_by_the_stop_is_allowed_and_not_required(tmp_path):
     assert len(allowed) == 21 and len(required) == 20
     assert period == pytest.approx(100 * NS)
 
+    # a hold gate's window spans its whole cycle
+    expected, _ = phase_order.expected_windows(deck(stop="1950n"))
+    allowed, required = expected["ph"]
+    assert allowed == [pytest.approx(900 * NS), pytest.approx(1900 * NS)]
+    assert required == [pytest.approx(900 * NS)]
+
 
 def test_bench_stimulus_gives_its_windows():
     # signoff's header sets the sequencer delay after the title line
     title, body = phase_order.DECK.read_text().split("\n", 1)
     expected, period = phase_order.expected_windows(f"{title}\n.param seqdelay=5n\n{body}")
     counts = {name: (len(allowed), len(required)) for name, (allowed, required) in expected.items()}
-    # bits run in cycles 2 to 9, 12 and 14 to 21, and the stop cuts the phase 2 of cycle 24 short
-    # resets are in cycles 1, 11, 13 and 23, and holds in 10 and 22
-    assert counts["p1e"] == counts["clk"] == (24, 24)
-    assert counts["p2e"] == counts["p2"] == (18, 17)
-    assert counts["pre"] == counts["pr"] == (4, 4)
-    assert counts["ph"] == (2, 2)
-    assert expected["ph"][1] == [pytest.approx(999.5 * NS), pytest.approx(2199.5 * NS)]
+    # bits run in cycles 2 to 9, 12 to 19 and 22 to 29, and the stop cuts the phase 1 of cycle 31 short
+    # resets are in cycles 1, 11, 21 and 31, holds in 10, 20 and 30, and busy is low in 11 to 20
+    assert counts["p1e"] == counts["clk"] == (31, 30)
+    assert counts["p2e"] == counts["p2"] == (24, 24)
+    assert counts["pre"] == counts["pr"] == (3, 3)
+    assert expected["ph"][1] == [pytest.approx(999.5 * NS), pytest.approx(1999.5 * NS), pytest.approx(2999.5 * NS)]
+    assert expected["phw"][1] == [pytest.approx(999.5 * NS), pytest.approx(2999.5 * NS)]
     assert period == pytest.approx(100 * NS)
 
 
@@ -266,9 +348,10 @@ def test_missing_deck_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    ("tran 0.5n 2100n uic", ""),
+    ("tran 0.5n 3100n uic", ""),
     ("vclk clk_drive 0 pulse(", "vclk clk_drive 0 sin("),
     ("vhold hold_cycle", "* vhold hold_cycle"),
+    ("vbusy busy", "* vbusy busy"),
     (".func edge(c) {c*period}", ".func edge(c) {c*period"),
     ("{edge(3)+0.5n}", "{edge(3)+oops}"),
 ])
@@ -295,6 +378,13 @@ def test_garbled_line_fails(tmp_path):
     path = write(tmp_path / "phases.txt", good())
     path.write_text(path.read_text() + "1e-6 0.5 oops\n")
     with pytest.raises(MeasurementError):
+        phase_order.read_waves(path)
+
+
+def test_waves_without_the_wide_gate_fail(tmp_path):
+    path = write(tmp_path / "phases.txt", good())
+    path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(MeasurementError, match="expected 12"):
         phase_order.read_waves(path)
 
 

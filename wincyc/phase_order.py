@@ -9,12 +9,14 @@ from pathlib import Path
 
 from .measure import MeasurementError, edges, read_table
 
-COLUMNS = ["clk", "p1e", "p1", "p2e", "p2", "pre", "pr", "selp", "selm", "ph"]
+COLUMNS = ["clk", "p1e", "p1", "p2e", "p2", "pre", "pr", "selp", "selm", "ph", "phw"]
 DECK = Path(__file__).resolve().parents[1] / "benches" / "phases.sp"
 HOLD_CYCLE_START = 900e-9
+HOLD_GATES = ("ph", "phw")
 
 # nodes that the bench's sources drive
-CLOCK, ENABLES = "clk_drive", {"reset": "rst_cycle", "bit": "bit_cycle", "hold": "hold_cycle"}
+CLOCK = "clk_drive"
+ENABLES = {"reset": "rst_cycle", "bit": "bit_cycle", "hold": "hold_cycle", "busy": "busy"}
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
@@ -113,12 +115,20 @@ def level(points, time):
     return points[-1][1] if time > points[-1][0] else points[0][1]
 
 
+def span(name, period):
+    """Time after its edge in which a window belongs to that edge: half a period, or a hold gate's whole cycle."""
+    return period if name in HOLD_GATES else period / 2
+
+
 def expected_windows(text):
     """Opening clock edges of every window the stimulus asks for, per probe: (allowed, required).
 
-    Phase 1 is clk high, and phase 2 clk low, each from the start of its clock edge. The enables
-    of a cycle are read as its clock falls, well after they moved on the rising edge. A window is
-    required when its half period ends inside the run, and allowed when its edge does.
+    Phase 1 is clk high, and phase 2 clk low, each from the start of its clock edge. A hold gate's
+    window belongs to the hold cycle's rising edge and may lie anywhere in that cycle, since in a
+    refresh the narrow gate closes only in phase 2. The wide gate's windows are expected only in a
+    conversion that a write started (busy high). The enables of a cycle are read as its clock
+    falls, well after they moved on the rising edge. A window is required when its span ends
+    inside the run, and allowed when its edge does.
     """
     (_, _, delay, rise, fall, width, period, *count), enables, stop = stimulus(text)
     if not period > 0:
@@ -137,7 +147,9 @@ def expected_windows(text):
     openings |= {name: [edge for edge in falls if enabled("bit", edge)] for name in ("p2e", "p2")}
     openings |= {name: [edge for edge in falls if enabled("reset", edge)] for name in ("pre", "pr")}
     openings["ph"] = [edge for edge, end in zip(rises, falls) if enabled("hold", end)]
-    return {name: ([edge for edge in starts if edge < stop], [edge for edge in starts if edge + period / 2 <= stop])
+    openings["phw"] = [edge for edge, end in zip(rises, falls) if enabled("hold", end) and enabled("busy", end)]
+    return {name: ([edge for edge in starts if edge < stop],
+                   [edge for edge in starts if edge + span(name, period) <= stop])
             for name, starts in openings.items()}, period
 
 
@@ -149,24 +161,37 @@ def read_deck(path=DECK):
     return expected_windows(text)
 
 
-def check_windows(intervals, expected, period):
-    """Every required window present, and none in a half period that the stimulus leaves closed.
+def owner(edges, start, end, length):
+    """The first edge whose span (edge to edge + length) the window from start to end overlaps, or None."""
+    return next((edge for edge in edges if start < edge + length and end > edge), None)
 
-    A window belongs to the first edge whose half period it overlaps, so that an early or late
-    window still counts as present and the order checks judge its edges.
+
+def check_windows(intervals, expected, period):
+    """Hold gate windows that are missing, doubled or where the stimulus asks for none.
+
+    Every required window must be present, and none may lie where the stimulus leaves its probe
+    closed. A window belongs to the first edge whose span it overlaps, so that an early or late
+    window still counts as present and the order checks judge its edges. A clock phase out of
+    place means the stimulus and the waves do not pair up, so it fails the measurement.
     """
+    faults = []
     for name, (allowed, required) in expected.items():
-        taken = set()
+        taken, problems = set(), []
         for start, end in intervals[name]:
-            edge = next((edge for edge in allowed if start < edge + period / 2 and end > edge), None)
+            edge = owner(allowed, start, end, span(name, period))
             if edge is None:
-                raise MeasurementError(f"{name} opens at {start * 1e9:.1f} ns, where the stimulus opens no window")
-            if edge in taken:
-                raise MeasurementError(f"{name} opens twice after the edge at {edge * 1e9:.1f} ns")
-            taken.add(edge)
+                problems.append(f"{name} opens at {start * 1e9:.1f} ns, where the stimulus opens no window")
+            elif edge in taken:
+                problems.append(f"{name} opens twice after the edge at {edge * 1e9:.1f} ns")
+            else:
+                taken.add(edge)
         if missing := [edge for edge in required if edge not in taken]:
-            raise MeasurementError(f"{name} has {len(required) - len(missing)} of {len(required)} windows, "
-                                   f"none after the edge at {missing[0] * 1e9:.1f} ns")
+            problems += [f"{name} has {len(required) - len(missing)} of {len(required)} windows, "
+                         f"none after the edge at {edge * 1e9:.1f} ns" for edge in missing]
+        if problems and name not in HOLD_GATES:
+            raise MeasurementError(problems[0])
+        faults += problems
+    return faults
 
 
 # figures of the waves
@@ -212,14 +237,16 @@ def figures(times, waves, expected, period):
     if threshold < 0.3:
         raise MeasurementError("the phases never reach a logic high")
     intervals = {name: high_intervals(times, waves[name], threshold) for name in COLUMNS}
-    check_windows(intervals, expected, period)
+    window_faults = check_windows(intervals, expected, period)
+    for fault in window_faults:
+        print(f"fault: {fault}", file=sys.stderr)
     rise = {name: edges(times, wave, threshold, True) for name, wave in waves.items()}
 
-    # bottom-plate order: each late phase, select and the hold's closing stay until their early phase ends
+    # bottom-plate order: each late phase, select and hold gate closing stay until their early phase ends
     count = early(intervals["p1e"], intervals["p1"] + intervals["selp"] + intervals["selm"])
     count += early(intervals["p2e"] + intervals["pre"],
                    intervals["p2"] + intervals["pr"] + intervals["selp"] + intervals["selm"]
-                   + low_intervals(times, waves["ph"], threshold))
+                   + low_intervals(times, waves["ph"], threshold) + low_intervals(times, waves["phw"], threshold))
 
     # non-overlap
     phase1 = intervals["p1e"] + intervals["p1"]
@@ -227,25 +254,32 @@ def figures(times, waves, expected, period):
     gap, overlaps = gaps(phase1, phase2)
     select_gap, select_overlaps = gaps(intervals["selp"], intervals["selm"])
 
-    # hold gate opening, against the clk edge that started its hold cycle
+    # hold gate opening before the next cycle's phase 1, and the narrow gate's against the clk edge
+    # that started its hold cycle; a window in no hold cycle is judged in the cycle it closes in
     late, openings = 0, []
-    for close, opening in intervals["ph"]:
-        starts = [edge for edge in rise["clk"] if edge <= close]
-        following = [edge for edge in rise["p1e"] if edge > close + 50e-9]
-        if not starts or not following or opening >= times[-1]:
-            raise MeasurementError(f"hold interval from {close:.4g} s is not inside the run")
-        if opening > following[0]:
-            late += 1
-        openings.append(opening - starts[-1] + HOLD_CYCLE_START)
+    for name in HOLD_GATES:
+        for close, opening in intervals[name]:
+            cycle = owner(expected["ph"][0], close, opening, period)
+            starts = [edge for edge in rise["clk"] if edge <= (close if cycle is None else cycle + period / 2)]
+            following = [edge for edge in rise["p1e"] if starts and edge > starts[-1] + period / 2]
+            if not starts or not following or opening >= times[-1]:
+                raise MeasurementError(f"{name} interval from {close:.4g} s is not inside the run")
+            if opening > following[0]:
+                late += 1
+            if name == "ph":
+                openings.append(opening - starts[-1] + HOLD_CYCLE_START)
+    if not openings:
+        raise MeasurementError("the hold gate never closes")
 
     return {
         "early_edges": count,
         "overlaps": overlaps + select_overlaps,
         "late_openings": late,
+        "window_faults": len(window_faults),
         "min_gap_ns": min(gap, select_gap) * 1e9,
         "hold_open_min_ns": min(openings) * 1e9,
         "hold_open_ns": max(openings) * 1e9,
-        "order_faults": count + overlaps + select_overlaps + late,
+        "order_faults": count + overlaps + select_overlaps + late + len(window_faults),
     }
 
 
