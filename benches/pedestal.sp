@@ -39,22 +39,28 @@ scharge s s_dc charge 0 charging
 .model charging sw vt=0.5 vh=0.1 ron=100k roff=1e15
 
 .control
-save v(vout) v(o) v(ph) v(vdd)
+save v(vout) v(o) v(ph) v(phw) v(vdd)
 tran 0.5n 1.07u uic
 meas tran supply find v(vdd) at=0.5u
 let high = 0.9*supply
-meas tran write_opened when v(ph)=$&high fall=2
-meas tran write_tracked find v(vout) at=write_opened
+
+* Each pedestal is the held vout against o 1 ns before the first gate stops conducting, the wide
+* gate in a write and the narrow gate in a refresh, so that the charge of every gate is counted.
+meas tran write_opened when v(phw)=$&high fall=2
+let write_before = write_opened - 1n
+meas tran write_output find v(o) at=$&write_before
 meas tran write_held find v(vout) at=0.86u
 meas tran refresh_opened when v(ph)=$&high fall=3
-meas tran refresh_tracked find v(vout) at=refresh_opened
+let refresh_before = refresh_opened - 1n
+meas tran refresh_output find v(o) at=$&refresh_before
 meas tran refresh_held find v(vout) at=1.065u
+
 meas tran highest max v(vout) from=0.86u to=1.065u
 meas tran lowest min v(vout) from=0.86u to=1.065u
-let pedestal_mv = 1e3*(write_held - write_tracked)
-let refresh_pedestal_mv = 1e3*(refresh_held - refresh_tracked)
+let pedestal_mv = 1e3*(write_held - write_output)
+let refresh_pedestal_mv = 1e3*(refresh_held - refresh_output)
 let refresh_spike_mv = 1e3*max(highest - write_held, write_held - lowest)
-let output_v = write_tracked
+let output_v = write_output
 echo "output_v = $&output_v"
 echo "pedestal_mv = $&pedestal_mv"
 echo "refresh_pedestal_mv = $&refresh_pedestal_mv"

@@ -11,8 +11,8 @@ where C1 and C2 are the summing node's whole capacitance in phase 1 and phase 2 
 Cx + Cy + Cr plus their parasitics), s is +1 for an up code and -1 for a down one, b is the bit,
 and c(v) is the equivalent offset that each cycle adds, amplifier offset and injection
 together, as a function of the level v the cycle ends at. Phase 2 ends before the output has
-settled, which leaves a residual of the step u' - u, and the hold gate adds its pedestal p(v)
-as it opens.
+settled, which leaves a residual of the step u' - u, and the hold adds its pedestal p(v), the
+held output less the amplifier output just before the first hold gate stops conducting.
 """
 
 import math

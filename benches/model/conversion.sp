@@ -43,11 +43,11 @@ rcode8 sign_drive code8 100
 
 * o after bit k is read at the end of the next phase 1, once p2e has opened, up to bit 7,
 * since the hold gate loads o in the phase 1 after bit 8. The held output is read 1.88 us
-* after its load, as the codes bench reads it, against vout 1 ns before ph falls through 90 %
-* of the supply, by which time the dummies have not yet moved it.
+* after its load, as the codes bench reads it, against o 1 ns before phw falls through 90 % of
+* the supply, since the wide gate stops conducting first and its charge belongs in the pedestal.
 .control
 set num_threads=1
-save v(xdut.o) v(vm) v(vout) v(xdut.ph) v(vdd)
+save v(xdut.o) v(vm) v(vout) v(xdut.phw) v(vdd)
 tran 0.5n 5.39u uic
 meas tran o_vm find v(vm) at=1.35u
 meas tran supply find v(vdd) at=1.4u
@@ -60,9 +60,9 @@ meas tran o_p0_4 find v(xdut.o) at=1047n
 meas tran o_p0_5 find v(xdut.o) at=1147n
 meas tran o_p0_6 find v(xdut.o) at=1247n
 meas tran o_p0_7 find v(xdut.o) at=1347n
-meas tran opened_p0 when v(xdut.ph)=$&high fall=1 td=1450n
-let before = opened_p0 - 1n
-meas tran tracked_p0 find v(vout) at=$&before
+meas tran opened_p0 when v(xdut.phw)=$&high fall=1 td=1450n
+let before_p0 = opened_p0 - 1n
+meas tran tracked_p0 find v(xdut.o) at=$&before_p0
 meas tran held_p0 find v(vout) at=2380n
 * p1, loaded at 1500 ns
 meas tran o_p1_1 find v(xdut.o) at=1747n
@@ -80,9 +80,9 @@ meas tran o_m255_4 find v(xdut.o) at=3047n
 meas tran o_m255_5 find v(xdut.o) at=3147n
 meas tran o_m255_6 find v(xdut.o) at=3247n
 meas tran o_m255_7 find v(xdut.o) at=3347n
-meas tran opened_m255 when v(xdut.ph)=$&high fall=1 td=3450n
-let before = opened_m255 - 1n
-meas tran tracked_m255 find v(vout) at=$&before
+meas tran opened_m255 when v(xdut.phw)=$&high fall=1 td=3450n
+let before_m255 = opened_m255 - 1n
+meas tran tracked_m255 find v(xdut.o) at=$&before_m255
 meas tran held_m255 find v(vout) at=4380n
 * p255, loaded at 3500 ns
 meas tran o_p255_1 find v(xdut.o) at=3747n
@@ -92,9 +92,9 @@ meas tran o_p255_4 find v(xdut.o) at=4047n
 meas tran o_p255_5 find v(xdut.o) at=4147n
 meas tran o_p255_6 find v(xdut.o) at=4247n
 meas tran o_p255_7 find v(xdut.o) at=4347n
-meas tran opened_p255 when v(xdut.ph)=$&high fall=1 td=4450n
-let before = opened_p255 - 1n
-meas tran tracked_p255 find v(vout) at=$&before
+meas tran opened_p255 when v(xdut.phw)=$&high fall=1 td=4450n
+let before_p255 = opened_p255 - 1n
+meas tran tracked_p255 find v(xdut.o) at=$&before_p255
 meas tran held_p255 find v(vout) at=5380n
 .endc
 
