@@ -1,4 +1,4 @@
-wincyc refresh: one load of -255, then the sequencer refreshes it with load low
+wincyc refresh: a load of -255 and later one of +0, each refreshed by the sequencer with load low
 
 .include ../design/wincyc.spice
 
@@ -18,11 +18,13 @@ xdut vdd 0 vm vmp vsum clk rst_n load code0 code1 code2 code3 code4 code5 code6 
 cregulator vout 0 1p
 cbusy busy 0 10f
 
-* -255 loaded once at 0.5 us, refreshed every 1 us from 1.5 us
+* -255 loaded at 0.5 us and refreshed every 1 us from 1.5 us, +0 loaded at 5.5 us in place of the
+* fifth refresh and refreshed from 6.5 us. The code pins move to +0 at 1.025 us, so a refresh that
+* took them rather than the stored code would show.
 vclk clk_drive 0 pulse(0 {vdd} 99.5n 1n 1n 49n 100n)
 vrst rst_drive 0 pwl(0 0 149.5n 0 150.5n {vdd})
-vload load_drive 0 pwl(0 0 474.5n 0 475.5n {vdd} 524.5n {vdd} 525.5n 0)
-vcode code_drive 0 {vdd}
+vload load_drive 0 pwl(0 0 474.5n 0 475.5n {vdd} 524.5n {vdd} 525.5n 0 5474.5n 0 5475.5n {vdd} 5524.5n {vdd} 5525.5n 0)
+vcode code_drive 0 pwl(0 {vdd} 1024.5n {vdd} 1025.5n 0)
 
 * logic inputs through 100 ohm, code[8:0] from one source
 rclk clk_drive clk 100
@@ -38,11 +40,11 @@ rcode6 code_drive code6 100
 rcode7 code_drive code7 100
 rcode8 code_drive code8 100
 
-.save v(vout) v(xdut.ph) v(xdut.phw) v(vdd)
+.save v(vout) v(xdut.ph) v(xdut.phw) v(xdut.o) v(vdd)
 .control
 set wr_singlescale
-tran 0.5n 5.53u uic
-wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(vdd)
+tran 0.5n 10.53u uic
+wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(xdut.o) v(vdd)
 rusage time
 .endc
 

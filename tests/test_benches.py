@@ -343,9 +343,13 @@ def test_every_read_falls_inside_the_run():
     for name in ("settle", "settle_fast"):
         schedule = benches.SCHEDULES[name]
         assert schedule.conversions[-1].held_from + benches.REFERENCE_READ < schedule.stop - 5e-9
+    # each code's refresh window ends before the next write's hold gate closes, and inside the run
     refresh = benches.SCHEDULES["refresh"]
-    first = refresh.conversions[0]
-    assert first.held_from + 20e-9 + post.REFRESHES * 10 * first.period < refresh.stop
+    assert [conversion.code for conversion in refresh.conversions] == list(benches.REFRESH_CODES)
+    ends = [conversion.held_from + 20e-9 + post.REFRESHES * 10 * conversion.period for conversion in refresh.conversions]
+    for end, following in zip(ends, refresh.conversions[1:]):
+        assert following.load + 9 * following.period > end > following.load
+    assert ends[-1] < refresh.stop < ends[-1] + 20e-9
     # the +0 after the reset is held from 2 edges after the first edge that sees rst_n high, plus ten cycles
     reset = benches.SCHEDULES["reset_hold"]
     zero_held = (math.floor(benches.RESET_RISE / 100e-9) + 3) * 100e-9 + 10 * 100e-9

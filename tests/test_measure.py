@@ -163,22 +163,25 @@ def test_read_table_refuses_a_time_that_is_not_finite(tmp_path):
 
 # figures of the whole-circuit benches from waveforms with known answers
 
-def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2, wide_lead=0.0):
+def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2, wide_lead=0.0, wide_in=None, narrow_alone=None):
     """vout.txt with a 1 ns step: events are (closing, opening, tracked, held) of each hold window.
 
     vout holds start_level, takes the tracked level while a gate is closed and the held level once
     it opens. ph is high from closing to opening; phw, the wide gate, closes wide_lead earlier and
-    opens 20 ns before ph. probes map a name to a function of time, written between phw and vdd.
+    opens 20 ns before ph, in the windows whose indices are in wide_in (all when it is None).
+    narrow_alone maps a window's index to vout over its last 20 ns, once the wide gate has opened.
+    probes map a name to a function of time, written between phw and vdd.
     """
-    probes = probes or {}
+    probes, narrow_alone = probes or {}, narrow_alone or {}
     rows, time, step = [], 0.0, 1e-9
     while time <= stop + step / 2:
         value, gate, wide = start_level, 0.0, 0.0
-        for closing, opening, tracked, held in events:
-            if closing - wide_lead <= time < opening:
-                value = tracked
+        for index, (closing, opening, tracked, held) in enumerate(events):
+            has_wide = wide_in is None or index in wide_in
+            if closing - (wide_lead if has_wide else 0.0) <= time < opening:
+                value = narrow_alone.get(index, tracked) if time >= opening - 20e-9 else tracked
                 gate = vdd if time >= closing else 0.0
-                wide = vdd if time < opening - 20e-9 else 0.0
+                wide = vdd if has_wide and time < opening - 20e-9 else 0.0
             elif time >= opening:
                 value = held
         extra = " ".join(f"{probe(time):.9f}" for probe in probes.values())
@@ -325,36 +328,106 @@ def test_settle_has_no_value_without_its_references_or_its_gate(tmp_path):
     assert post.main(["settle", str(tmp_path)]) == 1
 
 
-def refresh_events(schedule, count, tracked_mv, held_mv):
-    conversion = schedule.conversions[0]
-    level = ideal(*conversion.code)
+def refresh_events(schedule, count, tracked_mv, held_mv, levels=None):
+    """Hold windows of each write and of count refreshes after it, 905 to 975 ns after each load.
+
+    tracked_mv and held_mv map a code to vout in mV from its level, held_mv a list with one value
+    a window; levels moves a code's level.
+    """
+    levels = levels or {}
     events = []
-    for refresh in range(count + 1):
-        closing = conversion.load + refresh * 10 * conversion.period + 905e-9
-        events.append((closing, closing + 70e-9, level + tracked_mv * 1e-3, level + held_mv[refresh] * 1e-3))
+    for conversion in schedule.conversions:
+        level = levels.get(conversion.code, ideal(*conversion.code))
+        for refresh in range(count + 1):
+            closing = conversion.load + refresh * 10 * conversion.period + 905e-9
+            events.append((closing, closing + 70e-9, level + tracked_mv[conversion.code] * 1e-3,
+                           level + held_mv[conversion.code][refresh] * 1e-3))
     return events
 
 
-def test_refresh_reads_the_pedestal_and_the_largest_move(tmp_path, capsys):
+def write_refresh_waves(folder, count=4, tracked_mv=None, held_mv=None, levels=None, output_mv=None, late_mv=0.0):
+    """Refresh bench waves, the wide gate in each write's window alone.
+
+    o sits output_mv (a code to mV) from each code's level while a gate is closed and at the held
+    vout outside; in a write's window o and vout move by late_mv once the wide gate opens.
+    """
     schedule = benches.SCHEDULES["refresh"]
-    held = [0.0, 0.2, -0.3, 0.1, 0.4]
-    write_waves(tmp_path, schedule.stop, refresh_events(schedule, 4, 0.5, held))
+    tracked_mv = tracked_mv or dict.fromkeys(benches.REFRESH_CODES, 0.0)
+    held_mv = held_mv or {code: [0.0] * (count + 1) for code in benches.REFRESH_CODES}
+    output_mv = output_mv or dict.fromkeys(benches.REFRESH_CODES, 0.0)
+    events = refresh_events(schedule, count, tracked_mv, held_mv, levels)
+    writes = {index * (count + 1) for index in range(len(schedule.conversions))}
+    narrow_alone = {index: events[index][2] + late_mv * 1e-3 for index in writes}
+    codes = [conversion.code for conversion in schedule.conversions for _ in range(count + 1)]
+
+    def output(time):
+        value = VM
+        for index, ((closing, opening, tracked, held), code) in enumerate(zip(events, codes)):
+            if closing <= time < opening:
+                late = late_mv if index in writes and time >= opening - 20e-9 else 0.0
+                value = tracked + (output_mv[code] - tracked_mv[code] + late) * 1e-3
+            elif time >= opening:
+                value = held
+        return value
+
+    write_waves(folder, schedule.stop, events, {"o": output}, wide_in=writes, narrow_alone=narrow_alone)
+
+
+@pytest.mark.parametrize("worst", [(1, 255), (0, 0)])
+def test_refresh_takes_the_worst_code_in_both_orders(tmp_path, capsys, worst):
+    other = next(code for code in benches.REFRESH_CODES if code != worst)
+    tracked = {worst: 0.5, other: -0.3}
+    held = {worst: [0.0, 0.2, -0.3, 0.1, 0.4], other: [0.0, 0.1, -0.2, 0.2, 0.0]}
+    write_refresh_waves(tmp_path, tracked_mv=tracked, held_mv=held, output_mv={worst: 0.1, other: -0.6}, late_mv=0.4)
     assert post.main(["refresh", str(tmp_path)]) == 0
     figures = printed(capsys)
-    # the tracked level sits 0.5 mV above the first held value, the largest move
+    # each refresh tracks 0.5 mV or -0.3 mV away from the first held value, the largest move
     assert figures["refresh_error_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
-    assert figures["pedestal_0_mv"] == pytest.approx(-0.5, abs=1e-6)
-    assert figures["pedestal_2_mv"] == pytest.approx(-0.8, abs=1e-6)
-    assert figures["tracked_3_v"] == pytest.approx(ideal(1, 255) + 0.5e-3, abs=1e-6)
+    assert figures[f"refresh_error_{post.tag(worst)}_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
+    assert figures[f"refresh_error_{post.tag(other)}_lsb"] == pytest.approx(0.3e-3 / LSB, rel=1e-3)
+    # pedestals count from o before the first gate opens, not from vout or the later 0.4 mV
+    assert figures[f"pedestal_{post.tag(worst)}_0_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert figures[f"pedestal_{post.tag(worst)}_2_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert figures[f"pedestal_{post.tag(other)}_0_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert figures[f"pedestal_{post.tag(other)}_3_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert figures[f"output_{post.tag(worst)}_3_v"] == pytest.approx(ideal(*worst) + 0.1e-3, abs=1e-6)
     assert figures["refreshes"] == 4
 
 
-def test_refresh_has_no_value_when_a_refresh_is_missing_or_the_level_is_wrong(tmp_path):
-    schedule = benches.SCHEDULES["refresh"]
-    write_waves(tmp_path, schedule.stop, refresh_events(schedule, 2, 0.5, [0.0] * 3))
+def test_a_gate_starts_to_open_where_its_drive_falls_through_90_percent(tmp_path):
+    # phw falls from 1.2 V over 10 to 14 ns, and ph over 30 to 34 ns; ph's rise is no stop
+    rows = []
+    for step in range(161):
+        time = step * 0.25e-9
+        wide = min(1.2, max(0.0, 1.2 * (14e-9 - time) / 4e-9))
+        ph = min(1.2, max(0.0, min(1.2 * (time - 2e-9) / 4e-9, 1.2 * (34e-9 - time) / 4e-9)))
+        rows.append(f"{time:.6e} 0.55 {ph:.6f} {wide:.6f} 1.2")
+    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
+    waves = post.Waves(tmp_path, [])
+    assert waves.stops == pytest.approx([10.4e-9, 30.4e-9], abs=1e-12)
+    assert waves.openings == pytest.approx([32e-9], abs=1e-12)
+
+
+def test_refresh_has_no_value_when_a_refresh_is_missing_or_a_level_is_wrong(tmp_path):
+    write_refresh_waves(tmp_path, count=3)
     assert post.main(["refresh", str(tmp_path)]) == 1
-    write_waves(tmp_path, schedule.stop, [(closing, opening, 0.55, 0.55) for closing, opening, _, _
-                                          in refresh_events(schedule, 4, 0.0, [0.0] * 5)])
+    # -255 held at VM, +0 left at -255's level, +0 held 3.1 mV off
+    for levels in ({(1, 255): VM}, {(0, 0): ideal(1, 255)}, {(0, 0): VM + 3.1e-3}):
+        write_refresh_waves(tmp_path, levels=levels)
+        assert post.main(["refresh", str(tmp_path)]) == 1
+    write_refresh_waves(tmp_path, levels={(0, 0): VM - 2.9e-3})
+    assert post.main(["refresh", str(tmp_path)]) == 0
+
+
+def test_refresh_has_no_value_from_a_garbled_or_missing_waveform(tmp_path):
+    write_refresh_waves(tmp_path)
+    rows = (tmp_path / "vout.txt").read_text().splitlines()
+    rows[7000] = rows[7000].replace(rows[7000].split()[1], "garbled")
+    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["refresh", str(tmp_path)]) == 1
+    (tmp_path / "vout.txt").write_text("\n".join(rows[:6000]) + "\n")
+    assert post.main(["refresh", str(tmp_path)]) == 1
+    (tmp_path / "vout.txt").unlink()
     assert post.main(["refresh", str(tmp_path)]) == 1
 
 

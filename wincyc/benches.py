@@ -1,6 +1,6 @@
 """Timing of the whole-circuit decks in benches/, and the drift bench's decks, written at run time."""
 
-from .stimulus import back_to_back, clock_sources, logic_sources, number
+from .stimulus import CYCLES, FIRST_LOAD, Conversion, Schedule, back_to_back, clock_sources, logic_sources, number
 
 TEN_MHZ, TWENTY_MHZ, FIVE_MHZ = 100e-9, 50e-9, 200e-9
 SIXTEEN = ((0, 0), (1, 0), (0, 1), (1, 1), (0, 2), (1, 2), (0, 63), (1, 63),
@@ -23,9 +23,21 @@ SENSE_TNOM = 27.0
 LATE = 1.88e-6
 REFERENCE_READ = 100e-9
 
+# refresh: -255 for the lowest level and +0 for the mid range, where the narrow gate conducts least,
+# each written once and then refreshed with load low
+REFRESH_CODES = ((1, 255), (0, 0))
+REFRESHES = 4
+
 # reset_hold: rst_n falls inside the tracking window of the last conversion and rises a few edges later
 RESET_FALL = 930e-9
 RESET_RISE = 4.85e-6
+
+
+def refreshed(codes, stop):
+    """One write of each code at 10 MHz, the next write after REFRESHES refreshes of the one before."""
+    spacing = (1 + REFRESHES) * CYCLES * TEN_MHZ
+    return Schedule(tuple(Conversion(code, FIRST_LOAD + index * spacing, TEN_MHZ) for index, code in enumerate(codes)), stop)
+
 
 SCHEDULES = {
     "codes": back_to_back([(TEN_MHZ, SIXTEEN)], 17.4e-6),
@@ -34,7 +46,7 @@ SCHEDULES = {
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),
     "injection": back_to_back([(TEN_MHZ, [(0, 0)])], 1.36e-6),
-    "refresh": back_to_back([(TEN_MHZ, [(1, 255)])], 5.53e-6),
+    "refresh": refreshed(REFRESH_CODES, 10.53e-6),
     "reset_hold": back_to_back([(TEN_MHZ, [(1, 255), (0, 255), (1, 255), (0, 255)])], 6.13e-6),
     "drift": back_to_back([(TEN_MHZ, DRIFT_CODES)], 5.39e-6),
 }

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
-from .levels import LSB, VM, label, tag as level_tag
+from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, REFRESHES, SCHEDULES
+from .levels import LSB, SPAN, ideal, label, tag as level_tag
 from .stimulus import CYCLES
 
 # vout is read this long before the hold gate opens, and this long after it opened for the held value
@@ -14,7 +14,6 @@ BEFORE_OPENING = 1e-9
 AFTER_OPENING = 25e-9
 # a window ends this long before the next hold gate closes, so the closing edge stays out of it
 CLOSING_MARGIN = 2e-9
-REFRESHES = 4
 
 
 class Waves:
@@ -33,6 +32,11 @@ class Waves:
         self.closings = sorted(measure.edges(self.times, ph, middle, rising=True)
                                + measure.edges(self.times, wide, middle, rising=True))
         self.openings = measure.edges(self.times, ph, middle, rising=False)
+        # A gate starts to open as its drive falls through 90 % of the supply. Its edge moves o by
+        # millivolts before the drive is halfway down, so o is read before this point.
+        high = [row[-1] * 0.9 for row in rows]
+        self.stops = sorted(measure.edges(self.times, ph, high, rising=False)
+                            + measure.edges(self.times, wide, high, rising=False))
         self.probes = {name: [row[4 + index] for row in rows] for index, name in enumerate(names)}
 
     def at(self, time, values=None):
@@ -144,28 +148,37 @@ def injection(folder):
 
 
 def refresh(folder):
-    """Largest move of the held output over the refreshes that follow one load."""
-    conversion = SCHEDULES["refresh"].conversions[0]
-    waves = Waves(folder, [])
-    start = conversion.held_from + 20e-9
-    stop = start + REFRESHES * 10 * conversion.period
-    first = waves.at(start)
-    measure.check_span({(0, 255): 2 * VM - first, (1, 255): first})
+    """Largest move of the held output over the refreshes that follow each write, worst of the codes."""
+    waves = Waves(folder, ["o"])
+    worst = None
+    for conversion in SCHEDULES["refresh"].conversions:
+        name = tag(conversion.code)
+        start = conversion.held_from + 20e-9
+        stop = start + REFRESHES * CYCLES * conversion.period
+        first = waves.at(start)
+        if abs(first - ideal(*conversion.code)) > measure.SPAN_TOLERANCE * SPAN / 2:
+            raise measure.MeasurementError(f"{label(*conversion.code)} is held at {first:.4f} V, off its level by over 0.5 % of the span")
 
-    # the pedestal shows as the step from the tracked level to the held one
-    opening = waves.gate(conversion)[1]
-    for count in range(REFRESHES + 1):
-        if count:
-            after = opening + 5 * conversion.period
-            opening = measure.hold_gate(waves.closings, waves.openings, after, after + 10 * conversion.period)[1]
-        tracked = waves.at(opening - BEFORE_OPENING)
-        print(f"tracked_{count}_v = {tracked:.6f}")
-        print(f"pedestal_{count}_mv = {(waves.at(opening + AFTER_OPENING) - tracked) * 1e3:.4f}")
-    if opening > stop:
-        raise measure.MeasurementError(f"refresh {REFRESHES} opened at {opening * 1e9:.1f} ns, after the window")
+        # each pedestal is the held vout against o just before the first gate stops conducting, the
+        # wide gate in the write and the narrow one in a refresh, as the pedestal bench reads it
+        closing, opening = waves.gate(conversion)
+        for count in range(REFRESHES + 1):
+            if count:
+                after = opening + 5 * conversion.period
+                closing, opening = measure.hold_gate(waves.closings, waves.openings, after, after + CYCLES * conversion.period)
+            stopping = next((time for time in waves.stops if time > closing), opening)
+            output = waves.at(stopping - BEFORE_OPENING, waves.probes["o"])
+            print(f"output_{name}_{count}_v = {output:.6f}")
+            print(f"pedestal_{name}_{count}_mv = {(waves.at(opening + AFTER_OPENING) - output) * 1e3:.4f}")
+        if opening > stop:
+            raise measure.MeasurementError(f"refresh {REFRESHES} of {label(*conversion.code)} opened at {opening * 1e9:.1f} ns, after the window")
+
+        error = measure.window_error(waves.times, waves.vout, start, stop, first) / LSB
+        print(f"refresh_error_{name}_lsb = {error:.4f}")
+        worst = error if worst is None else max(worst, error)
 
     print(f"refreshes = {REFRESHES}")
-    print(f"refresh_error_lsb = {measure.window_error(waves.times, waves.vout, start, stop, first) / LSB:.4f}")
+    print(f"refresh_error_lsb = {worst:.4f}")
 
 
 def reset_hold(folder):
