@@ -1,4 +1,4 @@
-wincyc settle_fast: full-scale and half-scale steps at 20 MHz, references at 5 MHz
+wincyc settle_fast: full-scale and half-scale steps at 20 MHz, references at 10 MHz
 
 .include ../design/wincyc.spice
 
@@ -20,15 +20,15 @@ cbusy busy 0 10f
 
 * steps -255 +255 -255 +128 +255 -128 loaded every 0.5 us from 0.5 us, -128 loaded again at 3.5 us
 * so that the last step's hold interval is a 20 MHz one, then references +255 -255 +128 -128
-* every 2 us from 4.0 us
+* every 1 us from 4.0 us
 vclk_fast clk_fast 0 pulse(0 {vdd} 99.5n 1n 1n 24n 50n 78)
-vclk_slow clk_drive clk_fast pulse(0 {vdd} 3999.5n 1n 1n 99n 200n)
+vclk_slow clk_drive clk_fast pulse(0 {vdd} 3999.5n 1n 1n 49n 100n)
 vrst rst_drive 0 pwl(0 0 137n 0 138n {vdd})
 vload_fast load_fast 0 pulse(0 {vdd} 487n 1n 1n 24n 500n 8)
-vload_slow load_drive load_fast pulse(0 {vdd} 5987n 1n 1n 24n 2u 3)
-vcode_low code_low_drive 0 pwl(0 {vdd} 1762n {vdd} 1763n 0 2262n 0 2263n {vdd} 2762n {vdd} 2763n 0 3762n 0 3763n {vdd} 7049.5n {vdd} 7050.5n 0)
+vload_slow load_drive load_fast pulse(0 {vdd} 4987n 1n 1n 24n 1u 3)
+vcode_low code_low_drive 0 pwl(0 {vdd} 1762n {vdd} 1763n 0 2262n 0 2263n {vdd} 2762n {vdd} 2763n 0 3762n 0 3763n {vdd} 5524.5n {vdd} 5525.5n 0)
 vcode7 code7_drive 0 {vdd}
-vcode8 code8_drive 0 pwl(0 {vdd} 762n {vdd} 763n 0 1262n 0 1263n {vdd} 1762n {vdd} 1763n 0 2762n 0 2763n {vdd} 3762n {vdd} 3763n 0 5049.5n 0 5050.5n {vdd} 7049.5n {vdd} 7050.5n 0 9049.5n 0 9050.5n {vdd})
+vcode8 code8_drive 0 pwl(0 {vdd} 762n {vdd} 763n 0 1262n 0 1263n {vdd} 1762n {vdd} 1763n 0 2762n 0 2763n {vdd} 3762n {vdd} 3763n 0 4524.5n 0 4525.5n {vdd} 5524.5n {vdd} 5525.5n 0 6524.5n 0 6525.5n {vdd})
 
 * logic inputs through 100 ohm, code[6:0] from one source
 rclk clk_drive clk 100
@@ -47,7 +47,7 @@ rcode8 code8_drive code8 100
 .save v(vout) v(xdut.ph) v(xdut.phw) v(xdut.s) v(vdd)
 .control
 set wr_singlescale
-tran 0.5n 12.12u uic
+tran 0.5n 8.12u uic
 wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(xdut.s) v(vdd)
 rusage time
 .endc

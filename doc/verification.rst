@@ -72,7 +72,7 @@ temperature.
      - -255, +255, -255, +128, +255, -128 at 10 MHz, -128 once more at 10 MHz, then +255, -255, +128, -128 at 5 MHz as references
      - ``error_lsb``, the largest distance from the reference over each step's whole hold interval from 1.0 us to 2 ns before the next gate closes; ``tracking_lsb`` on the -255 to +255 step as the narrow gate opens; ``overshoot_pct``, the largest excursion past the reference while the gates track, as a share of the step, over the steps of 0.1 V or more between written codes; ``hold_open_ns``
    * - settle_fast
-     - the same steps at 20 MHz
+     - the same steps at 20 MHz, then the four references at 10 MHz
      - ``error_lsb`` (stretch row)
    * - offset
      - one conversion of +0, 30 mismatch samples at tt

@@ -270,11 +270,11 @@ def test_drift_codes_never_step_over_half_scale():
 def test_two_rate_schedule_has_series_clocks():
     schedule = benches.SCHEDULES["settle_fast"]
     segments = schedule.segments()
-    assert [period for period, _, _ in segments] == [benches.TWENTY_MHZ, benches.FIVE_MHZ]
+    assert [period for period, _, _ in segments] == [benches.TWENTY_MHZ, benches.TEN_MHZ]
     assert segments[0][2] == 78 and segments[1][2] is None
     lines = stimulus.clock_sources(schedule)
     assert lines[0] == "vclk0 clk_0 0 pulse(0 {vdd} 99.5n 1n 1n 24n 50n 78)"
-    assert lines[1] == "vclk1 clk_drive clk_0 pulse(0 {vdd} 3999.5n 1n 1n 99n 200n)"
+    assert lines[1] == "vclk1 clk_drive clk_0 pulse(0 {vdd} 3999.5n 1n 1n 49n 100n)"
 
 
 def signoff_run(tmp_path):

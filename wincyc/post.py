@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES
+from .benches import FIVE_MHZ, REFERENCE_READ, REFERENCES, SCHEDULES, TEN_MHZ
 from .levels import LSB, VM, label, tag as level_tag
 from .stimulus import CYCLES
 
@@ -68,7 +68,7 @@ def codes(folder):
         print(f"{name} = {figures[name]:.4f}")
 
 
-def settle(folder, name):
+def settle(folder, name, reference_period=FIVE_MHZ):
     schedule = SCHEDULES[name]
     waves = Waves(folder, ["s"])
     conversions = schedule.conversions
@@ -76,7 +76,7 @@ def settle(folder, name):
     # references, read once they have held for a while
     references, reference_gates = {}, {}
     for conversion in conversions:
-        if conversion.period == FIVE_MHZ:
+        if conversion.period == reference_period:
             references[conversion.code] = waves.at(conversion.held_from + REFERENCE_READ)
             reference_gates[conversion.code] = waves.gate(conversion)
     measure.check_span(references)
@@ -86,7 +86,7 @@ def settle(folder, name):
     # every fast step against its reference over its whole hold interval
     worst, where = -1.0, None
     for index, conversion in enumerate(conversions):
-        if conversion.period == FIVE_MHZ:
+        if conversion.period == reference_period:
             continue
         following = conversions[index + 1]
         if following.period != conversion.period:
@@ -102,7 +102,7 @@ def settle(folder, name):
     # the first conversion takes vout up from the power-up level, which the first_conversion bench judges
     largest = None
     for index, conversion in enumerate(conversions):
-        if conversion.period == FIVE_MHZ or index == 0:
+        if conversion.period == reference_period or index == 0:
             continue
         start = conversion.load + (CYCLES - 1) * conversion.period
         initial = waves.at(start)
@@ -195,7 +195,7 @@ def main(arguments):
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ["SIGNOFF_DIR"])
     figures = {"codes": codes, "injection": injection, "refresh": refresh, "reset_hold": reset_hold,
                "settle": lambda folder: settle(folder, "settle"),
-               "settle_fast": lambda folder: settle(folder, "settle_fast")}
+               "settle_fast": lambda folder: settle(folder, "settle_fast", TEN_MHZ)}
     try:
         if bench not in figures:
             raise measure.MeasurementError(f"no figures are defined for bench {bench}")
