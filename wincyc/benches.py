@@ -2,7 +2,7 @@
 
 from .stimulus import CYCLES, FIRST_LOAD, Conversion, Schedule, back_to_back, clock_sources, logic_sources, number
 
-TEN_MHZ, TWENTY_MHZ, FIVE_MHZ = 100e-9, 50e-9, 200e-9
+TEN_MHZ, TWENTY_MHZ = 100e-9, 50e-9
 SIXTEEN = ((0, 0), (1, 0), (0, 1), (1, 1), (0, 2), (1, 2), (0, 63), (1, 63),
            (0, 64), (1, 64), (0, 127), (1, 127), (0, 128), (1, 128), (0, 255), (1, 255))
 STEPS = ((1, 255), (0, 255), (1, 255), (0, 128), (0, 255), (1, 128))
@@ -46,7 +46,7 @@ def refreshed(codes, stop):
 SCHEDULES = {
     "codes": back_to_back([(TEN_MHZ, SIXTEEN)], 17.4e-6),
     "settle": back_to_back([(TEN_MHZ, SETTLE)], 21.45e-6),
-    "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (FIVE_MHZ, REFERENCES)], 12.12e-6, release=137.5e-9),
+    "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (TEN_MHZ, REFERENCES)], 8.12e-6, release=137.5e-9),
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),
     "injection": back_to_back([(TEN_MHZ, [(0, 0)])], 1.36e-6),
