@@ -2,23 +2,26 @@
 
 .subckt wincyc_amp vdd vss pb inp inn o
 
+* fingers stay at 10 um or less, the kit's limit. Past about 16 um a finger the pmos model's
+* threshold climbs (0.47 V at 27 um against 0.36 V at 4 um) and breaks the mirrors from pb.
+
 * tail
 * twice the bias output diode, 40 uA at tt
-xmt tail pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xmt tail pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=5 as=10.56p ad=10.56p ps=59.8u pd=59.8u
 
 * input pair
 * 0.43 uA per square like the bias core, so gm tracks 1/R; 48 um2 each for offset
-xm1 diode inn tail tail sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xm2 first inp tail tail sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xm1 diode inn tail tail sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+xm2 first inp tail tail sg13_lv_pmos w=48u l=1u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 
 * cascoded mirror load
 * the nmos here have an intrinsic gain near 30, so the cascode carries the first stage's gain
 * wide and short for a low gate voltage, leaving about 0.15 V across the mirror
-xm3c diode cascode diode_low vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xm4c first cascode first_low vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm3c diode cascode diode_low vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm4c first cascode first_low vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 26 um2 and source resistors cut the mirror's share of the offset, while its pole stays near 80 MHz
-xm3 diode_low diode diode_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xm4 first_low diode first_source vss sg13_lv_nmos w=16u l=1.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm3 diode_low diode diode_source vss sg13_lv_nmos w=16u l=1.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm4 first_low diode first_source vss sg13_lv_nmos w=16u l=1.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * about 4.4 kohm, 0.09 V at tt: enough to cut the mirror's effective gm, and low enough that xm6
 * can run at a lower overdrive and keep its gain at 0.25 V and 125 C (doc/attempts/full_scale_drift_6.rst)
 xr3 diode_source vss vss rppd w=1u l=16u b=0
@@ -27,7 +30,7 @@ xr4 first_source vss vss rppd w=1u l=16u b=0
 * cascode gate
 * a quarter-size replica of the cascode plus a resistor, so the mirror's headroom is set by I*R
 * a quarter of the bias output diode, 5 uA
-xmb cascode pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmb cascode pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * about 70 kohm
 xrb cascode cascode_foot vss rppd w=0.5u l=130u b=0
 * the cascode's current density
@@ -36,9 +39,9 @@ xmd cascode_foot cascode_foot vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=
 * second stage
 * sized so that its gate sits at the mirror's diode voltage at tt, which keeps the systematic offset small;
 * 36 um keeps it saturated at 0.25 V out at 125 C (24 um lost 80 % of the gain there)
-xm6 o first vss vss sg13_lv_nmos w=36u l=1u ng=9 as=8.16p ad=6.84p ps=51.6u pd=39.52u
+xm6 o first vss vss sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 * nine times the bias output diode, 180 uA at tt
-xm7 o pb vdd vdd sg13_lv_pmos w=216u l=0.5u ng=54 as=42.24p ad=41.04p ps=245.1u pd=236.5u
+xm7 o pb vdd vdd sg13_lv_pmos w=216u l=0.5u ng=24 as=43.74p ad=41.04p ps=243.72u pd=225.12u
 
 * miller compensation
 * the zero sits near 60 MHz, close to the crossover, and buys back the mirror pole's phase

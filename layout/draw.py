@@ -254,6 +254,7 @@ class Tracks:
         self.y = {net: snap(bottom + index * pitch + WIRE / 2) for index, net in enumerate(nets)}
         self.top = bottom + len(nets) * pitch
         self.spans = {net: [] for net in nets}
+        self.vias = {net: [] for net in nets}
 
     def drop(self, net, x, y):
         if net not in self.y:
@@ -261,7 +262,14 @@ class Tracks:
         track = self.y[net]
         half = WIRE / 2
         self.block.wire2(net, x, min(y, track) - half, max(y, track) + half)
-        self.block.box("via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+        # a drop closer to another of its net than the via2 pitch shares that via, since two cuts would merge
+        near = [other for other in self.vias[net] if 0 < abs(other - x) < 0.41]
+        if near:
+            self.block.box("metal2", near[0], track - half, x, track + half)
+        else:
+            self.block.box("via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            self.vias[net].append(x)
         self.spans[net].append(x)
 
     def reach(self, net, x):
@@ -605,15 +613,16 @@ class Resistor:
         self.width = last + width
         self.height = piece
 
-    def place(self, block, x, y):
-        self.x, self.y = x, y
-        block.cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    def place(self, block, x, top):
+        """Place upside down from the top, which puts the first end nearest the tracks above."""
+        self.x, self.top = x, top
+        block.cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x, top))))
 
     def connect(self, block, tracks):
-        """Both ends down to their tracks; an end at the top comes back beside the body."""
+        """Both ends up to their tracks; an end at the bottom comes back beside the body."""
         for (x, y), net in zip(self.ends, self.nodes[:2]):
-            x, y = self.x + x, self.y + y
-            if y > self.y:
+            x, y = self.x + x, self.top - y
+            if y < self.top - self.height / 2:
                 side = self.x + self.width + 0.2 + 0.5
                 block.box("metal2", x - WIRE / 2, y - WIRE / 2, side + WIRE / 2, y + WIRE / 2)
                 x = side
@@ -670,15 +679,13 @@ def draw_amp(layout, spice):
     connect_row(block, rows["pair"] + rows["nmos"], gates, ("gate",))
     connect_row(block, rows["nmos"], upper, ("even", "odd"))
 
-    # resistors beside the nmos row, the miller capacitor beyond them
-    x = nmos_right + 1.5
-    resistor_y = snap(upper.top + 1.0)
+    # resistors right of the rows under the upper tracks, the miller capacitor beyond them
+    x = snap(max(device.x + device.width for devices in rows.values() for device in devices) + 1.5)
     for resistor in resistors:
-        resistor.place(block, x, resistor_y)
+        resistor.place(block, x, tie_y - 1.5)
         resistor.connect(block, upper)
         x += resistor.width + 2.2
-    cap_x = snap(x + 1.0)
-    draw_miller(block, instances["xcc"], cap_x, snap(upper.top + 3.0), upper)
+    draw_miller(block, instances["xcc"], snap(x + 1.0), tie_y - 1.5, upper)
 
     # wells and ties
     widest = max(device.x + device.width for device in rows["vdd"])
@@ -727,27 +734,31 @@ def draw_amp(layout, spice):
     return block
 
 
-def draw_miller(block, instance, x, y, tracks):
-    """The miller capacitor with its top plate brought out on a tab and both plates down to tracks."""
+def draw_miller(block, instance, x, top, tracks):
+    """The miller capacitor hung from top, its top plate brought out on a tab and both plates up to tracks."""
     top_net, bottom_net = instance["nodes"][:2]
     width, length = microns(instance["params"]["w"]), microns(instance["params"]["l"])
     unit = block.layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    landing_y = snap(top - 1.0)
+    y = snap(landing_y - 0.31 - PLATE_SPACE - 0.6 - length)
     block.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, y))))
 
-    # bottom plate straight down through a stack beside its edge
-    bottom_x = snap(x + 2.0)
-    block.via("metal4", "metal5", bottom_x, y + 1.0, width=1.0, height=1.0)
-    block.box("metal4", bottom_x - 0.25, tracks.y[bottom_net], bottom_x + 0.25, y + 1.0)
-    block.via("metal3", "metal4", bottom_x, tracks.y[bottom_net], width=0.5, height=WIRE)
-    tracks.reach(bottom_net, bottom_x)
+    # metal4 crosses the upper tracks, and each plate meets its own track through one via3
+    def rise(net, column, bottom):
+        block.box("metal4", column - 0.25, bottom, column + 0.25, tracks.y[net])
+        block.via("metal3", "metal4", column, tracks.y[net], width=0.5, height=WIRE)
+        tracks.reach(net, column)
 
-    # top plate out past the bottom plate's far edge, then down
+    # bottom plate straight up through a stack inside its top edge
+    bottom_x = snap(x + 2.0)
+    block.via("metal4", "metal5", bottom_x, y + length - 1.0, width=1.0, height=1.0)
+    rise(bottom_net, bottom_x, y + length - 1.0)
+
+    # top plate out past the bottom plate's far edge, then up
     tab_x = snap(x + width - 3.0)
-    landing_y = snap(y - 0.6 - PLATE_SPACE - 0.31)
-    block.box("topmetal1", tab_x - 1.0, landing_y - 1.0, tab_x + 1.0, y + 1.0)
-    block.via("metal3", "topmetal1", tab_x, landing_y, width=0.62, height=0.62)
-    block.box("metal3", tab_x - WIRE / 2, tracks.y[top_net], tab_x + WIRE / 2, landing_y)
-    tracks.reach(top_net, tab_x)
+    block.box("topmetal1", tab_x - 1.0, y + length - 1.0, tab_x + 1.0, landing_y + 1.0)
+    block.via("metal4", "topmetal1", tab_x, landing_y, width=0.62, height=0.62)
+    rise(top_net, tab_x, landing_y)
 
 
 def main():
