@@ -29,7 +29,7 @@ xbias vdd 0 pb wincyc_bias
 xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
 xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
-xphases vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
+xphases vdd 0 pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 cregulator vout 0 1p
 
 * the summing node is charged through 100 kohm until 250 ns, which sets o to the level

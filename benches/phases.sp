@@ -1,4 +1,4 @@
-wincyc phases: phase order of wincyc_phases alone, its switches as load, enables seqdelay after each edge
+wincyc phases: phase order of wincyc_phases with its bias, its switches as load, enables seqdelay after each edge
 
 .param period=100n
 * enable edges: rising-edge enables of cycle c, and up, which follows the falling edge before cycle c
@@ -34,7 +34,8 @@ vup up 0 pwl(0 0 {half(22)} 0 {half(22)+0.5n} {vdd} {half(23)} {vdd} {half(23)+0
 + {half(24)} 0 {half(24)+0.5n} {vdd} {half(26)} {vdd} {half(26)+0.5n} 0 {half(27)} 0 {half(27)+0.5n} {vdd}
 + {half(28)} {vdd} {half(28)+0.5n} 0 {half(29)} 0 {half(29)+0.5n} {vdd} {half(30)} {vdd} {half(30)+0.5n} 0)
 
-xdut vdd 0 clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
+xbias vdd 0 pb wincyc_bias
+xdut vdd 0 pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
 + pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 
 * the core's and the hold's switches as load, their plates on dc levels

@@ -52,7 +52,7 @@ rcode8 code8_drive code8 100
 .save v(vout) v(xdut.ph) v(xdut.phw) v(xdut.s) v(vdd)
 .control
 set wr_singlescale
-tran 0.5n 21.45u uic
+tran 0.5n 21.5u uic
 wrdata vout.txt v(vout) v(xdut.ph) v(xdut.phw) v(xdut.s) v(vdd)
 rusage time
 .endc

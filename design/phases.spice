@@ -1,6 +1,6 @@
 * wincyc_phases: non-overlapped switch phases from the sequencer's cycle enables
 
-.subckt wincyc_phases vdd vss clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy
+.subckt wincyc_phases vdd vss pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy
 
 * non-overlap ring
 * phase 1 is clk high. Each early phase falls about 1 ns before its late copy, and the
@@ -116,15 +116,30 @@ xrphbd phb_down phb vss rppd w=0.5u l=190u b=0
 xcphb phb vss cap_cmim w=5u l=5u
 
 * wide gate drivers
-* The wide gate closes with hold_d and opens about 6 ns after the hold cycle's falling clk edge
-* (second_dly), 15 to 30 ns before the narrow one, and only in a conversion that a write started
-* (busy high). At ss_cold o itself is still settling from the 3 pF until a few ns after that
-* edge, and in the mid range the narrow gate cannot follow it there, so the wide gate stays
-* closed until then. A refresh finds vout already at its code, so the narrow gate alone corrects
-* the droop, and the wide gate's charge never reaches a settled output. hdly_sq keeps it open
-* when clk rises at the end of the hold cycle while hold_d is still high.
+* The wide gate closes with hold_d and opens once wide_ramp, charged from the hold cycle's
+* falling clk edge by a copy of the amplifier's bias current, reaches an NMOS threshold: about
+* 26 ns after that edge at ss_cold and 7 ns at ff_hot, and only in a conversion that a write
+* started (busy high). At ss_cold o settles from the 3 pF with a time constant of 8 to 10 ns and
+* the narrow gate cannot follow it in the mid range, so the wide gate conducts until vout has
+* tracked o. At the fast corners o rings for 20 to 25 ns after the wide gate opens, so it opens
+* early there. An RC stage spreads only 1.6 times over the corners; the ramp's smaller current
+* and higher threshold at the slow corner spread it about 3.5 times. A refresh finds vout
+* already at its code, so the narrow gate alone corrects the droop. hdly_sq keeps it open when
+* clk rises at the end of the hold cycle while hold_d is still high.
 xgw1 wide_hold_n hold_d hdly_sq vdd vss sg13g2_nand2_1
-xgw2 wide_busy_n second_dly busy vdd vss sg13g2_nand2_1
+* A quarter of the bias block's pb diode, about 5 uA at tt, steered to vss outside the ramp.
+* The source stays saturated on both paths, since its gate capacitance switching from triode
+* kicked pb by several mV and o with it.
+xmwsource wide_source pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmwdump wide_source hold2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmwswitch wide_ramp hold2_n wide_source vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmwreset wide_ramp hold2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcwide wide_ramp vss cap_cmim w=8.6u l=8.6u
+* An NMOS threshold rather than half the supply ends the ramp, so the slow corner's higher
+* threshold lengthens the delay as its smaller current does.
+xmwsense wide_go wide_ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmwload wide_go vss vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgw2 wide_busy_n wide_go busy vdd vss sg13g2_nand2_1
 xgw3 phw_drive wide_hold_n wide_busy_n vdd vss sg13g2_nor2_1
 xdphw phw_n phw_drive vdd vss sg13g2_inv_1
 xmphwu phw_up phw_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

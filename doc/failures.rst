@@ -198,3 +198,40 @@ ngspice keeps the later value, so the runs labelled 5 ns ran with no delay. The 
 sets it, and the phase-order figure reads the run's own deck, header included, for the windows
 it expects. At 5 ns the generator gave no order fault and hold openings of 973.5 to 988 ns at
 every corner.
+
+Held value depended on the code before it
+-----------------------------------------
+
+At ss_cold the two-gate hold held +0 at 0.550997 V after +255, 0.549560 V after +0 and
+0.549252 V after -255 (whole-circuit runs writing one code after another, extracted core and
+amplifier). The wide gate opened about 6 ns after the hold cycle's falling clk edge, while o was
+still settling from the 3 pF with a time constant of 8 to 10 ns and vout was 1 to 5 mV from it,
+and the narrow gate, about 250 kohm in the mid range at ss_cold, returned neither that error nor
+the wide gate's charge. The same runs, repeated on each variant below, gave these held values.
+
+- The wide gate conducting to the narrow gate's opening: +0 within 0.03 mV whatever came before,
+  but -255 held 2.1 mV below o, because nothing returned the wide gate's charge at 0.25 V.
+- The wide gate opening on its own rppd and cap_cmim stage about 12 ns before the narrow gate, on
+  fast edges: 0.10 LSB at ss_cold, but at ff_hot the narrow gate opened while o still rang from
+  the wide gate's charge, 10 ns earlier, and -255 was held 2.3 mV above its ideal level. An RC
+  stage spreads only 1.6 times over the corners, and o needs about 25 ns at ss_cold to settle
+  and 20 to 25 ns at ff_hot to recover, so no RC delay served both.
+- The same with opening edges four times slower and the delay 2 ns shorter: the wide gate began
+  to open at 971 ns at ss_cold, before vout had tracked o, and +0 after +255 was held 0.59 LSB
+  above +0 after itself.
+- The wide gate's delay from a copy of the bias current charging a capacitor, whose time follows
+  the amplifier's own speed (26 ns at ss_cold, 11 ns at ff_hot): the mirror's drain, switched
+  between vdd and the ramp, kicked pb through its gate capacitance and o by 2 mV at ff_hot. The
+  current is now steered to vss outside the ramp, so the mirror stays saturated.
+- Half-size dummies on the o side of the wide gate did not reduce o's ringing at ff_hot and were
+  not kept.
+
+- Opening edges two and three times slower on that ramp: o rang longer at ff_hot, and -255 was
+  held 1.6 to 1.9 mV above its ideal level, against 1.5 mV with the edges as they were.
+
+The wide gate now opens when a bias-current ramp, started at the hold cycle's falling clk edge,
+crosses an NMOS threshold, which lengthens the delay at the slow corner twice over (lower current,
+higher threshold): about 26 ns after the edge at ss_cold and 7 ns at ff_hot. At ss_cold +0 and
++31 are now held within 0.12 LSB of the same code held after itself. At ff_hot o still rings
+when the narrow gate opens 17 ns after the wide one, so a write leaves -255 about 0.7 mV above
+the level a refresh finds, which the refresh row sees (signoff/pending).

@@ -45,7 +45,7 @@ def refreshed(codes, stop):
 
 SCHEDULES = {
     "codes": back_to_back([(TEN_MHZ, SIXTEEN)], 17.4e-6),
-    "settle": back_to_back([(TEN_MHZ, SETTLE)], 21.45e-6),
+    "settle": back_to_back([(TEN_MHZ, SETTLE)], 21.5e-6),
     "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (TEN_MHZ, REFERENCES)], 8.12e-6, release=137.5e-9),
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),
