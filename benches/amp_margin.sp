@@ -41,7 +41,7 @@ vselmb selmb 0 0
 * moves over the corners (22.6 uA at ss_hot, 19.8 uA at ff_cold), so the bench prints the one it used.
 ibias pb 0 20u
 vmeter_bias vdd bias_supply 0
-xmpo pb pb bias_supply bias_supply sg13_lv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xmpo pb pb bias_supply bias_supply sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 xamp vdd 0 pb vsum inn o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core

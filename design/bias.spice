@@ -18,8 +18,9 @@ xmn2 pc nb vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * through the gate-drain capacitance of its load, and the core loop alone took about 100 ns to recover.
 * twice mn1
 xmn3 pb nb vss vss sg13_lv_nmos w=8u l=10u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* l = 0.5 um like the amplifier's current sources, at the core's current density
-xmpo pb pb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* l = 0.5 um and fingers of 8 um like the amplifier's current sources (9 to 9.6 um), whose
+* threshold grows with finger width, at the core's current density
+xmpo pb pb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * start-up
 * ms1 pulls pc down while nb is low, and ms2 shuts it off once the core carries current

@@ -42,8 +42,11 @@ Output hold
 
 vout is held on 2 pF of cap_cmim beside the regulator's 1 pF input, and two gates connect it to
 the amplifier's output o in the hold cycle. No device is on at vout while it holds, and the PMOS
-gates sit in a well on vmp, which vout never exceeds, so the held output leaks at most about
-0.6 nA at 0.25 V and ff_hot (a droop of about 0.2 mV between refreshes).
+gates sit in a well on vmp, so the held output leaks at most about 0.6 nA at 0.25 V and ff_hot (a
+droop of about 0.2 mV between refreshes). vout rises above vmp only while a full-scale step up
+overshoots, by up to about 70 mV at ff_cold, which leaves the PMOS drain junctions far from
+conduction. vmp must come up no later than vdd: with vdd up and vmp low, the junctions at o and
+vout would conduct into the unpowered well.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +58,21 @@ gates sit in a well on vmp, which vout never exceeds, so the held output leaks a
    * - wide
      - 8 um, 0.5 um NMOS (the mid range at ss_cold) and 5 um, 0.13 um PMOS, each with 1.5 kohm of rppd at its source on a step up
      - with the hold cycle, in a conversion that a write started (busy high)
-     - about 6 ns after the hold cycle's falling clk edge
+     - when a copy of the bias current, started at the hold cycle's falling clk edge, has charged about 110 fF to an NMOS threshold: about 26 ns after that edge at ss_cold and 7 ns at ff_hot
    * - narrow
      - 1.5 um NMOS and 2.5 um PMOS at 0.13 um
      - with the hold cycle after a write; about 6 ns after the falling clk edge in a refresh
      - 970 to 990 ns after the conversion starts
 
-The narrow gate opens last and returns the wide gate's channel charge to o, so the pedestal is
-that of the small gate alone. A refresh converts the code again with the narrow gate alone,
-which corrects the droop without the wide gate's charge ever reaching a settled output. Each
-gate closes on an edge of about 4 to 5 ns, which softens the pull on o as a step starts.
+The wide gate conducts until o has settled from the 3 pF at the slow corner and vout has tracked
+it, so the held value does not depend on the code before it. At the fast corners, where o rings
+for 20 to 25 ns after the wide gate opens, it opens early. The ramp's current follows the
+amplifier's bias and its threshold is higher at the slow corner, so its delay spreads about 3.5
+times over the corners, where an RC stage spreads 1.6 times. The narrow gate opens last and
+returns the wide gate's channel charge to o at the ends of the range; in the mid range at ss_cold
+both its devices are near threshold and part of that charge stays on vout. A refresh converts
+the code again with the narrow gate alone, which corrects the droop. Each gate closes on an edge
+of about 4 to 5 ns, which softens the pull on o as a step starts.
 
 Transfer function
 -----------------
@@ -102,7 +110,7 @@ Pins
    * - vm, vmp, vsum
      - input
      - 0.55, 0.85, 0.35 V
-     - references from the system, each specified with 200 ohm source impedance and 20 pF at the pin
+     - references from the system, each specified with 200 ohm source impedance and 20 pF at the pin; vmp, which also biases the hold's PMOS wells, up no later than vdd
    * - clk
      - input
      - logic

@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 33
      - Four attempts at the hold pedestal and refresh changed only the dummies; at 0.25 V the gate's NMOS carried all the channel charge, and one resistor set both gate edges.
      - serious
-     - Two gates. A wide gate (12 um, 0.5 um NMOS for the mid range, 5 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started and opens on the hold cycle's falling clk edge; a narrow minimum-length gate opens about 28 ns later and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
+     - Two gates. A wide gate (8 um, 0.5 um NMOS for the mid range, 5 um, 0.13 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started; it opened about 6 ns after the hold cycle's falling clk edge, and since finding 50 opens 7 to 26 ns after it, on a bias-current ramp. A narrow minimum-length gate opens 970 to 990 ns after the load edge and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
      - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB
    * - 34
      - The phase-order measurement counted a follower edge only within 10 ns of its reference, and a missing second hold window passed.

@@ -69,8 +69,8 @@ temperature.
      - 16 codes back to back at 10 MHz, each held output read 20 ns before the next hold gate closes
      - ``max_error_lsb`` from the line through -255 and +255, ``gain_error_lsb``, ``offset_mv``, ``mirror_error_lsb``
    * - settle
-     - -255, +255, -255, +128, +255, -128 at 10 MHz, -128 once more at 10 MHz, then +255, -255, +128, -128 at 5 MHz as references
-     - ``error_lsb``, the largest distance from the reference over each step's whole hold interval from 1.0 us to 2 ns before the next gate closes; ``tracking_lsb`` on the -255 to +255 step as the narrow gate opens; ``overshoot_pct``, the largest excursion past the reference while the gates track, as a share of the step, over the steps of 0.1 V or more between written codes; ``hold_open_ns``
+     - -255, -255, +255, +255, -255, +0, +0, +255, +0, +255, +31, +31, -255, +31, -255, +128, +128, +255, -128, -128 at 10 MHz, then a refresh of -128: full-scale steps both ways, steps from +255 and from -255 into +0, +31, +128 and -128, and each code converted right after itself as its reference
+     - ``error_lsb``, the largest distance from the reference over each conversion's whole hold interval from 1.0 us to 2 ns before the next gate closes; ``history_lsb``, the largest distance of a code held after a full-scale step from the same code held after itself; ``tracking_lsb`` on the -255 to +255 step and on the steps from full scale into +0, as the narrow gate opens; ``overshoot_pct``, the largest excursion past the reference while the gates track, as a share of the step, over the steps of 0.1 V or more between written codes; ``hold_open_ns``
    * - settle_fast
      - the same steps at 20 MHz, then the four references at 10 MHz
      - ``error_lsb`` (stretch row)
@@ -83,24 +83,23 @@ temperature.
    * - supply
      - +255, -128, +64, -255, vdd through 1 nH and 2 ohm with 20 pF at the pin
      - ``idd_ua`` over three whole conversions, ``vdd_ripple_mv`` and two held outputs
-   * - injection
-     - one conversion of +0, amplifier output read after each bit cycle
-     - ``injection_per_cycle_mv``
    * - refresh
-     - one load of -255, then four refreshes with load low, at ss_hot and ff_hot
-     - ``refresh_error_lsb``, the largest move of vout from its held value over the four refreshes, spikes included, and the pedestal of each refresh
+     - one load of -255 with four refreshes, then one load of +0 with four refreshes, at ss_hot and ff_hot
+     - ``refresh_error_lsb``, the largest move of vout from its held value over a code's four refreshes, spikes included, the worse of the two codes, and the pedestal of each refresh
    * - first_conversion
-     - +127 written straight after power-up and written again, at ss_cold
-     - ``first_error_lsb``, the first held output against the second; ``second_from_ideal_lsb``
+     - +0, -255 or +255 written straight after power-up and written again, each from its own power-up, at ss_cold
+     - ``first_error_lsb``, the first held output against the second, the worst of the three codes; ``second_from_ideal_lsb``
    * - reset_hold
      - -255, +255, -255, +255, rst_n low from 4.43 to 4.85 us, inside the last tracking window
      - ``hold_after_reset_lsb`` (the interrupted hold completes), ``zero_after_reset_mv`` (the +0 after the reset)
 
 The codes and settle figures give no value unless vout(+255) - vout(-255) is positive and within
-1 % of 597.7 mV, so a wrong span or a stuck output cannot pass. The settle bench loads its last
-10 MHz step twice so that the step's hold interval ends as a 10 MHz one does; the slower reference
-clock would otherwise stretch it to 1.8 us, where the held output's leakage at 125 C (0.3 to
-0.6 mV/us at ss_hot) and not its settling sets the figure (doc/failures.rst).
+1 % of 597.7 mV, so a wrong span or a stuck output cannot pass. The settle bench's references are
+codes converted right after themselves at 10 MHz, which is also what the history figure needs, and
+its last interval ends where the refresh that follows the last write closes the narrow gate.
+settle_fast loads its last 20 MHz step twice so that the step's hold interval ends as a 20 MHz one
+does; the slower reference clock would otherwise stretch it, and the held output's leakage at
+125 C (0.3 to 0.6 mV/us at ss_hot) and not its settling would set the figure (doc/failures.rst).
 
 The specification sets the supply current at typical, and the supply row runs at tt only. The
 drift bench's points print the current at the ends of supply and temperature: 223 to 386 uA on the
@@ -129,11 +128,11 @@ Block benches
      - amplifier and core through one phase-2 step at the slow corners; an inverting stage driving the closed hold gate for the rates
      - ``eta``, the unsettled fraction at the end of phase 2; ``slew_v_per_us``
    * - phases
-     - wincyc_phases alone with core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay: a write of -173, its refresh, and a write of +173 taken at the end of the refresh's hold cycle, with busy high from each write to the end of its hold cycle and low through the refresh
+     - wincyc_phases with the bias block that feeds its wide gate's delay, and core and hold as its load, the enables moved 0 and 5 ns after each edge as the sequencer's output delay: a write of -173, its refresh, and a write of +173 taken at the end of the refresh's hold cycle, with busy high from each write to the end of its hold cycle and low through the refresh
      - ``order_faults`` (wincyc/phase_order.py), which applies the narrow gate's order rules to the wide gate (phw) and counts every hold gate window that is missing or out of place (the wide gate's are expected only with busy high); ``hold_open_ns`` and ``hold_open_min_ns``, the refresh included
    * - pedestal
      - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V: a write taking vout up from 0 V, a second write, and a refresh
-     - ``pedestal_mv`` (the second write), ``refresh_pedestal_mv``, ``refresh_spike_mv`` (the largest move of vout through the refresh)
+     - ``pedestal_mv``, the held vout of the second write against o read 1 ns before the first gate's drive (the wide gate's) falls through 90 % of the supply, so the charge of every gate that opens counts; ``refresh_pedestal_mv``, the same against o before the narrow gate opens in the refresh; ``refresh_spike_mv`` (the largest move of vout through the refresh)
    * - core_ratio (wincyc_core configuration)
      - extracted core alone, charge moved in phase 1 and phase 2
      - ``cx_cy_error_pct``, which holds the deliberate 0.16 % by which the Cx units are longer (doc/attempts/dnl_2.rst)
@@ -175,7 +174,7 @@ codes.
      - the slew rate, which grows the residual of large steps, and a first value of the phase-2 residual
    * - benches/model/conversion.sp
      - whole circuit, +0, +1, -255 and +255 back to back at 10 MHz
-     - c(v) from the amplifier output after each bit cycle of +0, -255 and +255, the reset's residual, the pedestal from the held output 1.88 us after the load against vout before the gate opens, and the halving factor of a real conversion from +1 less +0
+     - c(v) from the amplifier output after each bit cycle of +0, -255 and +255, the reset's residual, the pedestal from the held output 1.88 us after the load against o before the wide gate opens, the hold shift h(v) from o at that moment against the fitted output after the eighth cycle, the halving factor of a real conversion from +1 less +0, and ``injection_per_cycle_mv``, the mean of the last four deltas of e(k+1) = e(k)/2 + delta over the bit cycles of +0
 
 ``inl_lsb`` and ``dnl_lsb`` are the worst over the eight corners of 3-sigma mismatch: Cx/Cy and
 Cr/(Cx + Cy) each at plus and minus 3 sigma from cap_cmim's 1 % um / sqrt(area) and the unit count,
@@ -278,7 +277,9 @@ committed). The startup, stability, phases and offset benches were not run again
      - -0.022 / +0.105 / +0.205
      - -0.017 / +0.079 / +0.206
 
-Every figure meets the +-0.29 mV of the hold_pedestal rows. The crossings stay outside CI, since
+Every figure met the +-0.29 mV of the hold_pedestal rows as they were then read, against the
+tracked level when the narrow gate opened, which left the wide gate's charge out. These crossings
+have not been run with the present reading or with the present wide gate's timing. The crossings stay outside CI, since
 signoff's corners set passives and transistors together for every row and a sixth corner would
 cost about 1,300 CPU s.
 

@@ -11,7 +11,7 @@ import pytest
 from wincyc import benches, cpu, drift, measure, post, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "injection", "refresh", "reset_hold"]
+DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "refresh", "reset_hold"]
 VDD = 1.2
 PINS = ["clk", "rst_n", "load"] + [f"code{position}" for position in range(9)]
 SCALES = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -182,10 +182,11 @@ def test_measures_read_at_the_schedule_times():
     offset = benches.SCHEDULES["offset"].conversions[0]
     at = spice_number(re.search(r"(?m)^\.meas tran held find v\(vout\) at=(\S+)$", deck("offset").text)[1])
     assert offset.held_from < at < offset.held_from + 20e-9
-    injection = benches.SCHEDULES["injection"].conversions[0]
+    # the model's +0 conversion, from which the injection per cycle is read, after each bit cycle's next phase 1
+    conversion = (ROOT / "benches" / "model" / "conversion.sp").read_text()
     for cycle in range(1, 8):
-        at = spice_number(re.search(rf"(?m)^\.meas tran o_{cycle} find v\(xdut.o\) at=(\S+)$", deck("injection").text)[1])
-        assert at == pytest.approx(injection.load + (cycle + 1.5) * injection.period - 3e-9)
+        at = spice_number(re.search(rf"(?m)^meas tran o_p0_{cycle} find v\(xdut.o\) at=(\S+)$", conversion)[1])
+        assert at == pytest.approx(500e-9 + (cycle + 1.5) * 100e-9 - 3e-9)
 
 
 def test_waveform_decks_run_the_transient_once():

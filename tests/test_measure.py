@@ -536,18 +536,6 @@ def test_codes_reads_a_log(tmp_path, capsys):
     assert post.main(["codes", str(tmp_path)]) == 1
 
 
-def test_injection_recovers_a_known_per_cycle_offset(tmp_path, capsys):
-    errors = [0.0]
-    for _ in range(6):
-        errors.append(errors[-1] / 2 + 0.2e-3)
-    lines = [f"o_{cycle} = {0.55 + error:.9f}" for cycle, error in enumerate(errors, 1)] + ["o_vm = 0.55"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    assert post.main(["injection", str(tmp_path)]) == 0
-    assert printed(capsys)["injection_per_cycle_mv"] == pytest.approx(0.2, rel=1e-3)
-    (tmp_path / "run.log").write_text("\n".join(lines[:-2]) + "\n")
-    assert post.main(["injection", str(tmp_path)]) == 1
-
-
 def test_unknown_bench_has_no_figures(tmp_path):
     assert post.main(["phase_order_0ns", str(tmp_path)]) == 1
 

@@ -62,6 +62,34 @@ def test_pedestal_curve_passes_through_its_three_points():
         assert model.pedestal(bowed, level) == pytest.approx(value, abs=1e-15)
 
 
+def test_hold_shift_moves_the_output_before_the_pedestal_is_taken():
+    # a level-independent shift moves every code by its value, a rising one opens the span
+    flat = with_(hold_shift=((0.25, 0.3e-3), (0.55, 0.3e-3), (0.85, 0.3e-3)))
+    for code in SOME_CODES:
+        assert model.held(flat, *code) - ideal(*code) == pytest.approx(0.3e-3, abs=1e-12)
+    for values, sign in (((-0.4e-3, 0.0, 0.4e-3), 1), ((0.4e-3, 0.0, -0.4e-3), -1)):
+        rising = with_(hold_shift=tuple(zip((0.25, 0.55, 0.85), values)))
+        span = model.held(rising, 0, 255) - model.held(rising, 1, 255)
+        ideal_span = ideal(0, 255) - ideal(1, 255)
+        assert span - ideal_span == pytest.approx(sign * 0.8e-3 * ideal_span / 0.6, rel=1e-3)
+    # the pedestal is read at the shifted level
+    both = with_(hold_shift=((0.25, 0.1), (0.55, 0.1), (0.85, 0.1)),
+                 pedestal=((0.35, 1e-3), (0.65, 0.0), (0.95, 0.0)))
+    assert model.held(both, 1, 255) - ideal(1, 255) == pytest.approx(0.1 + 1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.2e-3, -0.45e-3])
+def test_injection_recovers_a_known_per_cycle_offset(offset):
+    errors = [0.7e-3]
+    for _ in range(6):
+        errors.append(errors[-1] / 2 + offset)
+    deltas, injection = model.injection_per_cycle(errors)
+    assert injection == pytest.approx(offset, rel=1e-9)
+    assert deltas[0] == pytest.approx(offset, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        model.injection_per_cycle(errors[:4])
+
+
 def test_sharing_ratio_error_shows_at_the_major_carry_with_its_sign():
     # Cx 0.2 % over Cy makes the halving factor 0.1 % short, about 247 times that in DNL
     for ratio, sign in ((1.002, 1), (0.998, -1)):

@@ -49,7 +49,6 @@ SCHEDULES = {
     "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (TEN_MHZ, REFERENCES)], 8.12e-6, release=137.5e-9),
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),
-    "injection": back_to_back([(TEN_MHZ, [(0, 0)])], 1.36e-6),
     "refresh": refreshed(REFRESH_CODES, 10.53e-6),
     "reset_hold": back_to_back([(TEN_MHZ, [(1, 255), (0, 255), (1, 255), (0, 255)])], 6.13e-6),
     "drift": back_to_back([(TEN_MHZ, DRIFT_CODES)], 5.39e-6),

@@ -11,8 +11,10 @@ where C1 and C2 are the summing node's whole capacitance in phase 1 and phase 2 
 Cx + Cy + Cr plus their parasitics), s is +1 for an up code and -1 for a down one, b is the bit,
 and c(v) is the equivalent offset that each cycle adds, amplifier offset and injection
 together, as a function of the level v the cycle ends at. Phase 2 ends before the output has
-settled, which leaves a residual of the step u' - u, and the hold adds its pedestal p(v), the
-held output less the amplifier output just before the first hold gate stops conducting.
+settled, which leaves a residual of the step u' - u. In the hold cycle the amplifier output moves
+by h(v) before the first hold gate stops conducting, as the hold's load and the clock edges pull
+on it, and the hold adds its pedestal p(v), the held output less the amplifier output at that
+moment.
 """
 
 import math
@@ -50,6 +52,8 @@ class Parameters:
     time_constant: float
     # (v, pedestal) at three levels
     pedestal: tuple
+    # (v, h) at three levels, v the output after the bit cycles
+    hold_shift: tuple = ((0.25, 0.0), (0.55, 0.0), (0.85, 0.0))
     temperature: float = 27.0
     summing_noise: float = 0.0
     hold_noise: float = 0.0
@@ -67,12 +71,20 @@ def interpolate(points, v):
     return points[-1][1]
 
 
-def pedestal(p, v):
-    """Quadratic through the three measured pedestals."""
-    (v0, p0), (v1, p1), (v2, p2) = p.pedestal
+def quadratic(points, v):
+    """Quadratic through three (v, y) points."""
+    (v0, p0), (v1, p1), (v2, p2) = points
     return (p0 * (v - v1) * (v - v2) / ((v0 - v1) * (v0 - v2))
             + p1 * (v - v0) * (v - v2) / ((v1 - v0) * (v1 - v2))
             + p2 * (v - v0) * (v - v1) / ((v2 - v0) * (v2 - v1)))
+
+
+def pedestal(p, v):
+    return quadratic(p.pedestal, v)
+
+
+def hold_shift(p, v):
+    return quadratic(p.hold_shift, v)
 
 
 def delta(p, u):
@@ -104,6 +116,16 @@ def settled(p, u, drive):
     return after
 
 
+def injection_per_cycle(errors):
+    """Equivalent offset added in each bit cycle at code zero, from the output's distance from VM
+    after each cycle: e(k+1) = e(k)/2 + delta. The first cycles still carry the reset's own error,
+    halved each time, so the figure is the mean of the last four deltas."""
+    if len(errors) < 5:
+        raise MeasurementError(f"{len(errors)} cycles read, the injection needs five or more")
+    deltas = [later - earlier / 2 for earlier, later in zip(errors, errors[1:])]
+    return deltas, sum(deltas[-4:]) / 4
+
+
 def per_cycle(p, u):
     c0, c1, c2 = p.per_cycle
     return c0 + c1 * u + c2 * u * u
@@ -126,6 +148,7 @@ def conversion(p, sign, magnitude, shift=0.0):
 
 def held(p, sign, magnitude, shift=0.0):
     v = p.vm + conversion(p, sign, magnitude, shift)
+    v += hold_shift(p, v)
     return v + pedestal(p, v)
 
 

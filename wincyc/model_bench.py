@@ -121,15 +121,21 @@ def block_parameters(runner):
     names = [f"o_{tag(*code)}_{cycle}" for code in CONVERSIONS for cycle in range(1, 8)] + ["o_vm"]
     names += [f"{kind}_{tag(*code)}" for code in CONVERSIONS if code != (0, 1) for kind in ("tracked", "held")]
     values = measure.read_named(log, names)
-    runs, pedestals = {}, []
+    runs, pedestals, tracked_outputs = {}, [], {}
     for code in CONVERSIONS:
         runs[code] = [values[f"o_{tag(*code)}_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
         if code == (0, 1):
             continue
         tracked, held = values[f"tracked_{tag(*code)}"], values[f"held_{tag(*code)}"]
+        tracked_outputs[code] = tracked
         pedestals.append((tracked, held - tracked))
         print(f"tracked_{tag(*code)}_v = {tracked:.6f}")
         print(f"pedestal_{tag(*code)}_mv = {(held - tracked) * 1e3:.4f}")
+
+    deltas, injection = model.injection_per_cycle(runs[(0, 0)])
+    for cycle, value in enumerate(deltas, 2):
+        print(f"delta_{cycle}_mv = {value * 1e3:.4f}")
+    print(f"injection_per_cycle_mv = {injection * 1e3:.4f}")
 
     units = capacitor_units(runner.root)
     parameters = model.Parameters(
@@ -158,6 +164,14 @@ def block_parameters(runner):
         name = f"{level:.2f}".replace(".", "p")
         print(f"per_cycle_{name}_mv = {model.per_cycle(parameters, level - vm) * 1e3:.4f}")
     print(f"reset_residual_mv = {reset_residual * 1e3:.4f}")
+
+    # the output's move in the hold cycle, from the fitted eighth cycle to the first gate's opening
+    shifts = []
+    for code, tracked in tracked_outputs.items():
+        after = vm + model.conversion(parameters, *code)
+        shifts.append((after, tracked - after))
+        print(f"hold_shift_{tag(*code)}_mv = {(tracked - after) * 1e3:.4f}")
+    parameters = dataclasses.replace(parameters, hold_shift=tuple(sorted(shifts)))
     return parameters
 
 

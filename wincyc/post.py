@@ -182,17 +182,6 @@ def settle(folder, name):
     print(f"error_lsb = {worst:.4f}")
 
 
-def injection(folder):
-    """Equivalent offset added in each bit cycle: e(k+1) = e(k)/2 + delta, read from the amplifier output at code zero."""
-    values = measure.read_named(run_log(folder), [f"o_{cycle}" for cycle in range(1, 8)] + ["o_vm"])
-    errors = [values[f"o_{cycle}"] - values["o_vm"] for cycle in range(1, 8)]
-    deltas = [later - earlier / 2 for earlier, later in zip(errors, errors[1:])]
-    for cycle, delta in enumerate(deltas, 2):
-        print(f"delta_{cycle}_mv = {delta * 1e3:.4f}")
-    # the first cycles still carry the reset's own error, halved each time
-    print(f"injection_per_cycle_mv = {sum(deltas[-4:]) / 4 * 1e3:.4f}")
-
-
 def refresh(folder):
     """Largest move of the held output over the refreshes that follow each write, worst of the codes."""
     waves = Waves(folder, ["o"])
@@ -252,7 +241,7 @@ def reset_hold(folder):
 def main(arguments):
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ["SIGNOFF_DIR"])
-    figures = {"codes": codes, "injection": injection, "refresh": refresh, "reset_hold": reset_hold,
+    figures = {"codes": codes, "refresh": refresh, "reset_hold": reset_hold,
                "settle": lambda folder: settle(folder, "settle"),
                "settle_fast": lambda folder: settle(folder, "settle_fast")}
     try:

@@ -1,55 +1,0 @@
-wincyc injection: amplifier output after each bit cycle of a +0 conversion
-
-.include ../design/wincyc.spice
-
-* supply ramped from zero, references through 200 ohm with 20 pF at the pin
-vsupply vdd 0 pwl(0 0 50n {vdd})
-vvm vm_drive 0 {vm}
-rvm vm_drive vm 200
-cvm vm 0 20p
-vvmp vmp_drive 0 {vmp}
-rvmp vmp_drive vmp 200
-cvmp vmp 0 20p
-vvsum vsum_drive 0 {vsum}
-rvsum vsum_drive vsum 200
-cvsum vsum 0 20p
-
-xdut vdd 0 vm vmp vsum clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 code8 busy vout wincyc
-cregulator vout 0 1p
-cbusy busy 0 10f
-
-* +0 loaded at 0.5 us
-vclk clk_drive 0 pulse(0 {vdd} 99.5n 1n 1n 49n 100n)
-vrst rst_drive 0 pwl(0 0 149.5n 0 150.5n {vdd})
-vload load_drive 0 pwl(0 0 474.5n 0 475.5n {vdd} 524.5n {vdd} 525.5n 0)
-vcode code_drive 0 0
-
-* logic inputs through 100 ohm, code[8:0] from one source
-rclk clk_drive clk 100
-rrst rst_drive rst_n 100
-rload load_drive load 100
-rcode0 code_drive code0 100
-rcode1 code_drive code1 100
-rcode2 code_drive code2 100
-rcode3 code_drive code3 100
-rcode4 code_drive code4 100
-rcode5 code_drive code5 100
-rcode6 code_drive code6 100
-rcode7 code_drive code7 100
-rcode8 code_drive code8 100
-
-* o after bit k is read at the end of the next phase 1, once p2e has opened and its
-* channel charge has left the loop, and only up to bit 7, because the hold gate loads o
-* in the phase 1 after bit 8
-.tran 0.5n 1.36u uic
-.save v(xdut.o) v(vm)
-.meas tran o_1 find v(xdut.o) at=747n
-.meas tran o_2 find v(xdut.o) at=847n
-.meas tran o_3 find v(xdut.o) at=947n
-.meas tran o_4 find v(xdut.o) at=1047n
-.meas tran o_5 find v(xdut.o) at=1147n
-.meas tran o_6 find v(xdut.o) at=1247n
-.meas tran o_7 find v(xdut.o) at=1347n
-.meas tran o_vm find v(vm) at=1.35u
-
-.end
