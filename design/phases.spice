@@ -13,22 +13,19 @@ xrlate1 phi1e late1 vss rppd w=0.5u l=19u b=0
 xclate1 late1 vss cap_cmim w=9.6u l=9.6u
 xrlate2 phi2e late2 vss rppd w=0.5u l=19u b=0
 xclate2 late2 vss cap_cmim w=9.6u l=9.6u
-xlate1 phi1_n phi1e late1 vdd vss sg13g2_nor2_1       $ phi1, active low, rises with phi1e
-xlate2 phi2_n phi2e late2 vdd vss sg13g2_nor2_1
-xphi1 phi1 phi1_n vdd vss sg13g2_inv_1
-xphi2 phi2 phi2_n vdd vss sg13g2_inv_2                 $ five gates and the dead time
+xor1 phi1 phi1e late1 vdd vss sg13g2_or2_1            $ phi1, rises with phi1e
+xor2 phi2 phi2e late2 vdd vss sg13g2_or2_1            $ phi2, rises with phi2e
 * about 10 kohm and 150 fF, so about 2 ns of dead time after each late phase
 xrdead1 phi1 dead1 vss rppd w=0.5u l=19u b=0
 xcdead1 dead1 vss cap_cmim w=10u l=10u
 xrdead2 phi2 dead2 vss rppd w=0.5u l=19u b=0
-xcdead2 dead2 vss cap_cmim w=10.5u l=10.5u
+xcdead2 dead2 vss cap_cmim w=10u l=10u
 
 * cycle enables
 * The sequencer moves each enable 0 to 5 ns after the clk edge opposite to the phase it
 * gates, so it never changes while that phase is open and no latch is needed. About 25 kohm
 * and 200 fF add 3 to 4 ns more, so an enable that follows the rising edge waits for the
-* phase-2 pair to fall. The complements of up and down are taken before their delays, so no
-* inverter sees the slow ramp.
+* phase-2 pair to fall.
 xrrst rst_cycle rst_d vss rppd w=0.5u l=47u b=0
 xcrst rst_d vss cap_cmim w=11.5u l=11.5u
 xrbit bit_cycle bit_d vss rppd w=0.5u l=47u b=0
@@ -39,26 +36,18 @@ xrup up up_d vss rppd w=0.5u l=47u b=0
 xcup up_d vss cap_cmim w=11.5u l=11.5u
 xrdown down down_d vss rppd w=0.5u l=47u b=0
 xcdown down_d vss cap_cmim w=11.5u l=11.5u
-xupn up_n up vdd vss sg13g2_inv_1
-xdownn down_n down vdd vss sg13g2_inv_1
-xrupn up_n up_nd vss rppd w=0.5u l=47u b=0
-xcupn up_nd vss cap_cmim w=11.5u l=11.5u
-xrdownn down_n down_nd vss rppd w=0.5u l=47u b=0
-xcdownn down_nd vss cap_cmim w=11.5u l=11.5u
+xupn up_n up_d vdd vss sg13g2_inv_1
+xdownn down_n down_d vdd vss sg13g2_inv_1
 
-* gated phases
-* p2, p2e, pre and selp take their complement straight from the gate; p2eb and preb have
-* no load in the core. p1 keeps an inverter of its own, because its edge rate sets the charge
-* that its switches leave on cx's floating plate in the hold cycle, which reaches vout through
-* the wiring next to s (0.09 mV on every held output when the ring drove p1 directly).
-xgp1 p1_n phi1 vdd vss sg13g2_inv_1
+* gated phases, active low
+xgp1 p1_n phi1 vdd vss sg13g2_inv_1                   $ one gate delay, like the nand of p2
 xgp1e p1e_n phi1e vdd vss sg13g2_inv_1
-xgp2 p2b phi2 bit_d vdd vss sg13g2_nand2_2            $ bit cycles, 45 fF
-xgp2e p2eb phi2e bit_d vdd vss sg13g2_nand2_1
+xgp2 p2_n phi2 bit_d vdd vss sg13g2_nand2_1           $ bit cycles
+xgp2e p2e_n phi2e bit_d vdd vss sg13g2_nand2_1
 xgpr pr_n phi2 rst_d vdd vss sg13g2_nand2_1           $ reset in phase 2 of cycle 0
-xgpre preb phi2e rst_d vdd vss sg13g2_nand2_1
-xgselp selpb phi1 up_d phi2 down_d vdd vss sg13g2_a22oi_1      $ cr on vmp, 10 fF
-xgselm selm_n phi1 up_nd phi2 down_nd vdd vss sg13g2_a22oi_1   $ cr on vm
+xgpre pre_n phi2e rst_d vdd vss sg13g2_nand2_1
+xgselp selp_n phi1 up_d phi2 down_d vdd vss sg13g2_a22oi_1    $ cr on vmp
+xgselm selm_n phi1 up_n phi2 down_n vdd vss sg13g2_a22oi_1    $ cr on vm
 
 * hold phase
 * ph opens about 28 ns after the hold cycle's falling clk edge, so the gate is open 10 ns or
@@ -83,18 +72,22 @@ xgclose close write_close_n second_dly vdd vss sg13g2_nand2_1
 xgph ph_n close hdly_sq vdd vss sg13g2_nand2_1
 
 * switch drivers
-* Each phase of a pair is one stage from the other, so a pair is within about 0.05 ns. p1eb
-* follows p1e, so that the dummies take back the charge p1e leaves.
+* Each true phase is one stage from its gate and its complement one stage later, so a
+* pair is within about 0.05 ns.
 xdp1 p1 p1_n vdd vss sg13g2_inv_2                     $ 45 fF of switch gates and wire
 xdp1b p1b p1 vdd vss sg13g2_inv_2
 xdp1e p1e p1e_n vdd vss sg13g2_inv_1                  $ 15 fF
 xdp1eb p1eb p1e vdd vss sg13g2_inv_1
-xdp2 p2 p2b vdd vss sg13g2_inv_2
-xdp2e p2e p2eb vdd vss sg13g2_inv_1                   $ 15 fF
+xdp2 p2 p2_n vdd vss sg13g2_inv_2                     $ 45 fF
+xdp2b p2b p2 vdd vss sg13g2_inv_2
+xdp2e p2e p2e_n vdd vss sg13g2_inv_1                  $ 15 fF
+xdp2eb p2eb p2e vdd vss sg13g2_inv_1
 xdpr pr pr_n vdd vss sg13g2_inv_2                     $ 40 fF
 xdprb prb pr vdd vss sg13g2_inv_2
-xdpre pre preb vdd vss sg13g2_inv_1                   $ 10 fF
-xdselp selp selpb vdd vss sg13g2_inv_1
+xdpre pre pre_n vdd vss sg13g2_inv_1                  $ 10 fF
+xdpreb preb pre vdd vss sg13g2_inv_1
+xdselp selp selp_n vdd vss sg13g2_inv_1               $ 10 fF
+xdselpb selpb selp vdd vss sg13g2_inv_1
 xdselm selm selm_n vdd vss sg13g2_inv_2               $ 30 fF
 xdselmb selmb selm vdd vss sg13g2_inv_2
 

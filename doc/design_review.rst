@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, the review of the first landing and of the revised plan added cases 18 to 30, and the review of the built converter and of the plan's revision for margin added cases 31 to 49. Cases 32, 42 and 49 (the halving factor) and 44, 45 and 47 (the fast mode) have their fixes planned and are not built yet; their rows say so. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, the review of the first landing and of the revised plan added cases 18 to 30, the review of the built converter and of the plan's revision for margin added cases 31 to 49, and the review of the two-gate hold added cases 50 to 56. Cases 32, 42 and 49 (the halving factor) and 44, 45 and 47 (the fast mode) have their fixes planned and are not built yet; their rows say so. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,38 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Not built yet (the halving factor's budget).
      - none yet
+   * - 50
+     - At ss_cold a held code depended on the code before it: +0 held 1.49 LSB apart after +255 and after -255, because the wide gate opened before o and vout had settled and the narrow gate, about 250 kohm in the mid range there, corrected neither that nor the wide gate's charge.
+     - serious
+     - The wide gate opens when a copy of the bias current, started at the hold cycle's falling clk edge, charges a capacitor to an NMOS threshold: about 26 ns after the edge at ss_cold, once o has settled, and 7 ns at ff_hot, where o rings after the wide gate opens. Attempts and the variants tried are in doc/failures.rst.
+     - settle bench at every corner, ``history_lsb``: HISTORY
+   * - 51
+     - No settle step ended in the mid range, and the tracking row read only the step ending at 0.85 V.
+     - serious
+     - The settle bench steps from +255 and from -255 into +0, +31, +128 and -128, its references are the same codes converted after themselves at 10 MHz, and ``tracking_lsb`` reads the steps into VM as well.
+     - settle bench, ``error_lsb`` SETTLING; ``tracking_lsb`` TRACKING at ss_cold and ss_hot
+   * - 52
+     - The pedestal rows took the tracked level when the narrow gate opened, so the wide gate's charge cancelled out of both readings.
+     - serious
+     - The pedestal is the held vout against o read 1 ns before the first gate's drive falls through 90 % of the supply, in the pedestal bench and in the model's conversion deck.
+     - pedestal bench at every corner and level: PEDESTAL
+   * - 53
+     - The first_conversion row converted +127 alone, while +0 straight after power-up was held 0.53 LSB above the -0 that followed it at ss_cold.
+     - serious
+     - The row takes the worst of +0, -255 and +255, each written straight after its own power-up; the datasheet states the figure.
+     - first_conversion bench at ss_cold: FIRST
+   * - 54
+     - The phases bench neither saved nor read phw and stopped before the refresh's hold cycle.
+     - serious
+     - The bench runs through a refresh, and the order check applies the narrow gate's rules to phw and counts every missing or misplaced hold gate window, the wide gate's expected only with busy high.
+     - phases bench at every corner (``order_faults``); tests of an early wide-gate close, a wide-gate window in a refresh and a missing refresh window (tests/test_phase_order.py)
+   * - 55
+     - The documents gave the wide NMOS as 12 um and said vout never exceeds vmp, and nothing said vmp must be up no later than vdd.
+     - minor
+     - Row 33 and the datasheet give 8 um; the hold's comment and the datasheet say vout passes vmp only during an overshoot, by up to about 70 mV, and the datasheet requires vmp no later than vdd. No run with vmp late was made.
+     - reading of design/hold.spice against doc/datasheet.rst and this table
+   * - 56
+     - CI's spec runs took 11,961 CPU s, about 110 minutes on a 2-core machine.
+     - serious
+     - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 61 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
+     - CPU table of the run record: CPUTOTAL

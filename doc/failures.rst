@@ -235,3 +235,14 @@ higher threshold): about 26 ns after the edge at ss_cold and 7 ns at ff_hot. At 
 +31 are now held within 0.12 LSB of the same code held after itself. At ff_hot o still rings
 when the narrow gate opens 17 ns after the wide one, so a write leaves -255 about 0.7 mV above
 the level a refresh finds, which the refresh row sees (signoff/pending).
+
+Leaner phase generator moved the halving factor at ff_cold
+----------------------------------------------------------
+
+A phase generator with 130 MOS instead of 138 (the complements of p2, p2e, pr and selp taken
+straight from their gates, the ring's or2 cells split into a nor and an inverter, up and down
+inverted before their delays) ran the phases bench about 6 % faster with the same phase order and
+the same codes at tt within 0.01 mV. The whole run of signoff/wincyc.toml then read a halving
+factor of 0.50055 at ff_cold against 0.50010 with the generator as it was, and the model's DNL
+there rose from 0.26 to 0.51 LSB. The change was taken out; which of its parts moves the charge
+that phase 2 leaves on Cx and Cy was not isolated.
