@@ -24,10 +24,11 @@ Block diagram
       |  wincyc_amp  |  +-+--------------------+--+
       |  (drawn)     |  |  wincyc_phases           |<-- clk
       +--^-----------+  |  RC dead times, no latch |
-         | pb           +--^--------------------^--+
-      +--+----------+      | rst_cycle bit_cycle | busy
-      | wincyc_bias |      | hold_cycle up down  |
-      +-------------+   +--+---------------------+--+
+         | pb        pb |  wide gate's bias ramp   |
+      +--+----------+-->+--^--------------------^--+
+      | wincyc_bias |      | rst_cycle bit_cycle | busy
+      +-------------+      | hold_cycle up down  |
+                        +--+---------------------+--+
                         |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
                         +---------------------------+--> busy
 
@@ -168,7 +169,7 @@ the corners that the row runs at. The source column says whether a figure comes 
 circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
 from the error model.
 
-Figures from the whole run of ``.ci/run`` on a clean clone of commit 3984452 on 2026-12-24 (the run record of doc/verification.rst). The
+Figures from the whole run of ``.ci/run`` on a clean clone of commit ca977ed on 2026-12-25 (the run record of doc/verification.rst). The
 table gives them over the five corners.
 
 .. list-table::
@@ -190,165 +191,193 @@ table gives them over the five corners.
      - bits
    * - supply current while converting
      - tt, three whole conversions
-     -
-     - 295 uA
-     -
+     - 
+     - 299 uA
+     - 
      - 400 uA
      - extracted
    * - sequencer power
      - flow's estimate at its fast corner (1.32 V, -40 C), the higher of its two corners
-     -
-     -
+     - 
+     - 
      - 33.7 uW (estimate)
-     -
+     - 
      - flow
    * - 16 codes, distance from the endpoint line
-     -
-     - 0.046 LSB
-     - 0.107 LSB
-     - 0.887 LSB
+     - 
+     - 0.163 LSB
+     - 0.235 LSB
+     - 0.994 LSB
      - 2 LSB
      - extracted
    * - offset of the endpoint line
-     -
-     - -0.47 mV
-     - +0.04 mV
-     - +0.14 mV
+     - 
+     - -0.36 mV
+     - -0.06 mV
+     - +0.31 mV
      - +-10 mV
      - extracted
    * - offset at code zero, mean -+ 3 sigma
      - tt, 30 mismatch samples
-     - -4.14 mV
-     -
-     - +2.79 mV
+     - -4.32 mV
+     - 
+     - +3.57 mV
      - +-10 mV
      - extracted
    * - INL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.133 LSB
-     - 0.133 LSB
-     - 0.292 LSB
+     - 0.276 LSB
+     - 0.356 LSB
+     - 0.749 LSB
      - 1 LSB
      - model
    * - DNL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.228 LSB
-     - 0.228 LSB
-     - 0.4996 LSB
-     - 0.5 LSB
+     - 0.261 LSB
+     - 0.270 LSB
+     - 0.529 LSB
+     - 0.5 LSB (missed at ss_cold and ff_hot)
      - model
    * - output noise, rms
      - estimate from .noise plus kT/C
-     - 0.143 mV
+     - 0.144 mV
      - 0.191 mV
      - 0.265 mV
      - 0.4 mV
      - model
    * - model against the whole circuit
      - 16 codes, tt
-     -
-     - 0.315 LSB
-     -
+     - 
+     - 0.160 LSB
+     - 
      - 0.5 LSB
      - model, extracted
    * - settling error over the hold interval from 1.0 us
-     - -255, +255, -255, +128, +255, -128 at 10 MHz
+     - full-scale steps both ways, steps from +-255 into +0, +31, +128 and -128, each against the same code converted after itself
      - 0.033 LSB
      - 0.033 LSB
-     - 0.242 LSB
+     - 0.207 LSB
      - 0.5 LSB
      - extracted
+   * - a code held after a full-scale step, against the same code held after itself
+     - +0, +31, +128, -128 and each end after the other
+     - 0.003 LSB
+     - 0.003 LSB
+     - 0.122 LSB
+     - 0.25 LSB (own row)
+     - extracted
    * - settling error at a 20 MHz clock
-     - tt and ss_cold only
-     -
-     - 1.46 LSB
-     - 30.7 LSB
-     - 0.5 LSB (stretch, missed; the fast mode is not built yet)
+     - tt and ss_cold
+     - 
+     - 2.76 LSB
+     - 13.6 LSB
+     - 0.5 LSB (stretch, missed)
      - extracted
    * - full-scale drift
      - 1.08 to 1.32 V, -40 to 125 C, on the tt, ss and ff processes
-     - 0.42 LSB
-     - 0.76 LSB
-     - 1.37 LSB
+     - 0.52 LSB
+     - 0.82 LSB
+     - 1.32 LSB
      - 1.5 LSB
      - extracted
    * - zero drift
-     - as above
-     - 0.56 LSB
-     - 0.58 LSB
-     - 1.10 LSB
+     - the same points
+     - 0.49 LSB
+     - 0.60 LSB
+     - 0.60 LSB
      - 1.5 LSB
      - extracted
    * - amplifier phase margin
      - worst of reset, phase 1, phase 2 and hold
-     - 64.0 deg
-     - 72.2 deg
-     - 81.3 deg
+     - 63.8 deg
+     - 72.5 deg
+     - 81.7 deg
      - 60 deg
      - extracted
    * - bias start-up time
      - from a 10 us supply ramp or the zero-current state
-     - 0.096 us
-     - 0.160 us
-     - 0.252 us
+     - 0.093 us
+     - 0.158 us
+     - 0.246 us
      - 2 us
      - schematic (bias), extracted (amplifier)
-   * - hold pedestal, after a write and in a refresh
-     - steady output near 0.25, 0.55 and 0.85 V
-     - -0.14 mV
-     - -0.02 to +0.16 mV
-     - +0.19 mV
-     - +-0.29 mV
+   * - hold pedestal after a write
+     - held vout against o before the first gate opens, steady output near 0.25, 0.55 and 0.85 V
+     - -0.71 mV
+     - -0.18 to +0.03 mV
+     - +0.57 mV
+     - +-0.29 mV (own row, missed)
+     - extracted
+   * - hold pedestal in a refresh
+     - the same reading
+     - -0.62 mV
+     - -0.01 to +0.22 mV
+     - +0.22 mV
+     - +-0.29 mV (own row, missed at ss_cold)
      - extracted
    * - held output over four refreshes
-     - ss_hot and ff_hot
-     -
-     -
-     - 0.29 LSB
-     - 0.5 LSB
+     - after -255 and after +0, ss_hot and ff_hot
+     - 
+     - 
+     - 0.69 LSB
+     - 0.5 LSB (own row, missed at ff_hot)
      - extracted
    * - overshoot of vout while the gates track a step
      - steps of 0.1 V or more between written codes
-     -
+     - 
      - 5.8 %
-     - 11.9 %
+     - 11.7 %
      - 10 % (own row, missed at ff_cold and ff_hot)
      - extracted
    * - first conversion after power-up, against the same code converted next
-     - +127, ss_cold
-     -
-     -
-     - 0.28 LSB
+     - worst of +0, -255 and +255, ss_cold
+     - 
+     - 
+     - 0.19 LSB
      - 0.5 LSB (own row)
      - extracted
    * - sequencer setup and hold slack
      - flow, slow and fast corners, 5 % derate
-     -
-     -
+     - 
+     - 
      - 4.54 ns and 0.124 ns
      - 0 ns or more
      - flow
    * - sequencer routing violations
      - after detailed routing, 256 cells
-     -
-     -
+     - 
+     - 
      - 0
      - 0
      - flow
 
-The DNL at ss_cold meets its limit by 0.0004 LSB, with the Cx units drawn 0.16 % longer than
-Cy's (doc/attempts/dnl_1.rst to _3.rst); equal units and the halving factor's budget are the next
-piece of work. The supply current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's
-power estimate (33.7 uW, about 26 uA at 1.32 V) stands for it and is an estimate from the flow's
-default switching activity, not a simulation of the sequencer's own pattern.
+The DNL misses its limit at ss_cold (0.529 LSB) and ff_hot (0.514 LSB), with the Cx units drawn
+0.16 % longer than Cy's: the halving factor read from a conversion of +1 is 0.50053 and 0.49947
+there, and it moves by 3e-4 to 6e-4 with changes to the phase generator and the amplifier
+(doc/attempts/dnl_1.rst to _4.rst). Equal units and a halving factor within 3e-4 of 0.5 at every
+corner are the next piece of work. The supply current from ngspice leaves out the sequencer,
+which runs inside d_cosim; the flow's power estimate (33.7 uW, about 26 uA at 1.32 V) stands for
+it and is an estimate from the flow's default switching activity, not a simulation of the
+sequencer's own pattern.
 
-The first conversion after power-up takes vout up from 0 V, the largest step it ever tracks, and
-at ss_cold, where the amplifier slews slowest, it is held 0.28 LSB above the same code converted
-next; the next refresh or write removes the difference. A full-scale step up overshoots by up to
-11.9 % of the step (71 mV at ff_cold) for about 15 ns while the gates track, inside the write's
-hold cycle with busy high. The regulator sees it. Its area is about 1 mV us, so a first-order reference filter of
-1 MHz turns it into a bump of about 7 mV and one of 100 kHz into about 0.7 mV. The row is open
-in signoff/pending with three recorded attempts.
+A held code does not depend on the code before it: a code held after a full-scale step lies
+within 0.12 LSB of the same code held after itself at every corner, the mid range at the slow
+corners included. The pedestal, the held output against the amplifier's output just before the
+first hold gate opens, stays within +-0.29 mV except in the mid range at the slow corners
+(-0.71 mV at ss_cold and 0.55 V), where the narrow gate is near threshold and cannot return the
+wide gate's charge, and at 0.25 V at the fast corners (up to +0.57 mV at ff_hot), where o still
+rings from the wide gate when the narrow gate opens. The pedestal is deterministic in the code,
+so it shows in the transfer curve and the model carries it, and a refresh at ff_hot moves the
+held -255 by up to 0.69 LSB while its narrow gate tracks.
+
+The first conversion after power-up takes vout up from 0 V, the largest step it ever tracks. Of
++0, -255 and +255 written straight after power-up at ss_cold, where the amplifier slews slowest,
+the worst is held 0.19 LSB from the same code converted next (+0); the next refresh or write
+removes the difference. A full-scale step up overshoots by up to 11.7 % of the step (70 mV at
+ff_cold) for about 15 ns while the gates track, inside the write's hold cycle with busy high.
+The regulator sees it. Its area is about 1 mV us, so a first-order reference filter of 1 MHz
+turns it into a bump of about 7 mV and one of 100 kHz into about 0.7 mV. The row is open in
+signoff/pending with three recorded attempts. vmp must come up no later than vdd (see the pins).
 
 Curves
 ------

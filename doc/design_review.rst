@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Four attempts at the hold pedestal and refresh changed only the dummies; at 0.25 V the gate's NMOS carried all the channel charge, and one resistor set both gate edges.
      - serious
      - Two gates. A wide gate (8 um, 0.5 um NMOS for the mid range, 5 um, 0.13 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started; it opened about 6 ns after the hold cycle's falling clk edge, and since finding 50 opens 7 to 26 ns after it, on a bias-current ramp. A narrow minimum-length gate opens 970 to 990 ns after the load edge and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
-     - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB
+     - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh, read before finding 52 against the tracked level when the narrow gate opened; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB then. With the reading of finding 52 and the wide gate of finding 50 both rows miss (row 52, signoff/pending), and the refresh row reads 0.29 and 0.69 LSB (doc/attempts/refresh_hold_5.rst to _7.rst)
    * - 34
      - The phase-order measurement counted a follower edge only within 10 ns of its reference, and a missing second hold window passed.
      - serious
@@ -261,22 +261,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_cold a held code depended on the code before it: +0 held 1.49 LSB apart after +255 and after -255, because the wide gate opened before o and vout had settled and the narrow gate, about 250 kohm in the mid range there, corrected neither that nor the wide gate's charge.
      - serious
      - The wide gate opens when a copy of the bias current, started at the hold cycle's falling clk edge, charges a capacitor to an NMOS threshold: about 26 ns after the edge at ss_cold, once o has settled, and 7 ns at ff_hot, where o rings after the wide gate opens. Attempts and the variants tried are in doc/failures.rst.
-     - settle bench at every corner, ``history_lsb``: HISTORY
+     - settle bench at every corner, ``history_lsb``: 0.003 to 0.122 LSB, the worst at ss_cold (clean-clone run of ca977ed, extracted core and amplifier)
    * - 51
      - No settle step ended in the mid range, and the tracking row read only the step ending at 0.85 V.
      - serious
      - The settle bench steps from +255 and from -255 into +0, +31, +128 and -128, its references are the same codes converted after themselves at 10 MHz, and ``tracking_lsb`` reads the steps into VM as well.
-     - settle bench, ``error_lsb`` SETTLING; ``tracking_lsb`` TRACKING at ss_cold and ss_hot
+     - settle bench, ``error_lsb`` 0.033 to 0.207 LSB over the five corners; ``tracking_lsb`` 0.093 and 0.116 LSB at ss_cold and ss_hot
    * - 52
      - The pedestal rows took the tracked level when the narrow gate opened, so the wide gate's charge cancelled out of both readings.
      - serious
      - The pedestal is the held vout against o read 1 ns before the first gate's drive falls through 90 % of the supply, in the pedestal bench and in the model's conversion deck.
-     - pedestal bench at every corner and level: PEDESTAL
+     - pedestal bench at every corner and level: -0.71 mV at ss_cold and 0.55 V after a write and -0.62 mV in a refresh, +0.57 mV at ff_hot and 0.25 V, open in signoff/pending with doc/attempts/hold_pedestal_5.rst to _7.rst
    * - 53
      - The first_conversion row converted +127 alone, while +0 straight after power-up was held 0.53 LSB above the -0 that followed it at ss_cold.
      - serious
      - The row takes the worst of +0, -255 and +255, each written straight after its own power-up; the datasheet states the figure.
-     - first_conversion bench at ss_cold: FIRST
+     - first_conversion bench at ss_cold: 0.19 LSB at +0, the worst of the three
    * - 54
      - The phases bench neither saved nor read phw and stopped before the refresh's hold cycle.
      - serious
@@ -291,4 +291,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CI's spec runs took 11,961 CPU s, about 110 minutes on a 2-core machine.
      - serious
      - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 61 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
-     - CPU table of the run record: CPUTOTAL
+     - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores

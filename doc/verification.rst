@@ -293,18 +293,14 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran on a clean clone of this repository at commit 3984452 on 2026-12-24,
-on 8 cores with an empty HOME and a copy of the shared folder beside it, and ended with exit status
-0 after 2153 s: ``signoff run`` took 2090 s on signoff/wincyc.toml (SIGNOFF OPEN: the two failing
-items, hold_overshoot and injection_per_cycle, are on the pending list; its three planted faults
-were caught, in 449 s), 9 s on signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both
-SIGNOFF PASS); the set-up, build and tests took the rest. The run is over the 30 minutes that CI
-aims at on 8 cores, by about 6 minutes: the fifth corner, the first_conversion bench and the
-refresh row at ff_hot added about 1,300 CPU s, and the cuts made (the shorter pedestal bench and
-the Cx fault's single model run) did not pay for all of it. Its figures are the README's table of
-results and the datasheet's. A first clean-clone run of the commit before it ended with exit status
-1, because the model's amplifier deck and the step bench found no operating point with the held
-output floating (doc/failures.rst); the commit run here gave both a DC path.
+The whole of ``.ci/run`` ran on a clean clone of this repository at commit ca977ed on 2026-12-25,
+on 8 cores with an empty HOME and a copy of the shared folder beside it: ``signoff run`` took
+1674 s on signoff/wincyc.toml (its three planted faults caught, in 254 s), 7 s on
+signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up,
+build and tests (282 passed) took the rest, about 30 minutes in all. signoff/wincyc.toml ended
+SIGNOFF FAIL, and the run with exit status 1, on one row alone: dnl, 0.529 LSB at ss_cold and
+0.514 LSB at ff_hot, which is now on the pending list (doc/attempts/dnl_4.rst); every other failing
+item was on the list. The figures of the README's table of results and of the datasheet are this run's.
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
@@ -324,13 +320,13 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - Runs
      - CPU s
    * - agreement
-     - 29.7*
+     - 22.2*
      -
      -
      -
      -
      - 5
-     - 701*
+     - 523*
    * - amp_offset
      - n/a
      -
@@ -338,103 +334,95 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      -
      -
      - 30
-     - 25*
+     - 18*
    * - codes
-     - 28.3
-     - 25.1
-     - 27.1
-     - 28.6
-     - 27.9
+     - 23.8
+     - 21.2
+     - 22.4
+     - 24.1
+     - 24.1
      - 5
-     - 2384
+     - 2011
    * - drift
-     - 28.6
-     - 28.4
+     - 22.4
+     - 21.4
      -
-     - 28.3
+     - 21.7
      -
      - 15
-     - 2300
+     - 1764
    * - first_conversion
      -
      -
-     - 28.6*
+     - 22.2
      -
      -
-     - 1
-     - 97*
-   * - injection
-     - 24.2
-     - 25.6
-     - 35.5
-     - 31.6
-     - 32.7
-     - 5
-     - 204
+     - 3
+     - 225
    * - model
-     - 31.9*
-     - 28.0*
-     - 27.8*
-     - 31.0*
-     - 31.4*
+     - 23.5*
+     - 20.2*
+     - 23.3*
+     - 24.4*
+     - 23.6*
      - 20
-     - 936*
+     - 713*
    * - offset
-     - 27.0
+     - 19.2
      -
      -
      -
      -
      - 30
-     - 1149
+     - 820
    * - pedestal
-     - 30.7*
-     - 32.3*
-     - 31.3*
-     - 36.8*
-     - 39.1*
+     - 24.3*
+     - 24.7*
+     - 22.7*
+     - 24.7*
+     - 22.4*
      - 15
-     - 547*
+     - 381*
    * - phases
-     - 16.2*
-     - 16.6*
-     - 14.7*
-     - 15.9*
-     - 16.2*
+     - 15.7*
+     - 14.9*
+     - 16.9*
+     - 17.7*
+     - 17.3*
      - 10
-     - 390*
+     - 515*
    * - refresh
      -
-     - 25.1
+     - 20.7
      -
      -
-     - 28.7
+     - 22.1
      - 2
-     - 298
+     - 451
    * - reset_hold
-     - 29.4
+     - 20.9
      -
      -
      -
      -
      - 1
-     - 180
+     - 128
    * - settle
-     - 23.8
+     - 22.9
+     - 21.1
      - 22.0
-     - 23.3
-     - 23.3
-     - 21.6
+     - 23.1
+     - 22.0
      - 5
-     - 1779
+     - 2391
    * - settle_fast
-     - 29.0
+     - 29.6
      -
-     - 27.3
+     - 27.5
      -
      -
      - 2
-     - 682
+     - 464
    * - stability
      - n/a
      - n/a
@@ -442,40 +430,40 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - n/a
      - n/a
      - 6
-     - 14*
+     - 7*
    * - startup
-     - 0.4*
-     - 0.4*
-     - 0.5*
-     - 0.4*
-     - 0.4*
+     - 0.2*
+     - 0.2*
+     - 0.2*
+     - 0.2*
+     - 0.2*
      - 5
-     - 41*
+     - 18*
    * - step
      -
-     - 36.5*
-     - 38.5*
+     - 21.2*
+     - 24.8*
      -
      -
      - 2
-     - 53*
+     - 32*
    * - supply
-     - 40.3
+     - 30.1
      -
      -
      -
      -
      - 1
-     - 182
+     - 136
    * - total
-     - 25.0*
-     - 20.7*
-     - 19.9*
-     - 21.6*
-     - 19.3*
-     - 160
-     - 11961
+     - 19.7*
+     - 17.2*
+     - 17.7*
+     - 18.2*
+     - 17.1*
+     - 157
+     - 10598
 
-The spec check took 1640 s of wall time; the runs above took 11961 CPU s.
+The spec check took 1420 s of wall time; the runs above took 10598 CPU s.
 * includes runs whose log gives no analysis time, timed from start to end of the log.
 Not timed, no ngspice deck in their runs: sequencer, sequencer_flow, sequencer_reset.

@@ -13,10 +13,10 @@ Runs: the whole ``signoff run`` of signoff/wincyc.toml on the working tree of 20
 clean-clone run of doc/verification.rst (schematic hold and phase generator, extracted core and
 amplifier).
 
-Figures: after a write -0.71 mV at ss_cold and 0.55 V, -0.38 mV at ss_hot and 0.55 V, +0.55 and
-+0.30 mV at ff_cold and 0.25 and 0.85 V, +0.49 mV at ff_hot and 0.25 V; every other corner and
-level within +-0.25 mV. In a refresh -0.62 mV at ss_cold and 0.55 V, every other within
-+-0.25 mV. Missed. In the mid range at the slow corners the wide gate's charge stays on vout,
+Figures (clean-clone run): after a write -0.71 mV at ss_cold and 0.55 V, -0.37 mV at ss_hot and
+0.55 V, +0.40 mV at ff_cold and 0.25 V, +0.57 mV at ff_hot and 0.25 V; every other corner and
+level within +-0.29 mV (+0.28 mV at ff_cold and 0.85 V). In a refresh -0.62 mV at ss_cold and
+0.55 V, every other within +-0.23 mV. Missed. In the mid range at the slow corners the wide gate's charge stays on vout,
 since the narrow gate is near threshold there; at the fast corners o still rings from the wide
 gate's opening when the narrow gate opens. A gate whose conductance does not depend on the level
 (a gate held one supply above the signal) was not tried: its gate would stand up to 2.2 V above

@@ -12,7 +12,7 @@ generator, extracted core and amplifier), 2026-12-25, and the whole runs named i
 doc/verification.rst.
 
 Figures: 0.29 LSB at ss_hot and 0.64 LSB at ff_hot (-255; +0 0.43 LSB) in the ``signoff sim``
-runs. At ff_hot the first refresh still moves vout by about 0.75 mV for the 15 ns it tracks o,
+runs, 0.29 and 0.69 LSB (+0 0.44 LSB) in the clean-clone run. At ff_hot the first refresh still moves vout by about 0.75 mV for the 15 ns it tracks o,
 because the write's narrow gate opened while o still rang from the wide gate. Missed at ff_hot.
 A delay that opens the wide gate before about 955 ns at ff_hot and after about 974 ns at ss_cold
 would need a spread of five over the corners. The narrow gate cannot open later at ff_hot, since

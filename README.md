@@ -1,6 +1,6 @@
 # wincyc
 
-wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load. Two gates hold the output: a wide one that tracks a new code and a narrow one that opens last and alone refreshes the held code, so no device is on at the output while it holds.
+wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load. Two gates hold the output: a wide one that tracks a new code until the amplifier has settled, timed by a ramp of its bias current, and a narrow one that opens last and alone refreshes the held code, so no device is on at the output while it holds and a held code does not depend on the code before it.
 
 ```
             vm  vmp  vsum                                    vout (2 pF hold + 1 pF regulator input)
@@ -14,50 +14,52 @@ wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that
       |  wincyc_amp  |  +-+--------------------+--+
       |  (drawn)     |  |  wincyc_phases           |<-- clk
       +--^-----------+  |  RC dead times, no latch |
-         | pb           +--^--------------------^--+
-      +--+----------+      | rst_cycle bit_cycle | busy
-      | wincyc_bias |      | hold_cycle up down  |
-      +-------------+   +--+---------------------+--+
+         | pb        pb |  wide gate's bias ramp   |
+      +--+----------+-->+--^--------------------^--+
+      | wincyc_bias |      | rst_cycle bit_cycle | busy
+      +-------------+      | hold_cycle up down  |
+                        +--+---------------------+--+
                         |  wincyc_seq (d_cosim)     |<-- load, code[8:0], rst_n
                         +---------------------------+--> busy
 ```
 
 ## Results
 
-Figures from the whole run of `.ci/run` on a clean clone of commit 3984452 on 2026-12-24 (`signoff run` of each configuration in signoff/; the run record of doc/verification.rst). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. INL, DNL and noise come from the error model (wincyc/model.py), whose parameters come from block and conversion runs at the same corner. doc/datasheet.rst is the reference manual with the full electrical characteristics and curves; doc/verification.rst describes the benches and gives the CPU time of each.
+Figures from the whole run of `.ci/run` on a clean clone of commit ca977ed on 2026-12-25 (`signoff run` of each configuration in signoff/; the run record of doc/verification.rst). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. INL, DNL, noise and the injection per cycle come from the error model's block and conversion runs (wincyc/model.py) at the same corner. doc/datasheet.rst is the reference manual with the full electrical characteristics and curves; doc/verification.rst describes the benches and gives the CPU time of each.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| 16 codes, distance from the endpoint line | 2 LSB | 0.107 | 0.437 | 0.887 | 0.046 | 0.301 | met |
-| offset of that line (own row) | +-10 mV | +0.04 | +0.02 | -0.13 | +0.14 | -0.47 | met |
-| settling error over the hold interval from 1.0 us | 0.5 LSB | 0.033 | 0.163 | 0.195 | 0.054 | 0.242 | met |
-| hold tracking of a -255 to +255 step (own row) | 0.25 LSB | | 0.018 | 0.020 | | | met |
-| overshoot of vout while the gates track a step (own row) | 10 % | 5.8 | 4.5 | 3.3 | 11.9 | 10.3 | missed at ff_cold and ff_hot, pending |
-| offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.14 to +2.79 | | | | | met |
-| supply current while converting | 400 uA | 295 | | | | | met |
-| phase margin, worst of four configurations | 60 deg | 72.2 | 76.9 | 81.3 | 65.3 | 64.0 | met; 64.8 at ff_cold moved to 125 C and 1.08 V |
-| bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.10 | 0.22 | met |
-| full-scale drift over supply and temperature | 1.5 LSB | 0.76 | 0.42 | | 1.37 | | met |
-| zero drift over supply and temperature | 1.5 LSB | 0.58 | 1.10 | | 0.56 | | met |
+| 16 codes, distance from the endpoint line | 2 LSB | 0.235 | 0.551 | 0.994 | 0.163 | 0.309 | met |
+| offset of that line (own row) | +-10 mV | -0.06 | +0.03 | -0.36 | +0.31 | -0.26 | met |
+| settling error over the hold interval from 1.0 us, steps into VM and +31 included | 0.5 LSB | 0.033 | 0.142 | 0.136 | 0.045 | 0.207 | met |
+| a code held after a full-scale step against the same code held after itself (own row) | 0.25 LSB | 0.003 | 0.116 | 0.122 | 0.004 | 0.009 | met |
+| hold tracking of the -255 to +255 step and the steps into VM (own row) | 0.25 LSB | | 0.116 | 0.093 | | | met |
+| overshoot of vout while the gates track a step (own row) | 10 % | 5.8 | 4.5 | 3.3 | 11.7 | 10.1 | missed at ff_cold and ff_hot, pending |
+| offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.32 to +3.57 | | | | | met |
+| supply current while converting | 400 uA | 299 | | | | | met |
+| phase margin, worst of four configurations | 60 deg | 72.5 | 76.6 | 81.7 | 65.6 | 63.8 | met; 64.6 at ff_cold moved to 125 C and 1.08 V |
+| bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.09 | 0.22 | met |
+| full-scale drift over supply and temperature | 1.5 LSB | 0.82 | 0.52 | | 1.32 | | met |
+| zero drift over supply and temperature | 1.5 LSB | 0.60 | 0.49 | | 0.56 | | met |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
-| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 1.46 | | 30.7 | | | missed, gates nothing; the fast mode is not built yet |
-| amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.54 | | | | | met |
-| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.5e-4 | 2.7e-4 | | | met |
-| injection per bit cycle at code zero (own row) | +-0.5 mV | -0.14 | -0.02 | -0.003 | -0.22 | -0.59 | missed at ff_hot, pending |
-| phase-order faults of the generator alone, sequencer delay 0 and 5 ns (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| narrow hold gate opening after the load edge (own rows) | 970 to 990 ns | 979.6 | 987.5 | 987.7 | 973.5 | 974.6 | met |
-| hold pedestal after a write at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.02 to +0.16 | +0.02 to +0.13 | +0.01 to +0.11 | -0.06 to +0.19 | -0.14 to +0.19 | met |
-| hold pedestal in a refresh at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.02 to +0.14 | +0.01 to +0.12 | +0.01 to +0.11 | -0.06 to +0.18 | -0.06 to +0.19 | met |
-| held output over four refreshes (own row) | 0.5 LSB | | 0.13 | | | 0.29 | met |
-| first conversion after power-up against the next (own row) | 0.5 LSB | | | 0.28 | | | met |
-| rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.03, 0.55 | | | | | met |
+| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.76 | | 13.6 | | | missed, gates nothing; the fast mode is not built yet |
+| amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.62 | | | | | met |
+| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.8e-4 | 3.4e-4 | | | met |
+| injection per bit cycle at code zero (own row, model's +0 conversion) | +-0.5 mV | -0.17 | -0.06 | -0.02 | -0.25 | -0.69 | missed at ff_hot, pending |
+| phase-order faults of the generator, sequencer delay 0 and 5 ns (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| narrow hold gate opening after the load edge (own rows) | 970 to 990 ns | 979.5 | 987.5 | 987.6 | 973.4 | 974.5 | met |
+| hold pedestal after a write, held vout against o before the first gate opens, at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.18 to +0.03 | -0.37 to +0.06 | -0.71 to +0.17 | +0.23 to +0.40 | -0.06 to +0.57 | missed at ss_hot, ss_cold, ff_cold and ff_hot, pending |
+| hold pedestal in a refresh, read the same way (own row) | +-0.29 mV | -0.01 to +0.22 | -0.21 to +0.08 | -0.62 to +0.15 | -0.07 to +0.20 | -0.16 to -0.04 | missed at ss_cold, pending |
+| held output over four refreshes, after -255 and after +0 (own row) | 0.5 LSB | | 0.29 | | | 0.69 | missed at ff_hot, pending |
+| first conversion after power-up against the next, worst of +0, -255 and +255 (own row) | 0.5 LSB | | | 0.19 | | | met |
+| rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.03, 0.67 | | | | | met |
 | Cx/Cy ratio error of the extracted core, with the deliberate 0.16 % Cx trim (wincyc_core) | 0.2 % | up to 0.185 over tt, ss_hot, ff_cold | | | | | met |
-| phase margin of the extracted amplifier with an ideal bias (wincyc_amp) | 60 deg | 65.3 to 74.2 over tt, ss_hot, ff_cold | | | | | met |
+| phase margin of the extracted amplifier with an ideal bias (wincyc_amp) | 60 deg | 65.6 and more over tt, ss_hot, ff_cold | | | | | met |
 | DRC, LVS and own layout rules of wincyc_core and wincyc_amp | 0 | 0 | | | | | met |
-| INL, 3-sigma mismatch (model) | 1 LSB | 0.133 | 0.155 | 0.292 | 0.139 | 0.235 | met |
-| DNL, 3-sigma mismatch (model) | 0.5 LSB | 0.228 | 0.258 | 0.4996 | 0.253 | 0.254 | met, at ss_cold by 0.0004 LSB with the Cx trim |
-| output noise, estimate (model) | 0.4 mV | 0.191 | 0.204 | 0.143 | 0.190 | 0.265 | met |
-| model against the whole circuit, 16 codes | 0.5 LSB | 0.315 | | | | | met |
+| INL, 3-sigma mismatch (model) | 1 LSB | 0.356 | 0.490 | 0.749 | 0.276 | 0.492 | met |
+| DNL, 3-sigma mismatch (model) | 0.5 LSB | 0.270 | 0.283 | 0.529 | 0.261 | 0.514 | missed at ss_cold and ff_hot, pending |
+| output noise, estimate (model) | 0.4 mV | 0.191 | 0.205 | 0.144 | 0.190 | 0.265 | met |
+| model against the whole circuit, 16 codes | 0.5 LSB | 0.160 | | | | | met |
 | sequencer setup and hold slack, routing violations (OpenROAD flow) | 0 | 4.54 ns, 0.124 ns, 0 | | | | | met; power estimate 33.7 uW |
 
 signoff/pending lists every row above that is not met, with its reason; doc/attempts/ keeps the attempts at each missed row.
