@@ -77,7 +77,9 @@ def linearity(run, out):
 def settling(run, out):
     """The -255 to +255 step of the settle bench at tt, and vout against its held value."""
     rows = measure.read_table(run / "spec" / "settle" / "tt" / "vout.txt", 5)
-    conversion = SCHEDULES["settle"].conversions[1]
+    conversions = SCHEDULES["settle"].conversions
+    conversion = next(later for earlier, later in zip(conversions, conversions[1:])
+                      if earlier.code == (1, 255) and later.code == (0, 255))
     start, stop = conversion.load - 0.1e-6, conversion.load + 2.0e-6
     times = [row[0] for row in rows if start <= row[0] <= stop]
     vout = [row[1] for row in rows if start <= row[0] <= stop]
