@@ -73,6 +73,8 @@ def codes(folder):
 
 
 FULL_SCALE = ((0, 255), (1, 255))
+# (code before, code) of the steps whose tracking is read
+TRACKED_STEPS = (((1, 255), (0, 255)), ((0, 255), (0, 0)), ((1, 255), (0, 0)))
 
 
 def references_of(conversions):
@@ -156,8 +158,7 @@ def settle(folder, name):
 
     # tracking when the last gate opens, on the -255 to +255 step and on the steps from full scale into VM
     tracked_steps = [index for index, conversion in enumerate(conversions[1:], 1)
-                     if conversion.period == rate and conversions[index - 1].code in FULL_SCALE
-                     and (conversion.code, conversions[index - 1].code) in (((0, 255), (1, 255)), ((0, 0), (0, 255)), ((0, 0), (1, 255)))]
+                     if conversion.period == rate and (conversions[index - 1].code, conversion.code) in TRACKED_STEPS]
     if not any(conversions[index].code == (0, 255) for index in tracked_steps):
         raise measure.MeasurementError("no -255 to +255 step")
     tracking = 0.0
