@@ -302,6 +302,13 @@ SIGNOFF FAIL, and the run with exit status 1, on one row alone: dnl, 0.529 LSB a
 0.514 LSB at ff_hot, which is now on the pending list (doc/attempts/dnl_4.rst); every other failing
 item was on the list. The figures of the README's table of results and of the datasheet are this run's.
 
+The commit that put that row on the list, be6ad68, ran the same way and ended with exit status 0
+after 30 minutes: signoff/wincyc.toml SIGNOFF OPEN in 1723 s (its six failing items, dnl,
+injection_per_cycle, refresh_hold, hold_pedestal, hold_pedestal_refresh and hold_overshoot, all on
+the pending list), wincyc_amp and wincyc_core SIGNOFF PASS. Its 1317 printed figures equal the
+first run's to the last digit. Its CPU table came to 10,709 CPU s, the first run's to 10,598,
+with the tests and the datasheet's curves run beside it on the same machine.
+
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
 microsecond at each corner. Runs whose log gives no analysis time (the block benches with a
