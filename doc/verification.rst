@@ -307,7 +307,10 @@ after 30 minutes: signoff/wincyc.toml SIGNOFF OPEN in 1723 s (its six failing it
 injection_per_cycle, refresh_hold, hold_pedestal, hold_pedestal_refresh and hold_overshoot, all on
 the pending list), wincyc_amp and wincyc_core SIGNOFF PASS. Its 1317 printed figures equal the
 first run's to the last digit. Its CPU table came to 10,709 CPU s, the first run's to 10,598,
-with the tests and the datasheet's curves run beside it on the same machine.
+with the tests and the datasheet's curves run beside it on the same machine. The last code commit,
+c021310, ran the same way with nothing beside it: exit status 0 after 27 minutes, signoff/wincyc.toml
+SIGNOFF OPEN in 1557 s with the same six items open, the same 1317 figures, and 9,724 CPU s in its
+CPU table. The table above is the first run's.
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
