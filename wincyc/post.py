@@ -202,7 +202,9 @@ def refresh(folder):
             if count:
                 after = opening + 5 * conversion.period
                 closing, opening = measure.hold_gate(waves.closings, waves.openings, after, after + CYCLES * conversion.period)
-            stopping = next((time for time in waves.stops if time > closing), opening)
+            stopping = next((time for time in waves.stops if closing < time <= opening), None)
+            if stopping is None:
+                raise measure.MeasurementError(f"no gate drive of {label(*conversion.code)} falls through 90 % before {opening * 1e9:.1f} ns")
             output = waves.at(stopping - BEFORE_OPENING, waves.probes["o"])
             print(f"output_{name}_{count}_v = {output:.6f}")
             print(f"pedestal_{name}_{count}_mv = {(waves.at(opening + AFTER_OPENING) - output) * 1e3:.4f}")
