@@ -119,7 +119,7 @@ Pins
    * - rst_n
      - input
      - logic
-     - reset, active low, synchronised to clk
+     - reset, active low, synchronised to clk. After power-up, hold rst_n low for at least three rising clk edges with the clock running, before the first write.
    * - load
      - input
      - logic
@@ -158,7 +158,7 @@ Timing
    * - refresh
      - with load low, the held code is converted again every ten cycles and the narrow gate alone tracks it in the second half of the hold cycle; in every conversion the last gate opens 970 to 990 ns after the conversion starts
    * - reset
-     - rst_n low stops the sequencer after any hold window in progress; afterwards +0 is converted once with busy high and then refreshed, so vout goes to VM
+     - rst_n low stops the sequencer after any hold window in progress; afterwards +0 is converted once with busy high and then refreshed, so vout goes to VM. After power-up, rst_n low for three or more rising clk edges before the first write
 
 Electrical characteristics
 --------------------------
@@ -253,11 +253,11 @@ table gives them over the five corners.
      - 0.5 LSB
      - model, extracted
    * - settling error over the hold interval from 1.0 us
-     - full-scale steps both ways, steps from +-255 into +0, +31, +128 and -128, each against the same code converted after itself
-     - 0.033 LSB
-     - 0.033 LSB
-     - 0.207 LSB
-     - 0.5 LSB
+     - full-scale steps both ways, steps from +-255 into +0, +31, +128 and -128, against the value that the following refreshes hold
+     - 
+     - 
+     - 
+     - 0.5 LSB (missed at ff_cold and ff_hot, and at ss at 1.32 V and -40 C and ff at 1.08 V and 125 C; no figures of this reading from the project's own runs yet)
      - extracted
    * - a code held after a full-scale step, against the same code held after itself
      - +0, +31, +128, -128 and each end after the other
@@ -288,11 +288,11 @@ table gives them over the five corners.
      - 1.5 LSB
      - extracted
    * - amplifier phase margin
-     - worst of reset, phase 1, phase 2 and hold
+     - worst of reset, phase 1, phase 2 and hold, loop gain read with a voltage source alone at the amplifier's input, which leaves out the input's loading
      - 63.8 deg
      - 72.5 deg
      - 81.7 deg
-     - 60 deg
+     - 60 deg (missed at ff_hot and ff_cold)
      - extracted
    * - bias start-up time
      - from a 10 us supply ramp or the zero-current state

@@ -117,7 +117,7 @@ Block benches
      - Figures
    * - stability
      - bias, amplifier, the real core and hold cell in the reset, phase 1, phase 2 and hold configurations, loop broken at the inverting input through 1 TH
-     - ``phase_margin_deg``, the smallest of the four, with ``bias_current_ua``, ``output_low_v`` and ``output_high_v`` at the operating point
+     - ``phase_margin_deg``, the smallest of the four, with ``bias_current_ua``, ``output_low_v`` and ``output_high_v`` at the operating point. The loop gain is read with a voltage source alone at the inverting input, which leaves out the input's loading and overstates the margin; the stability row is missed at ff_hot and ff_cold until the bench reads the loop gain by double injection
    * - startup
      - bias and amplifier, from a 10 us supply ramp and from the zero-current state at full supply
      - ``time_us``, the longer of the two, counted to the corner's own settled current

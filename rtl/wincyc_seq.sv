@@ -90,8 +90,10 @@ module wincyc_seq (
                    !active_code[8] && active_magnitude[cycle[2:0]];
 
   // rising edge registers
-  // Every register starts at zero in Verilator, which is the reset state,
-  // so a model that starts without a rst_n pulse still comes up through +0.
+  // On silicon these registers start in an unknown state, so rst_n must be
+  // held low for three rising clk edges after power-up (two for the
+  // synchroniser, one for these registers). Verilator starts every register
+  // at zero, the reset state, so the benches release rst_n after one edge.
   always_ff @(posedge clk) begin
     if (!rst_n_sync) begin
       running <= 1'b0;

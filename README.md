@@ -31,13 +31,13 @@ Figures from the whole run of `.ci/run` on a clean clone of commit ca977ed on 20
 |---|---|---|---|---|---|---|---|
 | 16 codes, distance from the endpoint line | 2 LSB | 0.235 | 0.551 | 0.994 | 0.163 | 0.309 | met |
 | offset of that line (own row) | +-10 mV | -0.06 | +0.03 | -0.36 | +0.31 | -0.26 | met |
-| settling error over the hold interval from 1.0 us, steps into VM and +31 included | 0.5 LSB | 0.033 | 0.142 | 0.136 | 0.045 | 0.207 | met |
+| settling error from 1.0 us, against the value that the following refreshes hold | 0.5 LSB | | | | | | missed at ff_cold and ff_hot, and at ss at 1.32 V and -40 C and ff at 1.08 V and 125 C; no figures of this reading from the project's own runs yet |
 | a code held after a full-scale step against the same code held after itself (own row) | 0.25 LSB | 0.003 | 0.116 | 0.122 | 0.004 | 0.009 | met |
 | hold tracking of the -255 to +255 step and the steps into VM (own row) | 0.25 LSB | | 0.116 | 0.093 | | | met |
 | overshoot of vout while the gates track a step (own row) | 10 % | 5.8 | 4.5 | 3.3 | 11.7 | 10.1 | missed at ff_cold and ff_hot, pending |
 | offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.32 to +3.57 | | | | | met |
 | supply current while converting | 400 uA | 299 | | | | | met |
-| phase margin, worst of four configurations | 60 deg | 72.5 | 76.6 | 81.7 | 65.6 | 63.8 | met; 64.6 at ff_cold moved to 125 C and 1.08 V |
+| phase margin, worst of four configurations | 60 deg | 72.5 | 76.6 | 81.7 | 65.6 | 63.8 | missed at ff_hot and ff_cold: these figures come from a voltage source alone at the amplifier's input, which leaves out the input's loading |
 | bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.09 | 0.22 | met |
 | full-scale drift over supply and temperature | 1.5 LSB | 0.82 | 0.52 | | 1.32 | | met |
 | zero drift over supply and temperature | 1.5 LSB | 0.60 | 0.49 | | 0.56 | | met |
