@@ -11,7 +11,7 @@ import pytest
 from wincyc import benches, cpu, drift, measure, post, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "refresh", "reset_hold"]
+DECKS = ["codes", "settle", "settle_fast", "offset", "supply", "reset_hold"]
 VDD = 1.2
 PINS = ["clk", "rst_n", "load"] + [f"code{position}" for position in range(9)]
 SCALES = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -86,8 +86,15 @@ class Deck:
                 found.append(value)
         return found
 
-    def stop(self):
-        return spice_number(re.search(r"(?m)^\s*\.?tran \S+ (\S+) uic", self.text)[1])
+    def stop(self, judged_only=None):
+        """The transient's stop time; a {stop} parameter is taken at judged_only, the deck's own value by default."""
+        stop = re.search(r"(?m)^\s*\.?tran \S+ (\S+) uic", self.text)[1]
+        if stop != "{stop}":
+            return spice_number(stop)
+        if judged_only is None:
+            judged_only = spice_number(re.search(r"(?m)^\.param judged_only=(\S+)$", self.text)[1])
+        short, full = re.search(r"(?m)^\.param stop=\{judged_only > 0\.5 \? (\S+) : (\S+)\}$", self.text).groups()
+        return spice_number(short if judged_only > 0.5 else full)
 
 
 def deck(name):
@@ -190,10 +197,21 @@ def test_measures_read_at_the_schedule_times():
 
 
 def test_waveform_decks_run_the_transient_once():
-    for name in ("settle", "settle_fast", "refresh", "reset_hold"):
+    for name in ("settle", "settle_fast", "reset_hold"):
         text = deck(name).text
-        assert not re.search(r"(?m)^\.tran", text) and not re.search(r"(?m)^run$", text), name
-        assert re.search(r"(?m)^wrdata vout.txt v\(vout\) v\(xdut.ph\) .*v\(vdd\)$", text), name
+        control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", text)[1]
+        netlist = len(re.findall(r"(?m)^\.tran ", text))
+        # a .tran line outside the block runs from the block's run, and no other way
+        assert netlist + len(re.findall(r"(?m)^tran ", control)) == 1, name
+        assert len(re.findall(r"(?m)^run$", control)) == netlist and not re.search(r"(?m)^run$", text.replace(control, "")), name
+        assert re.search(r"(?m)^wrdata vout.txt v\(vout\) v\(xdut.ph\) .*v\(vdd\)$", control), name
+
+
+def test_settle_stops_after_the_judged_steps_when_asked():
+    spice = deck("settle")
+    assert spice.stop() == pytest.approx(benches.SCHEDULES["settle"].stop)
+    assert spice.stop(judged_only=1) == pytest.approx(benches.JUDGED_STOP)
+    assert re.search(r"(?m)^\.param judged_only=0$", spice.text)
 
 
 def test_drift_deck_follows_its_schedule():
@@ -344,13 +362,13 @@ def test_every_read_falls_inside_the_run():
     for name in ("settle", "settle_fast"):
         schedule = benches.SCHEDULES[name]
         assert schedule.conversions[-1].held_from + benches.REFERENCE_READ < schedule.stop - 5e-9
-    # each code's refresh window ends before the next write's hold gate closes, and inside the run
-    refresh = benches.SCHEDULES["refresh"]
-    assert [conversion.code for conversion in refresh.conversions] == list(benches.REFRESH_CODES)
-    ends = [conversion.held_from + 20e-9 + post.REFRESHES * 10 * conversion.period for conversion in refresh.conversions]
-    for end, following in zip(ends, refresh.conversions[1:]):
-        assert following.load + 9 * following.period > end > following.load
-    assert ends[-1] < refresh.stop < ends[-1] + 20e-9
+    # each settle run stops once the hold gate that ends its last interval has opened again, at most
+    # 990 ns into that conversion, and simulates little more
+    settle = benches.SCHEDULES["settle"]
+    last_judged = post.judged_steps(settle.conversions)[-1]
+    for last, stop in ((settle.conversions[-1], settle.stop), (last_judged, benches.JUDGED_STOP)):
+        end = last.load + (post.REFRESHES + 1 if last is last_judged else 1) * benches.SLOT
+        assert end + 990e-9 < stop < end + 1.01e-6
     # the +0 after the reset is held from 2 edges after the first edge that sees rst_n high, plus ten cycles
     reset = benches.SCHEDULES["reset_hold"]
     zero_held = (math.floor(benches.RESET_RISE / 100e-9) + 3) * 100e-9 + 10 * 100e-9

@@ -1,6 +1,6 @@
 import pytest
 
-from wincyc import benches, drift, measure, post
+from wincyc import benches, drift, measure, post, stimulus
 from wincyc.levels import LSB, SPAN, VM, ideal
 
 
@@ -163,25 +163,22 @@ def test_read_table_refuses_a_time_that_is_not_finite(tmp_path):
 
 # figures of the whole-circuit benches from waveforms with known answers
 
-def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2, wide_lead=0.0, wide_in=None, narrow_alone=None):
+def write_waves(folder, stop, events, probes=None, start_level=0.55, vdd=1.2, wide_lead=0.0):
     """vout.txt with a 1 ns step: events are (closing, opening, tracked, held) of each hold window.
 
     vout holds start_level, takes the tracked level while a gate is closed and the held level once
     it opens. ph is high from closing to opening; phw, the wide gate, closes wide_lead earlier and
-    opens 20 ns before ph, in the windows whose indices are in wide_in (all when it is None).
-    narrow_alone maps a window's index to vout over its last 20 ns, once the wide gate has opened.
-    probes map a name to a function of time, written between phw and vdd.
+    opens 20 ns before ph. probes map a name to a function of time, written between phw and vdd.
     """
-    probes, narrow_alone = probes or {}, narrow_alone or {}
+    probes = probes or {}
     rows, time, step = [], 0.0, 1e-9
     while time <= stop + step / 2:
         value, gate, wide = start_level, 0.0, 0.0
-        for index, (closing, opening, tracked, held) in enumerate(events):
-            has_wide = wide_in is None or index in wide_in
-            if closing - (wide_lead if has_wide else 0.0) <= time < opening:
-                value = narrow_alone.get(index, tracked) if time >= opening - 20e-9 else tracked
+        for closing, opening, tracked, held in events:
+            if closing - wide_lead <= time < opening:
+                value = tracked
                 gate = vdd if time >= closing else 0.0
-                wide = vdd if has_wide and time < opening - 20e-9 else 0.0
+                wide = vdd if time < opening - 20e-9 else 0.0
             elif time >= opening:
                 value = held
         extra = " ".join(f"{probe(time):.9f}" for probe in probes.values())
@@ -204,132 +201,166 @@ def printed(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
 
-def settle_events(schedule, errors=None, tracking=None, held=None):
-    """Hold windows of a settle schedule, and of the refresh that follows its last load.
+SETTLE = benches.SCHEDULES["settle"]
+SUMMING = {"s": lambda time: 0.35}
 
-    errors move a conversion's held level, tracking (index: LSB) its tracked level, held (index: LSB)
-    both, as a history would.
+
+def slot_events(stop=SETTLE.stop, moves=None, tracking=None, held=None):
+    """Hold windows of every settle slot that ends before stop, writes and refreshes alike.
+
+    held (slot: LSB) moves a write's level and so its refreshes, as a history would; moves (slot:
+    LSB) moves a write's held level alone, which its first refresh takes back; tracking (slot: LSB)
+    moves a write's tracked level.
     """
-    errors, tracking, held, values = errors or {}, tracking or {}, held or {}, []
-    for index, conversion in enumerate(schedule.conversions):
-        level = ideal(*conversion.code) + held.get(index, 0.0) * LSB
-        values.append((level + tracking.get(index, 0.0) * LSB, level + errors.get(index, 0.0) * LSB))
-    events = gates(schedule, values)
-    last = schedule.conversions[-1]
-    if last.held_from + 9 * last.period < schedule.stop:
-        _, _, _, level = events[-1]
-        closing = last.held_from + 9 * last.period + 5e-9
-        events.append((closing, last.held_from + 9.5 * last.period + 25e-9, level, level))
+    moves, tracking, held = moves or {}, tracking or {}, held or {}
+    events, level, slot = [], None, 0
+    while benches.SLOT * slot + stimulus.FIRST_LOAD + 975e-9 < stop:
+        closing = stimulus.FIRST_LOAD + slot * benches.SLOT + 905e-9
+        code = benches.SETTLE_SLOTS[slot] if slot < len(benches.SETTLE_SLOTS) else None
+        if code is None:
+            events.append((closing, closing + 70e-9, level, level))
+        else:
+            level = ideal(*code) + held.get(slot, 0.0) * LSB
+            events.append((closing, closing + 70e-9, level + tracking.get(slot, 0.0) * LSB, level + moves.get(slot, 0.0) * LSB))
+        slot += 1
     return events
 
 
-def step_index(schedule, code, before):
-    return next(index for index, conversion in enumerate(schedule.conversions[1:], 1)
-                if conversion.code == code and schedule.conversions[index - 1].code == before)
+def write_settle(folder, events, judged_only=0, stop=None, **options):
+    """A settle run folder: its waves and the deck's judged_only lines as signoff writes them."""
+    stop = stop or (benches.JUDGED_STOP if judged_only else SETTLE.stop)
+    write_waves(folder, stop, events, SUMMING, **options)
+    (folder / "run.sp").write_text(f"wincyc settle\n.param judged_only=0\n.param judged_only={judged_only}\n.end\n")
 
 
-@pytest.mark.parametrize("errors, worst, where", [({2: 0.3, 4: -0.7}, 0.7, 4), ({2: -0.7, 4: 0.3}, 0.7, 2)])
-def test_settle_finds_the_worst_step_in_both_orders(tmp_path, capsys, errors, worst, where):
-    schedule = benches.SCHEDULES["settle"]
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, errors), {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    assert figures["error_lsb"] == pytest.approx(worst, rel=1e-3)
-    code = schedule.conversions[where].code
-    assert figures[f"error_{where}_{post.tag(code)}_lsb"] == pytest.approx(worst, rel=1e-3)
+def settle_figures(folder, capsys):
+    assert post.main(["settle", str(folder)]) == 0
+    return printed(capsys)
+
+
+def test_settle_judges_a_step_against_the_level_its_refreshes_hold(tmp_path, capsys):
+    # +255 is held 0.3 LSB high after its write, and its first refresh takes it to its level
+    write_settle(tmp_path, slot_events(moves={1: 0.3}))
+    figures = settle_figures(tmp_path, capsys)
+    assert figures["error_1_p255_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["refresh_error_p255_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["error_6_m255_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["refresh_error_p0_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["refresh_error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    # the write against +255 written after itself
+    assert figures["history_1_p255_lsb"] == pytest.approx(0.3, rel=1e-3)
     assert figures["lowest_summing_node_v"] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("moves, worst", [({1: 0.3, 6: -0.7}, 6), ({1: -0.7, 6: 0.3}, 1)])
+def test_settle_finds_the_worst_judged_step_in_both_orders(tmp_path, capsys, moves, worst):
+    write_settle(tmp_path, slot_events(moves=moves))
+    assert post.main(["settle", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    assert figures["error_lsb"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["refresh_error_lsb"] == pytest.approx(0.7, rel=1e-3)
+    code = benches.SETTLE_SLOTS[worst]
+    assert figures[f"error_{worst}_{post.tag(code)}_lsb"] == pytest.approx(0.7, rel=1e-3)
+    assert figures[f"refresh_error_{post.tag(code)}_lsb"] == pytest.approx(0.7, rel=1e-3)
+    assert f"worst step to {'-' if code[0] else '+'}255 loaded at {500 + worst * 1000} ns" in output
+
+
+def test_settle_counts_a_spike_in_a_refresh_and_not_the_next_closing(tmp_path, capsys):
+    # a spike of 1 LSB in the second refresh of +0, and -255's window ending before +0's gate closes
+    events = slot_events()
+    spike = stimulus.FIRST_LOAD + 13 * benches.SLOT + 500e-9
+    events.insert(14, (spike, spike + 2e-9, VM + 1.0 * LSB, VM))
+    write_settle(tmp_path, events)
+    figures = settle_figures(tmp_path, capsys)
+    assert figures["error_11_p0_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["refresh_error_p0_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["error_6_m255_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_settle_window_ends_at_the_wide_gate_closing(tmp_path, capsys):
     # the wide gate closes 4 ns before ph and vout starts its next step there, which the held
     # interval must leave out, while the same step at ph alone would count
-    schedule = benches.SCHEDULES["settle"]
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, {1: 0.2}), {"s": lambda time: 0.35}, wide_lead=4e-9)
+    write_settle(tmp_path, slot_events(moves={1: 0.2}), wide_lead=4e-9)
+    assert settle_figures(tmp_path, capsys)["error_lsb"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_settle_judged_only_run_gives_the_judged_figures_alone(tmp_path, capsys):
+    write_settle(tmp_path, slot_events(benches.JUDGED_STOP, moves={11: -0.4}), judged_only=1)
+    figures = settle_figures(tmp_path, capsys)
+    assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["error_11_p0_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["refresh_error_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["lowest_summing_node_v"] == pytest.approx(0.35)
+    assert not any(name.startswith(("history", "tracking", "overshoot", "hold_open")) for name in figures)
+
+
+def test_settle_has_no_value_from_a_run_that_stopped_early_or_lost_a_gate(tmp_path):
+    # the full run cut at the judged run's stop, and then without the fourth refresh of +0
+    events = slot_events(benches.JUDGED_STOP)
+    write_settle(tmp_path, events, stop=benches.JUDGED_STOP)
+    assert post.main(["settle", str(tmp_path)]) == 1
+    write_settle(tmp_path, events[:15] + events[16:], judged_only=1)
+    assert post.main(["settle", str(tmp_path)]) == 1
+    write_settle(tmp_path, events[:-1], judged_only=1)
+    assert post.main(["settle", str(tmp_path)]) == 1
+    write_settle(tmp_path, events, judged_only=1)
     assert post.main(["settle", str(tmp_path)]) == 0
-    assert printed(capsys)["error_lsb"] == pytest.approx(0.2, rel=1e-3)
 
 
-def test_settle_counts_a_spike_inside_the_window_and_not_the_next_closing(tmp_path, capsys):
-    schedule = benches.SCHEDULES["settle"]
-    events = settle_events(schedule)
-    step = schedule.conversions[2]
-    spike = step.held_from + 500e-9
-    level = events[2][3]
-    events.insert(3, (spike, spike + 2e-9, level + 1.0 * LSB, level))
-    write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    assert figures["error_2_p255_lsb"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["error_1_m255_lsb"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_settle_leaves_out_the_repeat_whose_interval_the_slower_clock_stretches(tmp_path, capsys):
-    schedule = benches.SCHEDULES["settle_fast"]
-    repeat = len(benches.STEPS)
-    assert schedule.conversions[repeat].code == schedule.conversions[repeat - 1].code
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, {repeat - 1: 0.3, repeat: 0.9}), {"s": lambda time: 0.35})
-    assert post.main(["settle_fast", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    # the last step's window ends where the repeat's gate closes, so it sees 0.3 and not the repeat's 0.9
-    assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
-    assert not any(name.startswith(f"error_{repeat}_") for name in figures)
+@pytest.mark.parametrize("lines", [".param judged_only=0\n.param judged_only=one", ".param judged_only=0\n.param judged_only=",
+                                   ".param judged_only=0.5", ".param stop=33.5u"])
+def test_settle_has_no_value_without_a_readable_judged_only(tmp_path, lines):
+    write_settle(tmp_path, slot_events())
+    (tmp_path / "run.sp").write_text(f"wincyc settle\n{lines}\n.end\n")
+    assert post.main(["settle", str(tmp_path)]) == 1
+    (tmp_path / "run.sp").unlink()
+    assert post.main(["settle", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("tracking", [0.2, -0.2])
 def test_settle_reports_tracking_at_the_gate_opening(tmp_path, capsys, tracking):
-    schedule = benches.SCHEDULES["settle"]
-    step = step_index(schedule, (0, 255), (1, 255))
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking={step: tracking}), {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
+    write_settle(tmp_path, slot_events(tracking={1: tracking}))
+    figures = settle_figures(tmp_path, capsys)
     assert figures["tracking_lsb"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["tracking_1_p255_lsb"] == pytest.approx(0.2, rel=1e-3)
     # the gate opens 9.5 periods and 25 ns after the load, and closes 70 ns before that
     assert figures["hold_open_ns"] == pytest.approx(975, abs=1)
     assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("shifts, worst, where", [({"up": 0.4, "down": -0.2}, 0.4, "up"), ({"up": -0.2, "down": 0.4}, 0.4, "down")])
-def test_settle_history_is_the_worst_code_after_a_full_scale_step_in_both_orders(tmp_path, capsys, shifts, worst, where):
-    # +0 held after +255 and after -255 away from +0 held after itself, over the whole hold interval
-    schedule = benches.SCHEDULES["settle"]
-    steps = {"up": step_index(schedule, (0, 0), (1, 255)), "down": step_index(schedule, (0, 0), (0, 255))}
-    held = {steps[name]: shift for name, shift in shifts.items()}
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, held=held), {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    assert figures["history_lsb"] == pytest.approx(worst, rel=1e-3)
-    assert figures[f"history_{steps[where]}_p0_lsb"] == pytest.approx(worst, rel=1e-3)
-    assert figures["error_lsb"] == pytest.approx(worst, rel=1e-3)
-    # +31 follows a full-scale step too, and a code after itself is no history
-    assert f"history_{step_index(schedule, (0, 31), (0, 255))}_p31_lsb" in figures
-    assert not any(name.startswith(f"history_{index}_") for index in post.references_of(schedule.conversions)
-                   for name in figures)
-
-
-def test_settle_tracks_the_step_into_vm(tmp_path, capsys):
-    schedule = benches.SCHEDULES["settle"]
-    step = step_index(schedule, (0, 0), (0, 255))
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, tracking={step: -0.3}), {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
+def test_settle_tracks_the_steps_into_vm(tmp_path, capsys):
+    write_settle(tmp_path, slot_events(tracking={11: 0.1, 22: -0.3}))
+    figures = settle_figures(tmp_path, capsys)
     assert figures["tracking_lsb"] == pytest.approx(0.3, rel=1e-3)
-    assert figures[f"tracking_{step}_p0_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["tracking_11_p0_lsb"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["tracking_22_p0_lsb"] == pytest.approx(0.3, rel=1e-3)
     assert figures["history_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("shifts, worst", [({22: 0.4, 11: -0.2}, 22), ({22: -0.2, 11: 0.4}, 11)])
+def test_settle_history_is_the_worst_code_after_a_full_scale_step_in_both_orders(tmp_path, capsys, shifts, worst):
+    # +0 held after +255 and after -255 away from +0 written after its own refreshes
+    write_settle(tmp_path, slot_events(held=shifts))
+    figures = settle_figures(tmp_path, capsys)
+    assert figures["history_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures[f"history_{worst}_p0_lsb"] == pytest.approx(0.4, rel=1e-3)
+    # a judged step whose refreshes keep its history holds still
+    assert figures["error_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert {name for name in figures if name.startswith("history_")} == {
+        "history_1_p255_lsb", "history_6_m255_lsb", "history_11_p0_lsb", "history_19_m128_lsb", "history_22_p0_lsb",
+        "history_25_p128_lsb", "history_28_p31_lsb", "history_31_p31_lsb", "history_lsb"}
+
+
 def test_settle_references_are_codes_after_themselves_or_the_slower_conversions():
-    settle = benches.SCHEDULES["settle"].conversions
+    settle = SETTLE.conversions
     indices = post.references_of(settle)
+    assert [benches.slot_of(settle[index]) for index in indices] == [16, 18, 20, 24, 26, 29]
     assert {settle[index].code for index in indices} == {conversion.code for conversion in settle}
-    assert all(settle[index - 1].code == settle[index].code for index in indices)
+    assert [benches.slot_of(step) for step in post.judged_steps(settle)] == [1, 6, 11]
     fast = benches.SCHEDULES["settle_fast"].conversions
     assert all(fast[index].period > fast[0].period for index in post.references_of(fast))
-
-
-def test_settle_has_no_value_without_the_refresh_after_its_last_load(tmp_path):
-    schedule = benches.SCHEDULES["settle"]
-    write_waves(tmp_path, schedule.stop, settle_events(schedule)[:-1], {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 1
 
 
 def test_overshoot_known_answer_for_both_directions():
@@ -353,37 +384,25 @@ def test_overshoot_refuses_a_small_step_or_a_window_outside_the_run():
         measure.overshoot(times, values, 2.0, 1.0, 0.25, 0.85)
 
 
-@pytest.mark.parametrize("extra, worst", [({1: 30e-3, 2: -60e-3}, 10.0), ({1: 60e-3, 2: -30e-3}, 10.0)])
-def test_settle_overshoot_is_the_worst_step_in_both_orders(tmp_path, capsys, extra, worst):
-    # -255 to +255 tracks past +255 by extra[1], +255 to -255 past -255 by -extra[2]
-    schedule = benches.SCHEDULES["settle"]
-    up, down = step_index(schedule, (0, 255), (1, 255)), step_index(schedule, (1, 255), (0, 255))
-    where = {up: extra[1], down: extra[2]}
-    events = [(closing, opening, tracked + where.get(index, 0.0), held)
-              for index, (closing, opening, tracked, held) in enumerate(settle_events(schedule))]
-    write_waves(tmp_path, schedule.stop, events, {"s": lambda time: 0.35})
-    assert post.main(["settle", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    assert figures["overshoot_pct"] == pytest.approx(worst, rel=2e-2)
-    assert figures[f"overshoot_{up}_p255_pct"] == pytest.approx(100 * extra[1] / SPAN, rel=2e-2)
-    assert figures[f"overshoot_{down}_m255_pct"] == pytest.approx(-100 * extra[2] / SPAN, rel=2e-2)
-
-
-def test_settle_fast_reads_its_own_schedule(tmp_path, capsys):
-    schedule = benches.SCHEDULES["settle_fast"]
-    write_waves(tmp_path, schedule.stop, settle_events(schedule, {4: 0.4}), {"s": lambda time: 0.35})
-    assert post.main(["settle_fast", str(tmp_path)]) == 0
-    figures = printed(capsys)
-    assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
-    assert figures["hold_open_ns"] == pytest.approx(500, abs=1)
+@pytest.mark.parametrize("extra", [{1: 30e-3, 6: -60e-3}, {1: 60e-3, 6: -30e-3}])
+def test_settle_overshoot_is_the_worst_step_in_both_orders(tmp_path, capsys, extra):
+    # -255 to +255 tracks past +255 by extra[1], +255 to -255 past -255 by -extra[6]
+    events = slot_events(tracking={slot: shift / LSB for slot, shift in extra.items()})
+    write_settle(tmp_path, events)
+    figures = settle_figures(tmp_path, capsys)
+    assert figures["overshoot_pct"] == pytest.approx(100 * 60e-3 / SPAN, rel=2e-2)
+    assert figures["overshoot_1_p255_pct"] == pytest.approx(100 * extra[1] / SPAN, rel=2e-2)
+    assert figures["overshoot_6_m255_pct"] == pytest.approx(-100 * extra[6] / SPAN, rel=2e-2)
 
 
 def test_settle_has_no_value_without_its_references_or_its_gate(tmp_path):
-    schedule = benches.SCHEDULES["settle"]
-    stuck = [(closing, opening, 0.61, 0.61) for closing, opening, _, _ in settle_events(schedule)]
-    write_waves(tmp_path, schedule.stop, stuck, {"s": lambda time: 0.35})
+    stuck = [(closing, opening, 0.61, 0.61) for closing, opening, _, _ in slot_events()]
+    write_settle(tmp_path, stuck)
     assert post.main(["settle", str(tmp_path)]) == 1
-    write_waves(tmp_path, schedule.stop, settle_events(schedule)[:6], {"s": lambda time: 0.35})
+    # +0 left at -255's level after its write
+    write_settle(tmp_path, slot_events(held={11: (ideal(1, 255) - VM) / LSB}))
+    assert post.main(["settle", str(tmp_path)]) == 1
+    write_settle(tmp_path, slot_events()[:6])
     assert post.main(["settle", str(tmp_path)]) == 1
     (tmp_path / "vout.txt").write_text("0 0.55 0 0.35 1.2\n1e-9 0.55 garbled 0.35 1.2\n")
     assert post.main(["settle", str(tmp_path)]) == 1
@@ -391,107 +410,45 @@ def test_settle_has_no_value_without_its_references_or_its_gate(tmp_path):
     assert post.main(["settle", str(tmp_path)]) == 1
 
 
-def refresh_events(schedule, count, tracked_mv, held_mv, levels=None):
-    """Hold windows of each write and of count refreshes after it, 905 to 975 ns after each load.
-
-    tracked_mv and held_mv map a code to vout in mV from its level, held_mv a list with one value
-    a window; levels moves a code's level.
-    """
-    levels = levels or {}
-    events = []
-    for conversion in schedule.conversions:
-        level = levels.get(conversion.code, ideal(*conversion.code))
-        for refresh in range(count + 1):
-            closing = conversion.load + refresh * 10 * conversion.period + 905e-9
-            events.append((closing, closing + 70e-9, level + tracked_mv[conversion.code] * 1e-3,
-                           level + held_mv[conversion.code][refresh] * 1e-3))
+def fast_events(errors=None, tracking=None):
+    """Hold windows of the settle_fast schedule and of the refresh after its last load."""
+    schedule = benches.SCHEDULES["settle_fast"]
+    errors, tracking, values = errors or {}, tracking or {}, []
+    for index, conversion in enumerate(schedule.conversions):
+        level = ideal(*conversion.code)
+        values.append((level + tracking.get(index, 0.0) * LSB, level + errors.get(index, 0.0) * LSB))
+    events = gates(schedule, values)
+    last = schedule.conversions[-1]
+    closing = last.held_from + 9 * last.period + 5e-9
+    events.append((closing, last.held_from + 9.5 * last.period + 25e-9, events[-1][3], events[-1][3]))
     return events
 
 
-def write_refresh_waves(folder, count=4, tracked_mv=None, held_mv=None, levels=None, output_mv=None, late_mv=0.0):
-    """Refresh bench waves, the wide gate in each write's window alone.
-
-    o sits output_mv (a code to mV) from each code's level while a gate is closed and at the held
-    vout outside; in a write's window o and vout move by late_mv once the wide gate opens.
-    """
-    schedule = benches.SCHEDULES["refresh"]
-    tracked_mv = tracked_mv or dict.fromkeys(benches.REFRESH_CODES, 0.0)
-    held_mv = held_mv or {code: [0.0] * (count + 1) for code in benches.REFRESH_CODES}
-    output_mv = output_mv or dict.fromkeys(benches.REFRESH_CODES, 0.0)
-    events = refresh_events(schedule, count, tracked_mv, held_mv, levels)
-    writes = {index * (count + 1) for index in range(len(schedule.conversions))}
-    narrow_alone = {index: events[index][2] + late_mv * 1e-3 for index in writes}
-    codes = [conversion.code for conversion in schedule.conversions for _ in range(count + 1)]
-
-    def output(time):
-        value = VM
-        for index, ((closing, opening, tracked, held), code) in enumerate(zip(events, codes)):
-            if closing <= time < opening:
-                late = late_mv if index in writes and time >= opening - 20e-9 else 0.0
-                value = tracked + (output_mv[code] - tracked_mv[code] + late) * 1e-3
-            elif time >= opening:
-                value = held
-        return value
-
-    write_waves(folder, schedule.stop, events, {"o": output}, wide_in=writes, narrow_alone=narrow_alone)
-
-
-@pytest.mark.parametrize("worst", [(1, 255), (0, 0)])
-def test_refresh_takes_the_worst_code_in_both_orders(tmp_path, capsys, worst):
-    other = next(code for code in benches.REFRESH_CODES if code != worst)
-    tracked = {worst: 0.5, other: -0.3}
-    held = {worst: [0.0, 0.2, -0.3, 0.1, 0.4], other: [0.0, 0.1, -0.2, 0.2, 0.0]}
-    write_refresh_waves(tmp_path, tracked_mv=tracked, held_mv=held, output_mv={worst: 0.1, other: -0.6}, late_mv=0.4)
-    assert post.main(["refresh", str(tmp_path)]) == 0
+def test_settle_fast_leaves_out_the_repeat_whose_interval_the_slower_clock_stretches(tmp_path, capsys):
+    schedule = benches.SCHEDULES["settle_fast"]
+    repeat = len(benches.STEPS)
+    assert schedule.conversions[repeat].code == schedule.conversions[repeat - 1].code
+    write_waves(tmp_path, schedule.stop, fast_events({repeat - 1: 0.3, repeat: 0.9}), SUMMING)
+    assert post.main(["settle_fast", str(tmp_path)]) == 0
     figures = printed(capsys)
-    # each refresh tracks 0.5 mV or -0.3 mV away from the first held value, the largest move
-    assert figures["refresh_error_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
-    assert figures[f"refresh_error_{post.tag(worst)}_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
-    assert figures[f"refresh_error_{post.tag(other)}_lsb"] == pytest.approx(0.3e-3 / LSB, rel=1e-3)
-    # pedestals count from o before the first gate opens, not from vout or the later 0.4 mV
-    assert figures[f"pedestal_{post.tag(worst)}_0_mv"] == pytest.approx(-0.1, abs=1e-6)
-    assert figures[f"pedestal_{post.tag(worst)}_2_mv"] == pytest.approx(-0.4, abs=1e-6)
-    assert figures[f"pedestal_{post.tag(other)}_0_mv"] == pytest.approx(0.6, abs=1e-6)
-    assert figures[f"pedestal_{post.tag(other)}_3_mv"] == pytest.approx(0.8, abs=1e-6)
-    assert figures[f"output_{post.tag(worst)}_3_v"] == pytest.approx(ideal(*worst) + 0.1e-3, abs=1e-6)
-    assert figures["refreshes"] == 4
+    # the last step's window ends where the repeat's gate closes, so it sees 0.3 and not the repeat's 0.9
+    assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert not any(name.startswith(f"error_{repeat}_") for name in figures)
 
 
-def test_a_gate_starts_to_open_where_its_drive_falls_through_90_percent(tmp_path):
-    # phw falls from 1.2 V over 10 to 14 ns, and ph over 30 to 34 ns; ph's rise is no stop
-    rows = []
-    for step in range(161):
-        time = step * 0.25e-9
-        wide = min(1.2, max(0.0, 1.2 * (14e-9 - time) / 4e-9))
-        ph = min(1.2, max(0.0, min(1.2 * (time - 2e-9) / 4e-9, 1.2 * (34e-9 - time) / 4e-9)))
-        rows.append(f"{time:.6e} 0.55 {ph:.6f} {wide:.6f} 1.2")
-    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
-    waves = post.Waves(tmp_path, [])
-    assert waves.stops == pytest.approx([10.4e-9, 30.4e-9], abs=1e-12)
-    assert waves.openings == pytest.approx([32e-9], abs=1e-12)
-
-
-def test_refresh_has_no_value_when_a_refresh_is_missing_or_a_level_is_wrong(tmp_path):
-    write_refresh_waves(tmp_path, count=3)
-    assert post.main(["refresh", str(tmp_path)]) == 1
-    # -255 held at VM, +0 left at -255's level, +0 held 3.1 mV off
-    for levels in ({(1, 255): VM}, {(0, 0): ideal(1, 255)}, {(0, 0): VM + 3.1e-3}):
-        write_refresh_waves(tmp_path, levels=levels)
-        assert post.main(["refresh", str(tmp_path)]) == 1
-    write_refresh_waves(tmp_path, levels={(0, 0): VM - 2.9e-3})
-    assert post.main(["refresh", str(tmp_path)]) == 0
-
-
-def test_refresh_has_no_value_from_a_garbled_or_missing_waveform(tmp_path):
-    write_refresh_waves(tmp_path)
-    rows = (tmp_path / "vout.txt").read_text().splitlines()
-    rows[7000] = rows[7000].replace(rows[7000].split()[1], "garbled")
-    (tmp_path / "vout.txt").write_text("\n".join(rows) + "\n")
-    assert post.main(["refresh", str(tmp_path)]) == 1
-    (tmp_path / "vout.txt").write_text("\n".join(rows[:6000]) + "\n")
-    assert post.main(["refresh", str(tmp_path)]) == 1
-    (tmp_path / "vout.txt").unlink()
-    assert post.main(["refresh", str(tmp_path)]) == 1
+@pytest.mark.parametrize("errors, worst", [({1: 0.2, 4: -0.4}, 4), ({1: -0.4, 4: 0.2}, 1)])
+def test_settle_fast_reads_its_own_schedule(tmp_path, capsys, errors, worst):
+    schedule = benches.SCHEDULES["settle_fast"]
+    write_waves(tmp_path, schedule.stop, fast_events(errors, tracking={1: 0.1}), SUMMING)
+    assert post.main(["settle_fast", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures[f"error_{worst}_{post.tag(schedule.conversions[worst].code)}_lsb"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["tracking_1_p255_lsb"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["hold_open_ns"] == pytest.approx(500, abs=1)
+    assert not any(name.startswith("history") for name in figures)
+    write_waves(tmp_path, schedule.stop, fast_events()[:5], SUMMING)
+    assert post.main(["settle_fast", str(tmp_path)]) == 1
 
 
 def reset_events(schedule, held_error, zero_error, zero_gate=True):

@@ -9,10 +9,6 @@ STEPS = ((1, 255), (0, 255), (1, 255), (0, 128), (0, 255), (1, 128))
 # the last step is loaded once more at the fast rate, so that its hold interval ends as one at that rate does
 REPEAT = ((1, 128),)
 REFERENCES = ((0, 255), (1, 255), (0, 128), (1, 128))
-# full-scale steps both ways, and steps from +255 and from -255 into VM (+0), a mid code (+31),
-# +128 and -128; each code is also converted after itself, which is its reference
-SETTLE = ((1, 255), (1, 255), (0, 255), (0, 255), (1, 255), (0, 0), (0, 0), (0, 255), (0, 0), (0, 255),
-          (0, 31), (0, 31), (1, 255), (0, 31), (1, 255), (0, 128), (0, 128), (0, 255), (1, 128), (1, 128))
 DRIFT_CODES = ((0, 0), (0, 255), (0, 0), (1, 255))
 
 # the drift decks' temperature sense: a current into the kit's Rparasitic (resistors_mod.lib), whose
@@ -27,29 +23,41 @@ SENSE_TNOM = 27.0
 LATE = 1.88e-6
 REFERENCE_READ = 100e-9
 
-# refresh: -255 for the lowest level and +0 for the mid range, where the narrow gate conducts least,
-# each written once and then refreshed with load low
-REFRESH_CODES = ((1, 255), (0, 0))
+# settle: one slot of ten 10 MHz cycles a code from FIRST_LOAD. A slot of None leaves load low, so the
+# sequencer refreshes the code written before it. The three judged steps are each refreshed REFRESHES
+# times, and each code is also written right after itself as its reference.
 REFRESHES = 4
+SLOT = CYCLES * TEN_MHZ
+REFRESHED = (None,) * REFRESHES
+SETTLE_SLOTS = ((1, 255), (0, 255), *REFRESHED, (1, 255), *REFRESHED, (0, 0), *REFRESHED,
+                (0, 0), (0, 255), (0, 255), (1, 128), (1, 128), (0, 255), (0, 0), (1, 255), (1, 255),
+                (0, 128), (0, 128), (1, 255), (0, 31), (0, 31), (0, 255), (0, 31))
+# each run stops about 95 ns after the hold gate that ends its last interval closes, the refresh's
+# after slot 31 in the full run and slot 16's with judged_only=1
+SETTLE_STOP = 33.5e-6
+JUDGED_STOP = 17.5e-6
 
 # reset_hold: rst_n falls inside the tracking window of the last conversion and rises a few edges later
 RESET_FALL = 930e-9
 RESET_RISE = 4.85e-6
 
 
-def refreshed(codes, stop):
-    """One write of each code at 10 MHz, the next write after REFRESHES refreshes of the one before."""
-    spacing = (1 + REFRESHES) * CYCLES * TEN_MHZ
-    return Schedule(tuple(Conversion(code, FIRST_LOAD + index * spacing, TEN_MHZ) for index, code in enumerate(codes)), stop)
+def slotted(codes, stop):
+    """A 10 MHz write of each code in its own slot; None slots hold no write."""
+    writes = [Conversion(code, FIRST_LOAD + slot * SLOT, TEN_MHZ) for slot, code in enumerate(codes) if code is not None]
+    return Schedule(tuple(writes), stop)
+
+
+def slot_of(conversion):
+    return round((conversion.load - FIRST_LOAD) / SLOT)
 
 
 SCHEDULES = {
     "codes": back_to_back([(TEN_MHZ, SIXTEEN)], 17.4e-6),
-    "settle": back_to_back([(TEN_MHZ, SETTLE)], 21.5e-6),
+    "settle": slotted(SETTLE_SLOTS, SETTLE_STOP),
     "settle_fast": back_to_back([(TWENTY_MHZ, STEPS + REPEAT), (TEN_MHZ, REFERENCES)], 8.12e-6, release=137.5e-9),
     "offset": back_to_back([(TEN_MHZ, [(0, 0)])], 1.42e-6, first_load=400e-9, release=50e-9),
     "supply": back_to_back([(TEN_MHZ, [(0, 255), (1, 128), (0, 64), (1, 255)])], 4.51e-6),
-    "refresh": refreshed(REFRESH_CODES, 10.53e-6),
     "reset_hold": back_to_back([(TEN_MHZ, [(1, 255), (0, 255), (1, 255), (0, 255)])], 6.13e-6),
     "drift": back_to_back([(TEN_MHZ, DRIFT_CODES)], 5.39e-6),
 }
