@@ -14,8 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wincyc import measure  # noqa: E402
-from wincyc.benches import SCHEDULES  # noqa: E402
+from wincyc.benches import REFERENCE_READ, REFRESHES, SCHEDULES, SLOT  # noqa: E402
 from wincyc.levels import LSB, parse_label  # noqa: E402
+from wincyc.post import judged_steps  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIZE = (6.4, 3.6)
@@ -75,24 +76,27 @@ def linearity(run, out):
 
 
 def settling(run, out):
-    """The -255 to +255 step of the settle bench at tt, and vout against its held value."""
+    """The settle bench's -255 to +255 step at tt through its refreshes, and vout against the value they hold."""
     rows = measure.read_table(run / "spec" / "settle" / "tt" / "vout.txt", 5)
     conversions = SCHEDULES["settle"].conversions
     conversion = next(later for earlier, later in zip(conversions, conversions[1:])
-                      if earlier.code == (1, 255) and later.code == (0, 255))
-    start, stop = conversion.load - 0.1e-6, conversion.load + 2.0e-6
+                      if (earlier.code, later.code) == ((1, 255), (0, 255)) and later in judged_steps(conversions))
+    refreshed = [conversion.held_from + count * SLOT for count in range(1, REFRESHES + 1)]
+    start, stop = conversion.load - 0.1e-6, refreshed[-1] + 0.88e-6
     times = [row[0] for row in rows if start <= row[0] <= stop]
     vout = [row[1] for row in rows if start <= row[0] <= stop]
-    held = measure.interpolate([row[0] for row in rows], [row[1] for row in rows], conversion.load + 1.88e-6)
+    held = measure.interpolate([row[0] for row in rows], [row[1] for row in rows], refreshed[-1] + REFERENCE_READ)
     figure, (whole, close) = plt.subplots(1, 2, figsize=SIZE)
     whole.plot([1e6 * (time - conversion.load) for time in times], vout, linewidth=0.8)
     whole.set(xlabel="time from load (us)", ylabel="vout (V)")
-    near = [(time, value) for time, value in zip(times, vout) if conversion.load + 0.95e-6 <= time <= conversion.load + 1.9e-6]
+    near = [(time, value) for time, value in zip(times, vout) if time >= conversion.load + 0.95e-6]
     close.plot([1e6 * (time - conversion.load) for time, _ in near], [(value - held) / LSB for _, value in near], linewidth=0.8)
     close.axhline(0.5, color="red", linewidth=0.8)
     close.axhline(-0.5, color="red", linewidth=0.8)
     close.axvline(1.0, color="0.5", linewidth=0.8, linestyle="--")
-    close.set(xlabel="time from load (us)", ylabel="vout - held value (LSB)", ylim=(-2, 2))
+    for time in refreshed:
+        close.axvline(1e6 * (time - conversion.load), color="0.5", linewidth=0.8, linestyle=":")
+    close.set(xlabel="time from load (us)", ylabel="vout - refreshed value (LSB)", ylim=(-2, 2))
     for axes in (whole, close):
         axes.grid(alpha=0.3)
     save(figure, out / "datasheet_settling.png")
