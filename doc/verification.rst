@@ -69,8 +69,8 @@ temperature.
      - 16 codes back to back at 10 MHz, each held output read 20 ns before the next hold gate closes
      - ``max_error_lsb`` from the line through -255 and +255, ``gain_error_lsb``, ``offset_mv``, ``mirror_error_lsb``
    * - settle
-     - -255, -255, +255, +255, -255, +0, +0, +255, +0, +255, +31, +31, -255, +31, -255, +128, +128, +255, -128, -128 at 10 MHz, then a refresh of -128: full-scale steps both ways, steps from +255 and from -255 into +0, +31, +128 and -128, and each code converted right after itself as its reference
-     - ``error_lsb``, the largest distance from the reference over each conversion's whole hold interval from 1.0 us to 2 ns before the next gate closes; ``history_lsb``, the largest distance of a code held after a full-scale step from the same code held after itself; ``tracking_lsb`` on the -255 to +255 step and on the steps from full scale into +0, as the narrow gate opens; ``overshoot_pct``, the largest excursion past the reference while the gates track, as a share of the step, over the steps of 0.1 V or more between written codes; ``hold_open_ns``
+     - one load a 1 us slot at 10 MHz: -255, +255, four slots with load low, -255, four slots, +0, four slots, then +0, +255, +255, -128, -128, +255, +0, -255, -255, +128, +128, -255, +31, +31, +255, +31 and a refresh. The sequencer refreshes the stored code in each slot with load low, so the -255 to +255, +255 to -255 and -255 to +0 steps (the judged steps) are each refreshed four times. The other codes are steps from +255 and -255 into +0, +31, +128 and -128, and each code written after a write or refresh of itself as its reference. With ``judged_only=1`` the run stops after the refreshes of +0 (17.5 us instead of 33.5 us)
+     - ``error_lsb``, the largest distance of a judged step from the value held 100 ns into its fourth refresh's hold interval, from 1.0 us after its load to 2 ns before the hold gate after that refresh closes; ``refresh_error_lsb``, the largest move of vout over a judged step's four refreshes from 20 ns into the write's hold interval, spikes included. The full run adds ``history_lsb``, the largest distance of a code held after a full-scale step from its reference; ``tracking_lsb`` on the -255 to +255 step and on the steps from full scale into +0, as the narrow gate opens; ``overshoot_pct``, the largest excursion past the settled value while the gates track, as a share of the step, over the written steps of 0.1 V or more; ``hold_open_ns``
    * - settle_fast
      - the same steps at 20 MHz, then the four references at 10 MHz
      - ``error_lsb`` (stretch row)
@@ -83,9 +83,6 @@ temperature.
    * - supply
      - +255, -128, +64, -255, vdd through 1 nH and 2 ohm with 20 pF at the pin
      - ``idd_ua`` over three whole conversions, ``vdd_ripple_mv`` and two held outputs
-   * - refresh
-     - one load of -255 with four refreshes, then one load of +0 with four refreshes, at ss_hot and ff_hot
-     - ``refresh_error_lsb``, the largest move of vout from its held value over a code's four refreshes, spikes included, the worse of the two codes, and the pedestal of each refresh
    * - first_conversion
      - +0, -255 or +255 written straight after power-up and written again, each from its own power-up, at ss_cold
      - ``first_error_lsb``, the first held output against the second, the worst of the three codes; ``second_from_ideal_lsb``
@@ -94,9 +91,21 @@ temperature.
      - ``hold_after_reset_lsb`` (the interrupted hold completes), ``zero_after_reset_mv`` (the +0 after the reset)
 
 The codes and settle figures give no value unless vout(+255) - vout(-255) is positive and within
-1 % of 597.7 mV, so a wrong span or a stuck output cannot pass. The settle bench's references are
-codes converted right after themselves at 10 MHz, which is also what the history figure needs, and
-its last interval ends where the refresh that follows the last write closes the narrow gate.
+1 % of 597.7 mV, so a wrong span or a stuck output cannot pass. The settle bench reads the span
+from the refreshed +255 and -255, and it also fails when a judged step is held more than 6 mV from
+its ideal level.
+
+A refresh converts the stored code again with the narrow gate alone tracking, and it can leave vout
+at another level than the write did. The settling row is therefore read against the value that the
+fourth refresh holds, and the move at each refresh counts in it. The references serve the history
+and tracking figures and the overshoot of the steps that are not judged. The second +0 follows the
+refreshes of the first, so it is the reference of +0. The full run's last interval ends where the
+refresh after the last write closes the narrow gate. The post reads ``judged_only`` from the last
+line that sets it in the run's deck (run.sp). The bench fails when that line is missing or
+unreadable, when the run stops early and when a hold gate edge is missing. The rows
+settling_slow_cold_high_supply (ss_cold at 1.32 V) and settling_fast_hot_low_supply (ff_hot at
+1.08 V) run the bench with ``judged_only=1``.
+
 settle_fast loads its last 20 MHz step twice so that the step's hold interval ends as a 20 MHz one
 does; the slower reference clock would otherwise stretch it, and the held output's leakage at
 125 C (0.3 to 0.6 mV/us at ss_hot) and not its settling would set the figure (doc/failures.rst).
