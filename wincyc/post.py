@@ -163,7 +163,7 @@ def settle(folder):
 
 
 def written(waves, conversions, finals):
-    """History, tracking and overshoot of the written steps, against each code written after itself."""
+    """History, tracking and overshoot of the written steps, against the reference of each code."""
     gates = {conversion: waves.gate(conversion) for conversion in conversions[1:]}
     references, reference_gates = {}, {}
     for index in references_of(conversions):
