@@ -206,7 +206,7 @@ SUMMING = {"s": lambda time: 0.35}
 
 
 def slot_events(stop=SETTLE.stop, moves=None, tracking=None, held=None):
-    """Hold windows of every settle slot that ends before stop, writes and refreshes alike.
+    """Hold windows of every settle slot whose gate opens before stop, writes and refreshes alike.
 
     held (slot: LSB) moves a write's level and so its refreshes, as a history would; moves (slot:
     LSB) moves a write's held level alone, which its first refresh takes back; tracking (slot: LSB)
@@ -214,7 +214,7 @@ def slot_events(stop=SETTLE.stop, moves=None, tracking=None, held=None):
     """
     moves, tracking, held = moves or {}, tracking or {}, held or {}
     events, level, slot = [], None, 0
-    while benches.SLOT * slot + stimulus.FIRST_LOAD + 975e-9 < stop:
+    while stimulus.FIRST_LOAD + slot * benches.SLOT + 975e-9 < stop:
         closing = stimulus.FIRST_LOAD + slot * benches.SLOT + 905e-9
         code = benches.SETTLE_SLOTS[slot] if slot < len(benches.SETTLE_SLOTS) else None
         if code is None:
