@@ -29,7 +29,7 @@ xbias vdd 0 pb wincyc_bias
 xamp vdd 0 pb vsum s o wincyc_amp
 xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
 xhold vdd 0 vmp o vout ph phb phw phwb wincyc_hold
-xphases vdd 0 pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
+xphases vdd 0 pb vm clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 cregulator vout 0 1p
 
 * the summing node is charged through 100 kohm until 250 ns, which sets o to the level
@@ -44,11 +44,13 @@ tran 0.5n 1.07u uic
 meas tran supply find v(vdd) at=0.5u
 let high = 0.9*supply
 
-* Each pedestal is the held vout against o 1 ns before the first gate stops conducting, the wide
-* gate in a write and the narrow gate in a refresh, so that the charge of every gate is counted.
+* Each pedestal is a held vout against o 1 ns before the refresh's narrow gate stops conducting:
+* o has then recovered from the hold cycle's clock edge, and no wide gate acts on it. So the charge
+* of every gate left on vout counts, and so does a write that took o while it still moved from a
+* clock edge or from the wide gate's opening. The write's two openings must both be present.
 meas tran write_opened when v(phw)=$&high fall=2
-let write_before = write_opened - 1n
-meas tran write_output find v(o) at=$&write_before
+meas tran write_narrow_opened when v(ph)=$&high fall=2
+let wide_lead_ns = 1e9*(write_narrow_opened - write_opened)
 meas tran write_held find v(vout) at=0.86u
 meas tran refresh_opened when v(ph)=$&high fall=3
 let refresh_before = refresh_opened - 1n
@@ -57,11 +59,12 @@ meas tran refresh_held find v(vout) at=1.065u
 
 meas tran highest max v(vout) from=0.86u to=1.065u
 meas tran lowest min v(vout) from=0.86u to=1.065u
-let pedestal_mv = 1e3*(write_held - write_output)
+let pedestal_mv = 1e3*(write_held - refresh_output)
 let refresh_pedestal_mv = 1e3*(refresh_held - refresh_output)
 let refresh_spike_mv = 1e3*max(highest - write_held, write_held - lowest)
-let output_v = write_output
+let output_v = refresh_output
 echo "output_v = $&output_v"
+echo "wide_lead_ns = $&wide_lead_ns"
 echo "pedestal_mv = $&pedestal_mv"
 echo "refresh_pedestal_mv = $&refresh_pedestal_mv"
 echo "refresh_spike_mv = $&refresh_spike_mv"

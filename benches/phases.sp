@@ -35,7 +35,7 @@ vup up 0 pwl(0 0 {half(22)} 0 {half(22)+0.5n} {vdd} {half(23)} {vdd} {half(23)+0
 + {half(28)} {vdd} {half(28)+0.5n} 0 {half(29)} 0 {half(29)+0.5n} {vdd} {half(30)} {vdd} {half(30)+0.5n} 0)
 
 xbias vdd 0 pb wincyc_bias
-xdut vdd 0 pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
+xdut vdd 0 pb vm clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb
 + pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 
 * the core's and the hold's switches as load, their plates on dc levels

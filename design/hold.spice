@@ -4,8 +4,8 @@
 
 * wide gate, opens first
 * The long NMOS has the lowest threshold, so it conducts across the mid-range dead zone at
-* ss_cold (about 2.1 kohm at 0.55 V). Its channel charge at low levels is large, so it opens 12
-* to 18 ns before the narrow gate, which returns that charge to o at the ends of the range.
+* ss_cold (about 2.1 kohm at 0.55 V). Its channel charge at low levels is large, so it opens 13
+* to 29 ns before the narrow gate, which returns that charge to o at the ends of the range.
 * About 1.5 kohm of rppd in series with each device sets the wide path's resistance at the fast
 * corners, where the gates alone are a few hundred ohm and a full-scale step overshot by 12 to
 * 22 %. Each resistor sits on the side that is its device's source on a step up, so it softens

@@ -1,6 +1,6 @@
 * wincyc_phases: non-overlapped switch phases from the sequencer's cycle enables
 
-.subckt wincyc_phases vdd vss pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy
+.subckt wincyc_phases vdd vss pb vm clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy
 
 * non-overlap ring
 * phase 1 is clk high. Each early phase falls about 1 ns before its late copy, and the
@@ -50,19 +50,22 @@ xgselp selp_n phi1 up_d phi2 down_d vdd vss sg13g2_a22oi_1    $ cr on vmp
 xgselm selm_n phi1 up_n phi2 down_n vdd vss sg13g2_a22oi_1    $ cr on vm
 
 * hold phase
-* ph opens about 28 ns after the hold cycle's falling clk edge, so the gate is open 10 ns or
-* more before the next cycle.
-* The delay starts from clk_n rather than phi2, so the dead time's spread stays out of it.
+* ph opens 30 to 37 ns after the hold cycle's falling clk edge, so the gate is open 10 ns or
+* more before the next cycle. The delay starts from clk_n rather than phi2, so the dead time's
+* spread stays out of it.
 xghold2 hold2_n hold_d clk_n vdd vss sg13g2_nand2_1
-* about 63 kohm and 600 fF
+* About 63 kohm into an NMOS gate of 58 um2 (about 0.8 pF in inversion). The gate carries less
+* charge at the slow process, whose oxide is thicker and whose threshold is higher, which offsets
+* the slow passives, so the delay spreads about 7 ns over the corners where a cap_cmim gave 14.
+* At the fast corners o has then recovered from the wide gate's opening when ph opens.
 xrhdly hold2_n hdly vss rppd w=0.5u l=119u b=0
-xchdly hdly vss cap_cmim w=20u l=20u
+xchdly vss hdly vss vss sg13_lv_nmos w=7.6u l=7.6u ng=1
 xhsq1 hdly_n hdly vdd vss sg13g2_inv_1                $ squares the slow ramp
 xhsq2 hdly_sq hdly_n vdd vss sg13g2_inv_1
 * The narrow gate closes with hold_d in a conversion that a write started (busy high). In a
 * refresh it closes about 6 ns after the hold cycle's falling clk edge, because o moves by a few
 * tenths of a mV at that edge and vout would follow it out and back; the narrow gate then has
-* about 20 ns to correct the droop. It opens on hdly_sq in both, and second_dly returns before
+* 24 to 31 ns to correct the droop. It opens on hdly_sq in both, and second_dly returns before
 * hdly_sq does, so it cannot close again after the hold cycle.
 * about 45 kohm and 200 fF
 xrsecond hold2_n second_dly vss rppd w=0.5u l=84u b=0
@@ -110,24 +113,33 @@ xcphb phb vss cap_cmim w=5u l=5u
 
 * wide gate drivers
 * The wide gate closes with hold_d and opens once wide_ramp, charged from the hold cycle's
-* falling clk edge by a copy of the amplifier's bias current, reaches an NMOS threshold: about
-* 26 ns after that edge at ss_cold and 7 ns at ff_hot, and only in a conversion that a write
-* started (busy high). At ss_cold o settles from the 3 pF with a time constant of 8 to 10 ns and
-* the narrow gate cannot follow it in the mid range, so the wide gate conducts until vout has
-* tracked o. At the fast corners o rings for 20 to 25 ns after the wide gate opens, so it opens
-* early there. An RC stage spreads only 1.6 times over the corners; the ramp's smaller current
-* and higher threshold at the slow corner spread it about 3.5 times. A refresh finds vout
-* already at its code, so the narrow gate alone corrects the droop. hdly_sq keeps it open when
-* clk rises at the end of the hold cycle while hold_d is still high.
+* falling clk edge, reaches an NMOS threshold: about 24 ns after that edge at ss_cold, 11 ns at
+* ss_hot, 6 to 7 ns at tt and at the slow process and 1.32 V, and 3 ns at the fast corners
+* (phases bench), and only in a conversion that a write started (busy high). At ss_cold o settles
+* from the 3 pF with a time constant of 8 to 10 ns and the narrow gate cannot follow it in the mid
+* range, so the wide gate conducts until vout has tracked o. Elsewhere o rings for 20 to 25 ns
+* after the wide gate opens, while o may still move from the clock edge, so it opens early and the
+* narrow gate, open 25 to 29 ns longer there, takes vout to the level that a refresh then finds.
+* An RC stage spreads only 1.6 times over the corners. A refresh finds vout already at its code,
+* so the narrow gate alone corrects the droop. hdly_sq keeps it open when clk rises at the end of
+* the hold cycle while hold_d is still high.
 xgw1 wide_hold_n hold_d hdly_sq vdd vss sg13g2_nand2_1
-* A quarter of the bias block's pb diode, about 5 uA at tt, steered to vss outside the ramp.
-* The source stays saturated on both paths, since its gate capacitance switching from triode
-* kicked pb by several mV and o with it.
+* A quarter of the bias block's pb diode, about 5 uA at tt, and a PMOS whose gate sits on VM,
+* which conducts as the wide NMOS does at VM, so it adds little at 1.08 V and the slow process
+* and several uA wherever the NMOS is strong. Both are steered to vss outside the ramp. The
+* sources stay saturated on both paths, since a gate switching from triode kicked pb by several
+* mV and o with it.
 xmwsource wide_source pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmwboost wide_source vm vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmwdump wide_source hold2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmwswitch wide_ramp hold2_n wide_source vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmwreset wide_ramp hold2_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcwide wide_ramp vss cap_cmim w=8.6u l=8.6u
+xcwide wide_ramp vss cap_cmim w=11u l=11u
+* Holds the ramp a little above the trip point, so both sources stay saturated. Its channel is
+* as short as the sense device's, whose threshold is the higher one in this process, and 0.15 um
+* wide, so it takes a few per cent of the ramp's current before the trip; a 1 / 0.5 um diode
+* conducted first and held the ss_cold delay back by 12 ns.
+xmwclamp wide_ramp wide_ramp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * An NMOS threshold rather than half the supply ends the ramp, so the slow corner's higher
 * threshold lengthens the delay as its smaller current does.
 xmwsense wide_go wide_ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

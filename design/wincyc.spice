@@ -15,7 +15,7 @@ xbias vdd vss pb wincyc_bias
 xamp vdd vss pb vsum s o wincyc_amp
 xcore vdd vss vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb wincyc_core
 xhold vdd vss vmp o vout ph phb phw phwb wincyc_hold
-xphases vdd vss pb clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
+xphases vdd vss pb vm clk rst_cycle bit_cycle hold_cycle up down p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp selpb selm selmb ph phb phw phwb busy wincyc_phases
 
 * sequencer
 * d_cosim takes a vector msb first, so the lists read clk, rst_n, load, code8 to code0

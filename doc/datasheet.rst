@@ -23,7 +23,7 @@ Block diagram
       +--v-----------+    | pre selp selm      |
       |  wincyc_amp  |  +-+--------------------+--+
       |  (drawn)     |  |  wincyc_phases           |<-- clk
-      +--^-----------+  |  RC dead times, no latch |
+      +--^-----------+  |  RC dead times, no latch |<-- vm
          | pb        pb |  wide gate's bias ramp   |
       +--+----------+-->+--^--------------------^--+
       | wincyc_bias |      | rst_cycle bit_cycle | busy
@@ -59,21 +59,25 @@ vout would conduct into the unpowered well.
    * - wide
      - 8 um, 0.5 um NMOS (the mid range at ss_cold) and 5 um, 0.13 um PMOS, each with 1.5 kohm of rppd at its source on a step up
      - with the hold cycle, in a conversion that a write started (busy high)
-     - when a copy of the bias current, started at the hold cycle's falling clk edge, has charged about 110 fF to an NMOS threshold: about 26 ns after that edge at ss_cold and 7 ns at ff_hot
+     - when a copy of the bias current and a PMOS whose gate sits on VM, started at the hold cycle's falling clk edge, have charged about 180 fF to an NMOS threshold: about 24 ns after that edge at ss_cold, 11 ns at ss_hot, 6 to 7 ns at tt and at the slow process and 1.32 V, and 3 ns at the fast corners
    * - narrow
      - 1.5 um NMOS and 2.5 um PMOS at 0.13 um
      - with the hold cycle after a write; about 6 ns after the falling clk edge in a refresh
      - 970 to 990 ns after the conversion starts
 
 The wide gate conducts until o has settled from the 3 pF at the slow corner and vout has tracked
-it, so the held value does not depend on the code before it. At the fast corners, where o rings
-for 20 to 25 ns after the wide gate opens, it opens early. The ramp's current follows the
-amplifier's bias and its threshold is higher at the slow corner, so its delay spreads about 3.5
-times over the corners, where an RC stage spreads 1.6 times. The narrow gate opens last and
-returns the wide gate's channel charge to o at the ends of the range; in the mid range at ss_cold
-both its devices are near threshold and part of that charge stays on vout. A refresh converts
-the code again with the narrow gate alone, which corrects the droop. Each gate closes on an edge
-of about 4 to 5 ns, which softens the pull on o as a step starts.
+it, so the held value does not depend on the code before it. Elsewhere o rings for 20 to 25 ns
+after the wide gate opens, so it opens early, while o may still move from the clock edge, and
+the narrow gate tracks 25 to 29 ns longer, so a write leaves vout where the refreshes that follow
+hold it. The ramp's bias current is smaller and its threshold higher at the slow corner, and the
+PMOS on VM adds current wherever the wide NMOS is strong, at 1.32 V on the slow process too, so
+the delay spreads about eight times over the corners, where an RC stage spreads 1.6 times. The
+narrow gate's delay charges an NMOS gate, whose charge is smaller at the slow process, so it
+spreads about 7 ns. The narrow gate opens last and returns the wide gate's channel charge to o at
+the ends of the range; in the mid range at ss_cold both its devices are near threshold and part
+of that charge stays on vout. A refresh converts the code again with the narrow gate alone, which
+corrects the droop. Each gate closes on an edge of about 4 to 5 ns, which softens the pull on o
+as a step starts.
 
 Transfer function
 -----------------
@@ -111,7 +115,7 @@ Pins
    * - vm, vmp, vsum
      - input
      - 0.55, 0.85, 0.35 V
-     - references from the system, each specified with 200 ohm source impedance and 20 pF at the pin; vmp, which also biases the hold's PMOS wells, up no later than vdd
+     - references from the system, each specified with 200 ohm source impedance and 20 pF at the pin; vmp, which also biases the hold's PMOS wells, up no later than vdd; vm also drives the gate of a PMOS that times the wide hold gate
    * - clk
      - input
      - logic

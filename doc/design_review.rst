@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, the review of the first landing and of the revised plan added cases 18 to 30, the review of the built converter and of the plan's revision for margin added cases 31 to 49, and the review of the two-gate hold added cases 50 to 56. Cases 32, 42 and 49 (the halving factor) and 44, 45 and 47 (the fast mode) have their fixes planned and are not built yet; their rows say so. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, and the plan was changed where it failed. A second reading of the plan added cases 14 to 17, the review of the first landing and of the revised plan added cases 18 to 30, the review of the built converter and of the plan's revision for margin added cases 31 to 49, the review of the two-gate hold added cases 50 to 56, and a review of the settling reading added case 57. Cases 32, 42 and 49 (the halving factor) and 44, 45 and 47 (the fast mode) have their fixes planned and are not built yet; their rows say so. The last column names the run that covers each fix, and signoff/pending lists every row that is not met.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 50
      - At ss_cold a held code depended on the code before it: +0 held 1.49 LSB apart after +255 and after -255, because the wide gate opened before o and vout had settled and the narrow gate, about 250 kohm in the mid range there, corrected neither that nor the wide gate's charge.
      - serious
-     - The wide gate opens when a copy of the bias current, started at the hold cycle's falling clk edge, charges a capacitor to an NMOS threshold: about 26 ns after the edge at ss_cold, once o has settled, and 7 ns at ff_hot, where o rings after the wide gate opens. Attempts and the variants tried are in doc/failures.rst.
+     - The wide gate opens when a copy of the bias current, with a PMOS on VM beside it, started at the hold cycle's falling clk edge, charges a capacitor to an NMOS threshold: about 24 ns after the edge at ss_cold, once o has settled, and 3 ns at the fast corners, where o rings after the wide gate opens and the narrow gate tracks 25 to 29 ns longer. Attempts and the variants tried are in doc/failures.rst.
      - settle bench at every corner, ``history_lsb``: 0.003 to 0.122 LSB, the worst at ss_cold (clean-clone run of ca977ed, extracted core and amplifier)
    * - 51
      - No settle step ended in the mid range, and the tracking row read only the step ending at 0.85 V.
@@ -270,7 +270,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 52
      - The pedestal rows took the tracked level when the narrow gate opened, so the wide gate's charge cancelled out of both readings.
      - serious
-     - The pedestal is the held vout against o read 1 ns before the first gate's drive falls through 90 % of the supply, in the pedestal bench and in the model's conversion deck.
+     - The pedestal bench reads the held vout after a write and after a refresh against o 1 ns before the refresh's narrow gate stops conducting, when o has recovered from the clock edge and no wide gate acts, so the charge of both gates left on vout counts; an earlier reading, o before the wide gate stops, read o's transient once that gate stopped within 3 ns of the clock edge. The model's conversion deck reads o before the first gate stops, where its h(v) and p(v) add.
      - pedestal bench at every corner and level: -0.71 mV at ss_cold and 0.55 V after a write and -0.62 mV in a refresh, +0.57 mV at ff_hot and 0.25 V, open in signoff/pending with doc/attempts/hold_pedestal_5.rst to _7.rst
    * - 53
      - The first_conversion row converted +127 alone, while +0 straight after power-up was held 0.53 LSB above the -0 that followed it at ss_cold.
@@ -292,3 +292,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 61 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
      - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores
+   * - 57
+     - After a write, the first refresh moved vout up to 0.71 LSB at ff_cold and two crossings, unseen by the settle bench.
+     - serious
+     - Judged steps read through four refreshes; wide gate stops earlier, narrow later.
+     - settle bench, all corners, both crossings

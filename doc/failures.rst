@@ -246,3 +246,32 @@ the same codes at tt within 0.01 mV. The whole run of signoff/wincyc.toml then r
 factor of 0.50055 at ff_cold against 0.50010 with the generator as it was, and the model's DNL
 there rose from 0.26 to 0.51 LSB. The change was taken out; which of its parts moves the charge
 that phase 2 leaves on Cx and Cy was not isolated.
+
+Settling read without the refreshes that follow a write
+-------------------------------------------------------
+
+The settle bench loaded a new code every 1.0 us and compared each step with the same code written
+after itself, so no refresh followed a judged write, and the write's own pedestal cancelled out.
+Read against the value that four refreshes then hold (the settle bench as it now stands,
+extracted core and amplifier), the design of commit f207e58 gave 0.564 LSB at ff_cold (-255 after
++255), 0.711 LSB at ss, 1.32 V and -40 C, and 0.566 LSB at ff, 1.08 V and 125 C, against 0.5
+LSB. In a write both hold gates track, the wide one stops first, and the narrow one stopped 10 to
+17 ns later at the fast corners, while o still rang from the wide gate's opening, so the write kept
+a level of its own; a refresh, on the narrow gate alone, then moved vout to another.
+
+The narrow gate's delay now charges an NMOS gate instead of a cap_cmim, which spreads about 7 ns
+over the corners instead of 14, so the gate stops 30 to 37 ns after the hold cycle's falling clk
+edge. The wide gate's ramp has a PMOS with its gate on VM beside the bias-current source, which
+adds current wherever the wide NMOS is strong, so the wide gate stops 3 ns after that edge at the
+fast corners and 6 ns at the slow process and 1.32 V, and still 24 ns at ss_cold; a narrow diode
+holds the ramp once it has tripped, so both sources stay saturated. The narrow gate then tracks
+for 25 to 29 ns after the wide one everywhere but ss_cold and ss_hot, and the settle bench reads
+0.18 to 0.26 LSB at every corner and at both crossings. doc/attempts/settling_1.rst to _4.rst
+keep the runs.
+
+The wide gate now stops while o still moves from the clock edge at the fast corners and at tt,
+so the pedestal row's reading, o 1 ns before the wide gate stops, read o's transient (up to 6 mV
+at ff_hot) instead of the hold. Both pedestal rows now read the held vout against o 1 ns before
+the refresh's narrow gate stops, when o has recovered and no wide gate acts; on the design of
+f207e58 that reading gives +0.15 to +0.35 mV after a write at tt, where the old one gave -0.18 to
++0.03 mV, since it also sees the write's level that the refresh moves.

@@ -141,7 +141,7 @@ Block benches
      - ``order_faults`` (wincyc/phase_order.py), which applies the narrow gate's order rules to the wide gate (phw) and counts every hold gate window that is missing or out of place (the wide gate's are expected only with busy high); ``hold_open_ns`` and ``hold_open_min_ns``, the refresh included
    * - pedestal
      - bias, amplifier, core, hold and phases with a steady amplifier output near 0.25, 0.55 and 0.85 V: a write taking vout up from 0 V, a second write, and a refresh
-     - ``pedestal_mv``, the held vout of the second write against o read 1 ns before the first gate's drive (the wide gate's) falls through 90 % of the supply, so the charge of every gate that opens counts; ``refresh_pedestal_mv``, the same against o before the narrow gate opens in the refresh; ``refresh_spike_mv`` (the largest move of vout through the refresh)
+     - ``pedestal_mv``, the held vout of the second write, and ``refresh_pedestal_mv``, the held vout after the refresh, each against o read 1 ns before the refresh's narrow gate drive falls through 90 % of the supply, when o has recovered from the clock edge and no wide gate acts, so the charge of both gates left on vout counts; ``refresh_spike_mv`` (the largest move of vout through the refresh); ``wide_lead_ns``, the write's narrow gate opening less its wide gate opening, which fails the run when either is missing
    * - core_ratio (wincyc_core configuration)
      - extracted core alone, charge moved in phase 1 and phase 2
      - ``cx_cy_error_pct``, which holds the deliberate 0.16 % by which the Cx units are longer (doc/attempts/dnl_2.rst)

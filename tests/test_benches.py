@@ -358,6 +358,20 @@ def test_cpu_reads_both_forms_of_a_transient():
     assert cpu.analysis_seconds("no time here") is None
 
 
+def test_cpu_reads_a_stop_time_that_the_run_sets():
+    deck = ".param judged_only=0\n.param stop={judged_only > 0.5 ? 17.5u : 33.5u}\n.tran 0.5n {stop} uic\n"
+    assert cpu.simulated_seconds(deck) == pytest.approx(33.5e-6)
+    # signoff sets a row's parameters again after the bench's own lines, and the last one counts
+    assert cpu.simulated_seconds(deck + ".param judged_only=1.0\n") == pytest.approx(17.5e-6)
+    assert cpu.simulated_seconds(".param judged_only=1\n" + deck) == pytest.approx(33.5e-6)
+    with pytest.raises(measure.MeasurementError, match="no parameter"):
+        cpu.simulated_seconds(".tran 0.5n {stop} uic\n")
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        cpu.simulated_seconds(".param stop={2*half}\n.tran 0.5n {stop} uic\n")
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        cpu.simulated_seconds(".tran 0.5n 3x uic\n")
+
+
 def test_every_read_falls_inside_the_run():
     for name in ("settle", "settle_fast"):
         schedule = benches.SCHEDULES[name]

@@ -41,7 +41,7 @@ def run(tmp_path, name, text):
 
 
 RUN_NAMES = {
-    "pedestal": ["pedestal_mv", "refresh_pedestal_mv", "refresh_spike_mv", "output_v"],
+    "pedestal": ["pedestal_mv", "refresh_pedestal_mv", "refresh_spike_mv", "output_v", "wide_lead_ns"],
     "conversion": ["tracked_p0", "tracked_m255", "tracked_p255", "held_p0", "held_m255", "held_p255"],
     "first_conversion": ["first_error_lsb", "second_from_ideal_lsb"],
 }
@@ -74,16 +74,18 @@ rphw phw 0 1k
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_pedestal_reads_o_before_the_first_gate_stops(tmp_path, sign):
+def test_pedestal_reads_o_before_the_refresh_gate_stops(tmp_path, sign):
     figures = run(tmp_path, "pedestal", pedestal_deck(sign))
-    # held +0.2 mV against o before the wide gate stops, not -0.4 against vout at the narrow one
-    # or -0.8 against o there
-    assert figures["pedestal_mv"] == pytest.approx(sign * 0.2, abs=1e-3)
-    # held -0.1 mV against o (-0.4 mV) before the narrow gate stops in the refresh
+    # held +0.2 mV against o (-0.4 mV) before the narrow gate stops in the refresh, not against o
+    # before the wide gate stops (+0.2 mV) or before the write's narrow gate stops (-0.8 mV)
+    assert figures["pedestal_mv"] == pytest.approx(sign * 0.6, abs=1e-3)
+    # held -0.1 mV against the same o
     assert figures["refresh_pedestal_mv"] == pytest.approx(sign * 0.3, abs=1e-3)
     # vout moves 0.5 mV past the held +0.2 mV on one side and 0.3 mV on the other
     assert figures["refresh_spike_mv"] == pytest.approx(0.5, abs=1e-3)
-    assert figures["output_v"] == pytest.approx(LEVEL, abs=1e-6)
+    assert figures["output_v"] == pytest.approx(LEVEL + sign * -0.4e-3, abs=1e-6)
+    # the wide gate stops at 755 ns and the write's narrow gate at 778 ns
+    assert figures["wide_lead_ns"] == pytest.approx(23.0, abs=0.1)
 
 
 def test_pedestal_fails_without_the_wide_gate_or_the_refresh(tmp_path):

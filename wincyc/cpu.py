@@ -23,10 +23,35 @@ class Run:
     stopped: bool = False
 
 
+VALUE = rf"({NUMBER})([munp]?)s?"
+
+
+def value(text, deck, depth=0):
+    """A number with an optional scale, a {name} set by the deck's last .param line for it, or
+    {name > limit ? a : b}, the one expression a bench's stop time uses."""
+    text = text.strip()
+    if match := re.fullmatch(VALUE, text, re.I):
+        return float(match[1]) * SCALES[match[2].lower()]
+    braced = re.fullmatch(r"\{(.*)\}", text)
+    if braced is None or depth > 4:
+        raise MeasurementError(f"cannot read the stop time {text!r}")
+    inner = braced[1].strip()
+    if choice := re.fullmatch(r"(\w+)\s*>\s*(\S+)\s*\?\s*(\S+)\s*:\s*(\S+)", inner):
+        name, limit, high, low = choice.groups()
+        chosen = high if value("{" + name + "}", deck, depth + 1) > value(limit, deck, depth + 1) else low
+        return value(chosen, deck, depth + 1)
+    if not re.fullmatch(r"\w+", inner):
+        raise MeasurementError(f"cannot read the stop time {text!r}")
+    found = re.findall(rf"(?im)^\s*\.param\s+{inner}\s*=\s*(\{{[^}}]*\}}|\S+)", deck)
+    if not found:
+        raise MeasurementError(f"the deck sets no parameter {inner}")
+    return value(found[-1], deck, depth + 1)
+
+
 def simulated_seconds(deck):
     """Stop time of the deck's transient, from .tran or a control-block tran; None for a deck with none."""
-    match = re.search(rf"(?im)^\s*\.?tran\s+\S+\s+({NUMBER})([munp]?)s?\b", deck)
-    return float(match[1]) * SCALES[match[2].lower()] if match else None
+    match = re.search(r"(?im)^\s*\.?tran\s+\S+\s+(\{[^}]*\}|\S+)", deck)
+    return value(match[1], deck) if match else None
 
 
 def analysis_seconds(log):

@@ -1,6 +1,6 @@
 # wincyc
 
-wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load. Two gates hold the output: a wide one that tracks a new code until the amplifier has settled, timed by a ramp of its bias current, and a narrow one that opens last and alone refreshes the held code, so no device is on at the output while it holds and a held code does not depend on the code before it.
+wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that sets the reference of a processor core's voltage regulator for adaptive voltage scaling. A code is a direction bit and eight magnitude bits, and the output is VM + (1 - 2 code[8]) code[7:0] x 0.30 V / 256, from 0.2512 V to 0.8488 V with VM = 0.55 V. Every conversion starts at VM, and the direction bit swaps the order of the reference capacitor's two levels, so the output steps up or down from mid-rail and no reference below VM is needed. A conversion takes ten cycles of a 10 MHz clock, and the held output updates 1.0 us after the load. Two gates hold the output: a wide one that tracks a new code until the amplifier has settled, timed by a ramp of its bias current and of a PMOS on VM, and a narrow one that opens last, about 25 ns after it wherever the amplifier rings, and alone refreshes the held code, so no device is on at the output while it holds, a held code does not depend on the code before it, and the refreshes leave a written code where they found it.
 
 ```
             vm  vmp  vsum                                    vout (2 pF hold + 1 pF regulator input)
@@ -13,7 +13,7 @@ wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that
       +--v-----------+    | pre selp selm      |
       |  wincyc_amp  |  +-+--------------------+--+
       |  (drawn)     |  |  wincyc_phases           |<-- clk
-      +--^-----------+  |  RC dead times, no latch |
+      +--^-----------+  |  RC dead times, no latch |<-- vm
          | pb        pb |  wide gate's bias ramp   |
       +--+----------+-->+--^--------------------^--+
       | wincyc_bias |      | rst_cycle bit_cycle | busy
