@@ -173,7 +173,7 @@ the corners that the row runs at. The source column says whether a figure comes 
 circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
 from the error model.
 
-Figures from the whole run of ``.ci/run`` on a clean clone of commit ca977ed on 2026-12-25 (the run record of doc/verification.rst). The
+Figures from the whole run of ``.ci/run`` on a clean clone of commit 71013aa on 2026-12-25 (the run record of doc/verification.rst). The
 table gives them over the five corners.
 
 .. list-table::
@@ -196,7 +196,7 @@ table gives them over the five corners.
    * - supply current while converting
      - tt, three whole conversions
      - 
-     - 299 uA
+     - 314 uA
      - 
      - 400 uA
      - extracted
@@ -209,38 +209,38 @@ table gives them over the five corners.
      - flow
    * - 16 codes, distance from the endpoint line
      - 
-     - 0.163 LSB
-     - 0.235 LSB
-     - 0.994 LSB
+     - 0.041 LSB
+     - 0.041 LSB
+     - 1.023 LSB
      - 2 LSB
      - extracted
    * - offset of the endpoint line
      - 
-     - -0.36 mV
-     - -0.06 mV
-     - +0.31 mV
+     - -0.91 mV
+     - +0.04 mV
+     - +0.04 mV
      - +-10 mV
      - extracted
    * - offset at code zero, mean -+ 3 sigma
      - tt, 30 mismatch samples
-     - -4.32 mV
+     - -4.23 mV
      - 
-     - +3.57 mV
+     - +3.67 mV
      - +-10 mV
      - extracted
    * - INL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.276 LSB
-     - 0.356 LSB
-     - 0.749 LSB
+     - 0.127 LSB
+     - 0.127 LSB
+     - 0.772 LSB
      - 1 LSB
      - model
    * - DNL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.261 LSB
-     - 0.270 LSB
-     - 0.529 LSB
-     - 0.5 LSB (missed at ss_cold and ff_hot)
+     - 0.236 LSB
+     - 0.241 LSB
+     - 0.526 LSB
+     - 0.5 LSB (missed at ss_cold)
      - model
    * - output noise, rms
      - estimate from .noise plus kT/C
@@ -252,43 +252,43 @@ table gives them over the five corners.
    * - model against the whole circuit
      - 16 codes, tt
      - 
-     - 0.160 LSB
+     - 0.033 LSB
      - 
      - 0.5 LSB
      - model, extracted
    * - settling error over the hold interval from 1.0 us
-     - full-scale steps both ways, steps from +-255 into +0, +31, +128 and -128, against the value that the following refreshes hold
-     - 
-     - 
-     - 
-     - 0.5 LSB (missed at ff_cold and ff_hot, and at ss at 1.32 V and -40 C and ff at 1.08 V and 125 C; no figures of this reading from the project's own runs yet)
+     - full-scale steps both ways and the step from -255 into +0, each against the value held after its fourth refresh; also at ss, 1.32 V and -40 C (0.125 LSB) and ff, 1.08 V and 125 C (0.238 LSB)
+     - 0.165 LSB
+     - 0.165 LSB
+     - 0.244 LSB
+     - 0.5 LSB
      - extracted
    * - a code held after a full-scale step, against the same code held after itself
      - +0, +31, +128, -128 and each end after the other
-     - 0.003 LSB
-     - 0.003 LSB
-     - 0.122 LSB
+     - 0.005 LSB
+     - 0.005 LSB
+     - 0.139 LSB
      - 0.25 LSB (own row)
      - extracted
    * - settling error at a 20 MHz clock
      - tt and ss_cold
      - 
-     - 2.76 LSB
-     - 13.6 LSB
+     - 2.72 LSB
+     - 13.8 LSB
      - 0.5 LSB (stretch, missed)
      - extracted
    * - full-scale drift
      - 1.08 to 1.32 V, -40 to 125 C, on the tt, ss and ff processes
-     - 0.52 LSB
-     - 0.82 LSB
-     - 1.32 LSB
-     - 1.5 LSB
+     - 0.61 LSB
+     - 0.94 LSB
+     - 1.56 LSB
+     - 1.5 LSB (missed on the ff process)
      - extracted
    * - zero drift
      - the same points
-     - 0.49 LSB
-     - 0.60 LSB
-     - 0.60 LSB
+     - 0.47 LSB
+     - 0.47 LSB
+     - 0.77 LSB
      - 1.5 LSB
      - extracted
    * - amplifier phase margin
@@ -306,38 +306,38 @@ table gives them over the five corners.
      - 2 us
      - schematic (bias), extracted (amplifier)
    * - hold pedestal after a write
-     - held vout against o before the first gate opens, steady output near 0.25, 0.55 and 0.85 V
-     - -0.71 mV
-     - -0.18 to +0.03 mV
-     - +0.57 mV
-     - +-0.29 mV (own row, missed)
+     - held vout against o before the refresh's narrow gate opens, steady output near 0.25, 0.55 and 0.85 V
+     - -0.65 mV
+     - -0.04 to +0.21 mV
+     - +0.33 mV
+     - +-0.29 mV (own row, missed at ss_cold and ff_hot)
      - extracted
    * - hold pedestal in a refresh
      - the same reading
-     - -0.62 mV
-     - -0.01 to +0.22 mV
-     - +0.22 mV
+     - -0.64 mV
+     - -0.04 to +0.17 mV
+     - +0.21 mV
      - +-0.29 mV (own row, missed at ss_cold)
      - extracted
    * - held output over four refreshes
-     - after -255 and after +0, ss_hot and ff_hot
+     - after +255, -255 and +0, ss_hot and ff_hot
      - 
      - 
-     - 0.69 LSB
-     - 0.5 LSB (own row, missed at ff_hot)
+     - 0.33 LSB
+     - 0.5 LSB (own row)
      - extracted
    * - overshoot of vout while the gates track a step
      - steps of 0.1 V or more between written codes
      - 
-     - 5.8 %
-     - 11.7 %
+     - 5.9 %
+     - 11.8 %
      - 10 % (own row, missed at ff_cold and ff_hot)
      - extracted
    * - first conversion after power-up, against the same code converted next
      - worst of +0, -255 and +255, ss_cold
      - 
      - 
-     - 0.19 LSB
+     - 0.20 LSB
      - 0.5 LSB (own row)
      - extracted
    * - sequencer setup and hold slack
@@ -355,29 +355,32 @@ table gives them over the five corners.
      - 0
      - flow
 
-The DNL misses its limit at ss_cold (0.529 LSB) and ff_hot (0.514 LSB), with the Cx units drawn
-0.16 % longer than Cy's: the halving factor read from a conversion of +1 is 0.50053 and 0.49947
-there, and it moves by 3e-4 to 6e-4 with changes to the phase generator and the amplifier
+The DNL misses its limit at ss_cold (0.526 LSB), with the Cx units drawn 0.16 % longer than
+Cy's: the halving factor read from a conversion of +1 is 0.50053 there, and it moves by 3e-4 to
+6e-4 with changes to the phase generator, the amplifier and the hold's timing
 (doc/attempts/dnl_1.rst to _4.rst). Equal units and a halving factor within 3e-4 of 0.5 at every
-corner are the next piece of work. The supply current from ngspice leaves out the sequencer,
-which runs inside d_cosim; the flow's power estimate (33.7 uW, about 26 uA at 1.32 V) stands for
-it and is an estimate from the flow's default switching activity, not a simulation of the
-sequencer's own pattern.
+corner are the next piece of work. The full-scale drift misses on the ff process (1.56 LSB): +255
+is held 1.83 mV lower at 125 C and 1.08 V than at -40 C and 1.32 V, 1.5 mV of it the amplifier's
+output at the end of the conversion and 0.2 mV the droop of vout before the reading. The supply
+current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's power
+estimate (33.7 uW, about 26 uA at 1.32 V) stands for it and is an estimate from the flow's default
+switching activity, not a simulation of the sequencer's own pattern.
 
 A held code does not depend on the code before it: a code held after a full-scale step lies
-within 0.12 LSB of the same code held after itself at every corner, the mid range at the slow
-corners included. The pedestal, the held output against the amplifier's output just before the
-first hold gate opens, stays within +-0.29 mV except in the mid range at the slow corners
-(-0.71 mV at ss_cold and 0.55 V), where the narrow gate is near threshold and cannot return the
-wide gate's charge, and at 0.25 V at the fast corners (up to +0.57 mV at ff_hot), where o still
-rings from the wide gate when the narrow gate opens. The pedestal is deterministic in the code,
-so it shows in the transfer curve and the model carries it, and a refresh at ff_hot moves the
-held -255 by up to 0.69 LSB while its narrow gate tracks.
+within 0.14 LSB of the same code held after itself at every corner, the mid range at the slow
+corners included, and from 1.0 us after a write vout stays within 0.25 LSB of the value that the
+following refreshes hold, at every corner and at the crossings of ss with 1.32 V and -40 C and of
+ff with 1.08 V and 125 C. The pedestal, the held output against the amplifier's output just
+before the refresh's narrow gate opens, when o has recovered from the clock edge, stays within
++-0.29 mV except in the mid range at ss_cold (-0.65 mV after a write, -0.64 mV in a refresh),
+where the narrow gate is near threshold and cannot return the wide gate's charge, and at 0.85 V
+at ff_hot after a write (+0.33 mV). The pedestal is deterministic in the code, so it shows in the
+transfer curve and the model carries it.
 
 The first conversion after power-up takes vout up from 0 V, the largest step it ever tracks. Of
 +0, -255 and +255 written straight after power-up at ss_cold, where the amplifier slews slowest,
-the worst is held 0.19 LSB from the same code converted next (+0); the next refresh or write
-removes the difference. A full-scale step up overshoots by up to 11.7 % of the step (70 mV at
+the worst is held 0.20 LSB from the same code converted next (+0); the next refresh or write
+removes the difference. A full-scale step up overshoots by up to 11.8 % of the step (70 mV at
 ff_cold) for about 15 ns while the gates track, inside the write's hold cycle with busy high.
 The regulator sees it. Its area is about 1 mV us, so a first-order reference filter of 1 MHz
 turns it into a bump of about 7 mV and one of 100 kHz into about 0.7 mV. The row is open in
@@ -403,9 +406,11 @@ of the run named above.
 
 .. figure:: datasheet_settling.png
 
-   vout at tt through the settle bench's -255 to +255 step (extracted core and amplifier), and
-   vout less its value 1.88 us after the load, in LSB; the dashed line is 1.0 us and the red lines
-   the 0.5 LSB limit. The spike just before 1.0 us is the hold gate opening.
+   vout at tt through the settle bench's first write, -255 taken up from 0 V, and the +255 written
+   after it with its four refreshes (extracted core and amplifier); and from 0.95 us after the
+   load of +255 on, vout less the value held 100 ns into the fourth refresh's
+   hold interval, in LSB; the dashed line is 1.0 us, each dotted line the start of a refresh's
+   hold interval, and the red lines the 0.5 LSB limit.
 
 Layout
 ------

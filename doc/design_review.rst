@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With nothing refreshing it, the held output droops by about 1 LSB in 0.35 ms at 125 C.
      - serious
      - The sequencer reconverts the stored code whenever no load is pending, +0 after reset, and a load aborts a refresh at once.
-     - sequencer bench (refresh cases), refresh bench at ss_hot (``refresh_error_lsb``)
+     - sequencer bench (refresh cases), settle bench at ss_hot and ff_hot (``refresh_error_lsb``)
    * - 15
      - The codes and settle figures compare the circuit with its own end points, so a wrong span or a stuck output scores well.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A series resistor after the hold would cost tracking time and still pass the pedestal that each refresh removes and restores.
      - serious
      - No series resistor. ``ph`` and ``phb`` come from equal inverters through 45 kohm, and the dummies on vout turn on with the gate's opening and turn off 2 ns after its closing, so their charge goes into the amplifier's output rather than the open vout. The dummy widths are set from a pedestal run at three output levels. The refresh row (1.36 LSB at ss_hot) and the pedestal at ff_cold and 0.25 V (-0.54 mV) and at ss_hot and 0.85 V (+0.30 mV) stay unmet, listed in signoff/pending with their attempts in doc/attempts/.
-     - refresh bench at ss_hot (``refresh_error_lsb``); pedestal bench at 0.25, 0.55 and 0.85 V (``pedestal_mv``, ``refresh_spike_mv``)
+     - settle bench at ss_hot and ff_hot (``refresh_error_lsb``); pedestal bench at 0.25, 0.55 and 0.85 V (``pedestal_mv``, ``refresh_spike_mv``)
    * - 20
      - The bench list at the first cut's cost comes to about 1.65 times the CI budget.
      - serious
@@ -175,8 +175,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 33
      - Four attempts at the hold pedestal and refresh changed only the dummies; at 0.25 V the gate's NMOS carried all the channel charge, and one resistor set both gate edges.
      - serious
-     - Two gates. A wide gate (8 um, 0.5 um NMOS for the mid range, 5 um, 0.13 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started; it opened about 6 ns after the hold cycle's falling clk edge, and since finding 50 opens 7 to 26 ns after it, on a bias-current ramp. A narrow minimum-length gate opens 970 to 990 ns after the load edge and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
-     - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh, read before finding 52 against the tracked level when the narrow gate opened; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB then. With the reading of finding 52 and the wide gate of finding 50 both rows miss (row 52, signoff/pending), and the refresh row reads 0.29 and 0.69 LSB (doc/attempts/refresh_hold_5.rst to _7.rst)
+     - Two gates. A wide gate (8 um, 0.5 um NMOS for the mid range, 5 um, 0.13 um PMOS, 1.5 kohm of rppd in series) closes only in a conversion that a write started; it opened about 6 ns after the hold cycle's falling clk edge, and since finding 50 opens 3 to 24 ns after it, on a bias-current ramp. A narrow minimum-length gate opens 970 to 990 ns after the load edge and returns the wide gate's charge to o. A refresh closes the narrow gate alone, after the falling edge. Each gate closes on a slower edge than it opens.
+     - pedestal bench at five corners and three levels, after a write and in a refresh: -0.14 to +0.19 mV after a write and -0.06 to +0.19 mV in a refresh, read before finding 52 against the tracked level when the narrow gate opened; refresh at ss_hot and ff_hot: 0.13 and 0.29 LSB then. With the wide gate of finding 50 and the hold timing of finding 57, the rows read as row 52 gives, and the refresh row 0.21 and 0.33 LSB (doc/attempts/refresh_hold_5.rst to _8.rst)
    * - 34
      - The phase-order measurement counted a follower edge only within 10 ns of its reference, and a missing second hold window passed.
      - serious
@@ -261,17 +261,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_cold a held code depended on the code before it: +0 held 1.49 LSB apart after +255 and after -255, because the wide gate opened before o and vout had settled and the narrow gate, about 250 kohm in the mid range there, corrected neither that nor the wide gate's charge.
      - serious
      - The wide gate opens when a copy of the bias current, with a PMOS on VM beside it, started at the hold cycle's falling clk edge, charges a capacitor to an NMOS threshold: about 24 ns after the edge at ss_cold, once o has settled, and 3 ns at the fast corners, where o rings after the wide gate opens and the narrow gate tracks 25 to 29 ns longer. Attempts and the variants tried are in doc/failures.rst.
-     - settle bench at every corner, ``history_lsb``: 0.003 to 0.122 LSB, the worst at ss_cold (clean-clone run of ca977ed, extracted core and amplifier)
+     - settle bench at every corner, ``history_lsb``: 0.005 to 0.139 LSB, the worst at ss_hot (clean-clone run of 71013aa, extracted core and amplifier)
    * - 51
      - No settle step ended in the mid range, and the tracking row read only the step ending at 0.85 V.
      - serious
      - The settle bench steps from +255 and from -255 into +0, +31, +128 and -128, its references are the same codes converted after themselves at 10 MHz, and ``tracking_lsb`` reads the steps into VM as well.
-     - settle bench, ``error_lsb`` 0.033 to 0.207 LSB over the five corners; ``tracking_lsb`` 0.093 and 0.116 LSB at ss_cold and ss_hot
+     - settle bench, ``error_lsb`` 0.165 to 0.244 LSB over the five corners, read against the refreshed value; ``tracking_lsb`` 0.102 and 0.139 LSB at ss_cold and ss_hot
    * - 52
      - The pedestal rows took the tracked level when the narrow gate opened, so the wide gate's charge cancelled out of both readings.
      - serious
      - The pedestal bench reads the held vout after a write and after a refresh against o 1 ns before the refresh's narrow gate stops conducting, when o has recovered from the clock edge and no wide gate acts, so the charge of both gates left on vout counts; an earlier reading, o before the wide gate stops, read o's transient once that gate stopped within 3 ns of the clock edge. The model's conversion deck reads o before the first gate stops, where its h(v) and p(v) add.
-     - pedestal bench at every corner and level: -0.71 mV at ss_cold and 0.55 V after a write and -0.62 mV in a refresh, +0.57 mV at ff_hot and 0.25 V, open in signoff/pending with doc/attempts/hold_pedestal_5.rst to _7.rst
+     - pedestal bench at every corner and level: -0.65 mV at ss_cold and 0.55 V after a write and -0.64 mV in a refresh, +0.33 mV at ff_hot and 0.85 V after a write, open in signoff/pending with doc/attempts/hold_pedestal_5.rst to _8.rst
    * - 53
      - The first_conversion row converted +127 alone, while +0 straight after power-up was held 0.53 LSB above the -0 that followed it at ss_cold.
      - serious
@@ -291,7 +291,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CI's spec runs took 11,961 CPU s, about 110 minutes on a 2-core machine.
      - serious
      - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 61 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
-     - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores
+     - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores; 17,003 CPU s in the run of 71013aa, whose settle bench reads four refreshes after each judged step, over the aim again and open
    * - 57
      - After a write, the first refresh moved vout up to 0.71 LSB at ff_cold and two crossings, unseen by the settle bench.
      - serious

@@ -275,3 +275,11 @@ at ff_hot) instead of the hold. Both pedestal rows now read the held vout agains
 the refresh's narrow gate stops, when o has recovered and no wide gate acts; on the design of
 f207e58 that reading gives +0.15 to +0.35 mV after a write at tt, where the old one gave -0.18 to
 +0.03 mV, since it also sees the write's level that the refresh moves.
+
+With the hold's timing above, the full-scale drift on the ff process rose from 1.32 to 1.56 LSB
+(drift bench, extracted core and amplifier, the clean-clone run of the run record against a
+``signoff sim`` of commit f207e58). At 1.08 V and 125 C the amplifier ends a conversion of +255 at
+846.65 mV, 1.5 mV below its level at -40 C. The old write's narrow gate stopped about 24 ns
+after the hold cycle's falling clk edge, while o still rang from it, and held 847.39 mV; it now
+stops after about 31 ns and holds 846.87 mV, 0.22 mV above the settled o. In both, vout droops
+about 0.2 mV before the reading. The row is open in signoff/pending.

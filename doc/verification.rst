@@ -302,24 +302,17 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran on a clean clone of this repository at commit ca977ed on 2026-12-25,
+The whole of ``.ci/run`` ran on a clean clone of this repository at commit 71013aa on 2026-12-25,
 on 8 cores with an empty HOME and a copy of the shared folder beside it: ``signoff run`` took
-1674 s on signoff/wincyc.toml (its three planted faults caught, in 254 s), 7 s on
-signoff/wincyc_amp.toml and 10 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up,
-build and tests (282 passed) took the rest, about 30 minutes in all. signoff/wincyc.toml ended
-SIGNOFF FAIL, and the run with exit status 1, on one row alone: dnl, 0.529 LSB at ss_cold and
-0.514 LSB at ff_hot, which is now on the pending list (doc/attempts/dnl_4.rst); every other failing
-item was on the list. The figures of the README's table of results and of the datasheet are this run's.
-
-The commit that put that row on the list, be6ad68, ran the same way and ended with exit status 0
-after 30 minutes: signoff/wincyc.toml SIGNOFF OPEN in 1723 s (its six failing items, dnl,
-injection_per_cycle, refresh_hold, hold_pedestal, hold_pedestal_refresh and hold_overshoot, all on
-the pending list), wincyc_amp and wincyc_core SIGNOFF PASS. Its 1317 printed figures equal the
-first run's to the last digit. Its CPU table came to 10,709 CPU s, the first run's to 10,598,
-with the tests and the datasheet's curves run beside it on the same machine. The last code commit,
-c021310, ran the same way with nothing beside it: exit status 0 after 27 minutes, signoff/wincyc.toml
-SIGNOFF OPEN in 1557 s with the same six items open, the same 1317 figures, and 9,724 CPU s in its
-CPU table. The table above is the first run's.
+2909 s on signoff/wincyc.toml (the spec check 2548 s of it), 10 s on signoff/wincyc_amp.toml and
+13 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up, build and tests (283 passed) took
+the rest, about 50 minutes in all. signoff/wincyc.toml ended SIGNOFF FAIL, and the run with exit
+status 1, on two items that were not on the pending list: full_scale_drift, 1.556 LSB on the ff
+process, which the list now holds (doc/failures.rst), and reset_converts_zero, whose 0.29 mV
+signoff took for a figure not printed in mV; the bench now names that figure as printed in
+signoff/wincyc.toml. Every other failing item was on the list. The figures of the README's table
+of results and of the datasheet are this run's. In its last ten minutes or so, other ngspice runs
+of this work (drift points of commit f207e58 and waveform runs) shared the machine.
 
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
@@ -339,13 +332,13 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - Runs
      - CPU s
    * - agreement
-     - 22.2*
+     - 33.1*
      -
      -
      -
      -
      - 5
-     - 523*
+     - 780*
    * - amp_offset
      - n/a
      -
@@ -353,95 +346,87 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      -
      -
      - 30
-     - 18*
+     - 24*
    * - codes
-     - 23.8
-     - 21.2
-     - 22.4
-     - 24.1
-     - 24.1
+     - 31.7
+     - 28.0
+     - 32.1
+     - 33.4
+     - 30.9
      - 5
-     - 2011
+     - 2716
    * - drift
-     - 22.4
-     - 21.4
+     - 30.7
+     - 31.3
      -
-     - 21.7
+     - 30.1
      -
      - 15
-     - 1764
+     - 2481
    * - first_conversion
      -
      -
-     - 22.2
+     - 30.1
      -
      -
      - 3
-     - 225
+     - 307
    * - model
-     - 23.5*
-     - 20.2*
-     - 23.3*
-     - 24.4*
-     - 23.6*
+     - 26.8*
+     - 26.4*
+     - 31.0*
+     - 35.2*
+     - 29.8*
      - 20
-     - 713*
+     - 924*
    * - offset
-     - 19.2
+     - 31.0
      -
      -
      -
      -
      - 30
-     - 820
+     - 1319
    * - pedestal
-     - 24.3*
-     - 24.7*
-     - 22.7*
-     - 24.7*
-     - 22.4*
+     - 29.3*
+     - 30.8*
+     - 30.7*
+     - 37.4*
+     - 34.2*
      - 15
-     - 381*
+     - 521*
    * - phases
-     - 15.7*
-     - 14.9*
-     - 16.9*
-     - 17.7*
-     - 17.3*
+     - 25.1*
+     - 20.7*
+     - 18.8*
+     - 22.2*
+     - 22.2*
      - 10
-     - 515*
-   * - refresh
-     -
-     - 20.7
-     -
-     -
-     - 22.1
-     - 2
-     - 451
+     - 680*
    * - reset_hold
-     - 20.9
+     - 29.8
      -
      -
      -
      -
      - 1
-     - 128
+     - 183
    * - settle
-     - 22.9
-     - 21.1
-     - 22.0
-     - 23.1
-     - 22.0
-     - 5
-     - 2391
+     - 30.9
+     - 28.4
+     - 30.6
+     - 33.2
+     - 28.4
+     - 7
+     - 6107
    * - settle_fast
-     - 29.6
+     - 43.1
      -
-     - 27.5
+     - 42.4
      -
      -
      - 2
-     - 464
+     - 694
    * - stability
      - n/a
      - n/a
@@ -449,40 +434,51 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - n/a
      - n/a
      - 6
-     - 7*
+     - 11*
    * - startup
      - 0.2*
      - 0.2*
      - 0.2*
-     - 0.2*
+     - 0.3*
      - 0.2*
      - 5
-     - 18*
+     - 22*
    * - step
      -
-     - 21.2*
-     - 24.8*
+     - 25.8*
+     - 32.3*
      -
      -
      - 2
-     - 32*
+     - 41*
    * - supply
-     - 30.1
+     - 42.6
      -
      -
      -
      -
      - 1
-     - 136
+     - 192
    * - total
-     - 19.7*
-     - 17.2*
-     - 17.7*
-     - 18.2*
-     - 17.1*
+     - 28.5*
+     - 23.6*
+     - 26.0*
+     - 26.3*
+     - 23.3*
      - 157
-     - 10598
+     - 17003
 
-The spec check took 1420 s of wall time; the runs above took 10598 CPU s.
+The spec check took 2548 s of wall time; the runs above took 17003 CPU s.
 * includes runs whose log gives no analysis time, timed from start to end of the log.
 Not timed, no ngspice deck in their runs: sequencer, sequencer_flow, sequencer_reset.
+
+The spec runs took 17,003 CPU s, against 9,724 to 10,709 in the three clean-clone runs of the
+commits before, and more than the 10,700 at which CI aims. The settle bench's seven runs took
+6,107 CPU s, where the settle and refresh benches took 2,842 before. The benches whose stimulus this
+change left alone also ran 30 to 60 % more CPU s per simulated microsecond than in the run of
+ca977ed (codes 31.7 against 23.8 at tt, offset 31.0 against 19.2), so part of the rise is the
+machine's on that day; two ``signoff sim`` runs of the reset_hold bench at tt, side by
+side on the same machine, took 199 s on commit f207e58 and 201 s on this design. At the rates of
+this run the spec runs would take about 140 minutes on a 2-core machine, beyond CI's 120; at the
+rates of the run of ca977ed, about 12,300 CPU s and 100 minutes. No bench was cut to pay for the
+settle bench's refreshes yet.
