@@ -314,6 +314,15 @@ signoff/wincyc.toml. Every other failing item was on the list. The figures of th
 of results and of the datasheet are this run's. In its last ten minutes or so, other ngspice runs
 of this work (drift points of commit f207e58 and waveform runs) shared the machine.
 
+The commit that put full_scale_drift on the pending list and named the reset row's figure as
+printed, e6ad358, ran the same way with nothing beside it and ended with exit status 0 after 54
+minutes: signoff/wincyc.toml SIGNOFF OPEN in 3119 s (the spec check 2664 s, its three planted
+faults caught in 454 s) with its six failing items, dnl, injection_per_cycle, hold_pedestal,
+hold_pedestal_refresh, hold_overshoot and full_scale_drift, all on the pending list, and
+wincyc_amp and wincyc_core SIGNOFF PASS. Its figures equal the first run's to the last digit, with
+reset_converts_zero added (0.2856 mV). Its CPU table came to 17,507 CPU s (settle 6,306, codes
+2,669 at 30.0 CPU s per us at tt), so the rates of the table below were the machine's that day.
+
 The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
 analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
 microsecond at each corner. Runs whose log gives no analysis time (the block benches with a
@@ -479,6 +488,8 @@ change left alone also ran 30 to 60 % more CPU s per simulated microsecond than 
 ca977ed (codes 31.7 against 23.8 at tt, offset 31.0 against 19.2), so part of the rise is the
 machine's on that day; two ``signoff sim`` runs of the reset_hold bench at tt, side by
 side on the same machine, took 199 s on commit f207e58 and 201 s on this design. At the rates of
-this run the spec runs would take about 140 minutes on a 2-core machine, beyond CI's 120; at the
-rates of the run of ca977ed, about 12,300 CPU s and 100 minutes. No bench was cut to pay for the
-settle bench's refreshes yet.
+these two runs the spec runs would take about 140 to 146 minutes on a 2-core machine, beyond CI's
+120, and the whole of CI took 54 minutes on 8 cores against the 30 it aims at; at the rates of
+the run of ca977ed, about 12,300 CPU s and 100 minutes. Of the 17,003, about 2,200 CPU s are the
+settle bench's refreshes and crossings at this run's rates. No bench was cut to pay for them yet,
+and the budget stands open.
