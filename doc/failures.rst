@@ -266,8 +266,16 @@ adds current wherever the wide NMOS is strong, so the wide gate stops 3 ns after
 fast corners and 6 ns at the slow process and 1.32 V, and still 24 ns at ss_cold; a narrow diode
 holds the ramp once it has tripped, so both sources stay saturated. The narrow gate then tracks
 for 25 to 29 ns after the wide one everywhere but ss_cold and ss_hot, and the settle bench reads
-0.18 to 0.26 LSB at every corner and at both crossings. doc/attempts/settling_1.rst to _4.rst
+0.125 to 0.244 LSB at every corner and at both crossings. doc/attempts/settling_1.rst to _4.rst
 keep the runs.
+
+Two steps on the way failed. With the PMOS on VM and no clamp, the ramp rose to the supply once it
+had tripped, both PMOS sources left saturation, and their gate charge kicked pb and VM, so o rang
+through the refreshes and the refresh bench read 0.70 LSB at ff_hot. A clamp of 1 / 0.5 um then
+conducted before the ramp tripped, since a 0.5 um channel has the lower threshold in this process,
+and took most of the small ss_cold current: the wide gate opened 36 ns after the edge, 2 ns
+before the narrow gate, and -255 read 1.775 LSB at ss_cold. The clamp is now 0.15 / 0.13 um, as
+short as the sense device.
 
 The wide gate now stops while o still moves from the clock edge at the fast corners and at tt,
 so the pedestal row's reading, o 1 ns before the wide gate stops, read o's transient (up to 6 mV
