@@ -53,9 +53,11 @@ xcore vdd 0 vm vmp vsum s o p1 p1b p2 p2b p1e p1eb p2e p2eb pr prb pre preb selp
 rhold o vout 554
 chold vout 0 {hold ? 3p : 1a}
 
-* loop broken at the inverting gate; 1 TH to o, less vm - vsum in hold, sets the summing node's
-* dc level and is open far below the crossover
-vbreak inn s dc 0 ac 1
+* loop broken at the inverting gate, by Middlebrook's double injection (a series voltage source,
+* then a shunt current source) so that the input's gate capacitance counts; 1 TH to o, less
+* vm - vsum in hold, sets the summing node's dc level and is open far below the crossover
+vbreak inn s dc 0 ac 0
+iinject 0 s dc 0 ac 0
 vshift o s_dc {hold*(vm-vsum)}
 ldc s s_dc 1t
 
@@ -75,8 +77,19 @@ foreach hold 0 1
   reset
   op
   let currents[index] = 1e6*vmeter_bias#branch
+  alter vbreak ac=1
+  alter iinject ac=0
   ac dec 40 100 10g
-  let loop = -v(s)/v(inn)
+  let voltage_ratio = -v(s)/v(inn)
+  set voltage_plot = $curplot
+  alter vbreak ac=0
+  alter iinject ac=1
+  ac dec 40 100 10g
+  * i(vbreak) flows from inn into s; Middlebrook's (Tv Ti - 1)/(Tv + Ti + 2) with Ti = -(1 + i)/i,
+  * over a common denominator, so that an input drawing no current gives Tv
+  let current = vbreak#branch
+  let voltage_ratio = {$voltage_plot}.voltage_ratio
+  let loop = (voltage_ratio*(1 + current) + current)/(1 - current*(1 + voltage_ratio))
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
 

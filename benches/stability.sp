@@ -1,9 +1,9 @@
-stability of the core amplifier in reset, phase 1, phase 2 and hold
+stability of the core amplifier in reset, and in phase 1, phase 2 and hold with o at 0.25, 0.55 and 0.85 V
 
-* config 1 reset, 2 phase 1, 3 phase 2, 4 hold
+* config 1 reset, 2 phase 1, 3 phase 2, 4 hold; level is o outside reset
 * Cx and Cr are off the loop in reset, so their plates stay on their phase-1 levels there
 * and no node is left without a dc level.
-.param config=1
+.param config=1 level={vm}
 .param on_p1={config==3 ? 0 : 1} on_p2={config==3 ? 1 : 0} on_pr={config==1 ? 1 : 0}
 .param on_selm=1 on_ph={config==4 ? 1 : 0}
 
@@ -51,52 +51,89 @@ cregulator vout 0 1p
 * method its dc level and is open far below the crossover
 rvout vout 0 100meg
 
-* loop broken at the inverting gate
-* 1 TH to o - (vm - vsum), or to o in reset, gives the summing node its dc level and is open
+* loop broken at the inverting gate, by Middlebrook's double injection: a series voltage source,
+* then a shunt current source, so that the input pair's gate capacitance on the summing node counts
+* 1 TH to o - (level - vsum), or to o in reset, gives the summing node its dc level and is open
 * well below the crossover; a 100 Mohm path there left Newton's method without a solution
-vbreak inn s dc 0 ac 1
-vshift o s_dc {config==1 ? 0 : vm-vsum}
+vbreak inn s dc 0 ac 0
+iinject 0 s dc 0 ac 0
+vshift o s_dc {config==1 ? 0 : level-vsum}
 ldc s s_dc 1t
 
 * The constant-gm bias also has a zero-current solution, and Newton's method starting from
 * zero drifts into it or diverges, so the bias and amplifier nodes start near their running levels.
 .nodeset v(xbias.pc)={vdd-0.46} v(pb)={vdd-0.47} v(xbias.res)={vdd-0.06} v(xbias.nb)=0.55
 .nodeset v(xamp.tail)={vsum+0.45} v(xamp.diode)=0.46 v(xamp.first)=0.46 v(xamp.cascode)=0.64
-.nodeset v(o)={config==1 ? vsum : vm} v(s)={vsum} v(xcore.y)={vm} v(vout)={vm}
+.nodeset v(o)={config==1 ? vsum : level} v(s)={vsum} v(xcore.y)={vm} v(vout)={config==1 ? vsum : level}
 
 .control
-let margins = vector(4)
-let currents = vector(4)
-let levels = vector(4)
+* cases: reset, then phase 1, phase 2 and hold at each output level
+compose configs values 1 2 2 2 3 3 3 4 4 4
+compose levels values 0 0.25 0.55 0.85 0.25 0.55 0.85 0.25 0.55 0.85
+let cases = length(configs)
+let margins = vector(cases)
+let currents = vector(cases)
+let offsets = vector(cases)
 let index = 0
-foreach config 1 2 3 4
-  alterparam config=$config
+while index < cases
+  let config = configs[index]
+  let level = levels[index]
+  alterparam config=$&config
+  alterparam level=$&level
   reset
   op
   let currents[index] = 1e6*vmeter_bias#branch
-  let levels[index] = v(o)
+  if config = 1
+    let offsets[index] = abs(v(o) - v(vsum))
+  else
+    let offsets[index] = abs(v(o) - level)
+  end
+  alter vbreak ac=1
+  alter iinject ac=0
   ac dec 40 100 10g
-  let loop = -v(s)/v(inn)
+  let voltage_ratio = -v(s)/v(inn)
+  set voltage_plot = $curplot
+  alter vbreak ac=0
+  alter iinject ac=1
+  ac dec 40 100 10g
+  * i(vbreak) flows from inn into s; Middlebrook's (Tv Ti - 1)/(Tv + Ti + 2) with Ti = -(1 + i)/i,
+  * over a common denominator, so that an input drawing no current gives Tv
+  let current = vbreak#branch
+  let voltage_ratio = {$voltage_plot}.voltage_ratio
+  let loop = (voltage_ratio*(1 + current) + current)/(1 - current*(1 + voltage_ratio))
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  unlet crossover phase
+  * a measure that finds nothing keeps the old value, so start from one it cannot return
+  let crossover = 0
+  let phase = 0
   meas ac crossover when loop_db=0 cross=1
   meas ac phase find loop_phase when loop_db=0 cross=1
   * distance from -180 degrees wherever the loop climbs back over 0 dB
   let turn = (loop_phase + 180)/360
   let distance = 360*abs(turn - floor(turn + 0.5))
   let above = (loop_db ge 0)*(real(frequency) gt 2*crossover)
-  let margins[index] = min(180 + phase, vecmin(distance + 360*(1 - above)))
+  if crossover > 0
+    let margins[index] = min(180 + phase, vecmin(distance + 360*(1 - above)))
+  else
+    echo "stability: the loop gain does not cross 0 dB in case $&index"
+    let margins[index] = -1000
+  end
   let index = index + 1
 end
-print margins currents levels
+print configs levels margins currents offsets
 let phase_margin_deg = vecmin(margins)
+let margin_0v25_deg = min(min(margins[1], margins[4]), margins[7])
+let margin_0v55_deg = min(min(margins[2], margins[5]), margins[8])
+let margin_0v85_deg = min(min(margins[3], margins[6]), margins[9])
+let reset_margin_deg = margins[0]
 let bias_current_ua = vecmin(currents)
-let output_low_v = vecmin(levels)
-let output_high_v = vecmax(levels)
+let output_offset_v = vecmax(offsets)
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "reset_margin_deg = $&reset_margin_deg"
+echo "margin_0v25_deg = $&margin_0v25_deg"
+echo "margin_0v55_deg = $&margin_0v55_deg"
+echo "margin_0v85_deg = $&margin_0v85_deg"
 echo "bias_current_ua = $&bias_current_ua"
-echo "output_low_v = $&output_low_v"
-echo "output_high_v = $&output_high_v"
+echo "output_offset_v = $&output_offset_v"
 .endc
 .end

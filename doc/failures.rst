@@ -291,3 +291,18 @@ With the hold's timing above, the full-scale drift on the ff process rose from 1
 after the hold cycle's falling clk edge, while o still rang from it, and held 847.39 mV; it now
 stops after about 31 ns and holds 846.87 mV, 0.22 mV above the settled o. In both, vout droops
 about 0.2 mV before the reading. The row is open in signoff/pending.
+
+Phase margin read from a voltage source alone
+---------------------------------------------
+
+The stability and amp_margin benches broke the loop at the amplifier's inverting input with a
+series voltage source alone. That reading is exact only where the amplifier's input draws no
+current against the network that drives it; the input pair's gate capacitance (48 by 1 um) loads
+the summing node, so the reading overstated the margin by 6 to 12 degrees, and the datasheet
+claimed 65.6 deg at ff_cold and 63.8 at ff_hot. The hold configuration was read only with o at
+VM. Both benches now combine a series voltage source and a shunt current source at that point
+(Middlebrook's double injection), and the stability bench reads phase 1, phase 2 and hold with o
+at 0.25, 0.55 and 0.85 V. Read so, the design of commit 27eeeeb gives 58.0 deg at ff_cold
+(reset), 55.3 deg at ff_hot (hold, o at 0.85 V), 57.2 deg at the fast process, 125 C and 1.08 V,
+and 57.9 deg on the amplifier's own configuration at ff_cold (``signoff sim`` of both benches at
+every corner, extracted core and amplifier).
