@@ -16,6 +16,9 @@ xbias_dead bias_dead 0 pb_dead wincyc_bias
 xamp_dead vdd_dead 0 pb_dead vsum_dead o_dead o_dead wincyc_amp
 cload_dead o_dead 0 1p
 .ic v(pb_dead)={vdd} v(xbias_dead.pc)={vdd} v(xbias_dead.nb)=0
+* with the bias off, the amplifier's inner nodes and output float; they start where zero current
+* leaves them, since Newton's method found no operating point for them at ss_cold (doc/failures.rst)
+.ic v(xamp_dead.first)=0 v(xamp_dead.diode)=0 v(xamp_dead.cascode)=0 v(o_dead)={vsum} v(xamp_dead.tail)={vsum+0.2}
 
 .control
 set num_threads=1

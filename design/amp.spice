@@ -37,17 +37,19 @@ xrb cascode cascode_foot vss rppd w=0.5u l=130u b=0
 xmd cascode_foot cascode_foot vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage
-* sized so that its gate sits at the mirror's diode voltage at tt, which keeps the systematic offset small;
-* 36 um keeps it saturated at 0.25 V out at 125 C (24 um lost 80 % of the gain there)
-xm6 o first vss vss sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+* 0.5 um keeps its gate capacitance, which loads the first stage's output behind the nulling
+* resistor, small enough for 60 degrees in reset at ff_cold (at 1 um it left 58, doc/attempts/stability_3.rst);
+* W/L of 36 keeps it saturated at 0.25 V out at 125 C; 18 um holds the full-scale drift on the ff
+* process to 1.4 LSB, where 22.5 um, nearer the mirror's diode voltage, gave 1.9
+xm6 o first vss vss sg13_lv_nmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 * nine times the bias output diode, 180 uA at tt
 xm7 o pb vdd vdd sg13_lv_pmos w=216u l=0.5u ng=24 as=43.74p ad=41.04p ps=243.72u pd=225.12u
 
 * miller compensation
 * the zero sits near 60 MHz, close to the crossover, and buys back the mirror pole's phase
 xrz first comp vss rppd w=1u l=18u b=0
-* 0.72 pF, GBW about 45 MHz at the slow corners; more than 0.66 pF for the wider xm6, whose larger
-* gm moves the zero down and raised the crossover at ff_cold
+* 0.72 pF, GBW about 45 MHz at the slow corners; more slows the slewing of phase 2 past the
+* phase-2 residual's limit at ss_cold (doc/attempts/stability_1.rst)
 xcc comp o cap_cmim w=22u l=22u
 
 .ends wincyc_amp

@@ -69,8 +69,9 @@ alone (an ngspice deck that was not kept) gave an open-loop gain of 1942 at 0.25
 elsewhere at 125 C: the bias is constant-gm, so its current and the output NMOS's overdrive rise
 with temperature, and at 0.25 V out that device left saturation. Widening it alone broke the
 match between its gate and the mirror's diode voltage and moved every code by 1.5 to 3 mV. The
-mirror's source resistors now drop 0.09 V in place of 0.12 V, the output NMOS is 36 um in place of
-24 um so that its gate still sits at the diode voltage, and the Miller capacitor is 0.72 pF: the
+mirror's source resistors now drop 0.09 V in place of 0.12 V, the output NMOS became 36 um in
+place of 24 um so that its gate still sat at the diode voltage (it is 18 by 0.5 um since the
+phase-margin fix below), and the Miller capacitor is 0.72 pF: the
 drift is 1.07, 0.94 and 1.49 LSB in the whole run of CI on a clean clone on 2026-12-24, core and
 amplifier extracted (doc/attempts/full_scale_drift_4.rst to _6.rst).
 
@@ -306,3 +307,22 @@ at 0.25, 0.55 and 0.85 V. Read so, the design of commit 27eeeeb gives 58.0 deg a
 (reset), 55.3 deg at ff_hot (hold, o at 0.85 V), 57.2 deg at the fast process, 125 C and 1.08 V,
 and 57.9 deg on the amplifier's own configuration at ff_cold (``signoff sim`` of both benches at
 every corner, extracted core and amplifier).
+
+The reset loop at ff_cold was the harder case. A larger Miller capacitor (24 um square) met every
+margin but slowed phase 2's slewing, so phase2_residual read 2.4e-3 against 8e-4 and DNL at
+ss_cold 0.97 LSB; a longer nulling resistor helps the hold's heavy load but lifts the reset
+loop's gain (about gm1 Rz above the zero) to where the higher poles take the phase; more
+second-stage current, a wider reset short and a faster mirror each moved the margins by 0.5 to 4
+degrees, one loop against the other (doc/attempts/stability_1.rst and _2.rst). The pole that the
+output NMOS's gate puts behind the nulling resistor was the one to move: at 18 by 0.5 um in place
+of 36 by 1 um its gate capacitance is a quarter, and the margin is 64.1 deg or more at every
+corner, level and crossing (doc/attempts/stability_3.rst). At 22.5 um the full-scale drift on
+the ff process read 1.89 LSB, so the width is 18 um.
+
+With the new output NMOS the start-up bench's dead start found no operating point at ss_cold:
+with the bias held at zero current, the amplifier's inner nodes and output float, gmin and source
+stepping failed, and ngspice settled on the running state, so the dead-start current never left
+its band and the figure was missing. The bench now also holds the amplifier's inner nodes and
+output at their zero-current levels for the operating point (first, diode and cascode at 0 V,
+the tail 0.2 V above VSUM, o at VSUM); the dead start then converges without stepping at every
+corner, and the no_startup fault still fails the row.

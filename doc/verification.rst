@@ -125,8 +125,8 @@ Block benches
      - Circuit
      - Figures
    * - stability
-     - bias, amplifier, the real core and hold cell in the reset, phase 1, phase 2 and hold configurations, loop broken at the inverting input through 1 TH
-     - ``phase_margin_deg``, the smallest of the four, with ``bias_current_ua``, ``output_low_v`` and ``output_high_v`` at the operating point. The loop gain is read with a voltage source alone at the inverting input, which leaves out the input's loading and overstates the margin; the stability row is missed at ff_hot and ff_cold until the bench reads the loop gain by double injection
+     - bias, amplifier, the real core and hold cell in ten cases: reset, and phase 1, phase 2 and hold each with o held at 0.25, 0.55 and 0.85 V through the dc path (1 TH) that closes the loop at the inverting input
+     - ``phase_margin_deg``, the smallest of the ten; ``margin_0v25_deg``, ``margin_0v55_deg`` and ``margin_0v85_deg``, the smallest of the three configurations at each level; ``reset_margin_deg``; ``bias_current_ua`` and ``output_offset_v``, the largest distance of o from its set level. The loop gain comes from Middlebrook's double injection at the inverting input, a series voltage source and then a shunt current source, so the input pair's gate capacitance on the summing node counts (tests/test_loop_gain.py checks it on a loop whose true gain is solved in the test)
    * - startup
      - bias and amplifier, from a 10 us supply ramp and from the zero-current state at full supply
      - ``time_us``, the longer of the two, counted to the corner's own settled current
@@ -146,7 +146,7 @@ Block benches
      - extracted core alone, charge moved in phase 1 and phase 2
      - ``cx_cy_error_pct``, which holds the deliberate 0.16 % by which the Cx units are longer (doc/attempts/dnl_2.rst)
    * - amp_margin (wincyc_amp configuration)
-     - extracted amplifier with an ideal 20 uA bias diode and the hold load, reset and hold configurations
+     - extracted amplifier with an ideal 20 uA bias diode and the hold load, reset and hold configurations, loop gain by double injection at the inverting input
      - ``phase_margin_deg``
    * - layout_rules (both drawn configurations)
      - the GDS, read by layout/rules.py
@@ -241,11 +241,11 @@ its default level near 0.55 V only, and the offset bench without mismatch.
      - 0.242
      - 0.119
      - 0.089
-   * - stability (``phase_margin_deg``, limit 60)
-     - 81.3
-     - 64.9
-     - 73.0
-     - 70.2
+   * - stability (``phase_margin_deg``, limit 60), run again on 2026-12-25
+     - 83.3
+     - 65.1
+     - 75.9
+     - 78.0
    * - phases (``order_faults``, limit 0; ``hold_open_ns``, 970 to 990)
      - 0; 987.6
      - 0; 974.9
@@ -261,6 +261,11 @@ its default level near 0.55 V only, and the offset bench without mismatch.
      - -0.73
      - +0.07
      - -0.68
+
+The stability row was run again with ``signoff sim crossing/wincyc_crossing.toml stability`` on
+2026-12-25, with the loop gain by double injection, o at 0.25, 0.55 and 0.85 V, and the
+amplifier's output NMOS at 18 by 0.5 um (extracted core and amplifier); the figures of 2026-12-24,
+read with a voltage source alone on the earlier amplifier, were 81.3, 64.9, 73.0 and 70.2.
 
 Every block worked at every crossing. One figure missed its limit: the pedestal at
 ss_cold_fast_passives, +0.40 mV against +-0.29 mV, with the one-gate hold of that day.

@@ -5,7 +5,8 @@ Row: full_scale_drift (1.5 LSB at tt, ss_hot and ff_cold).
 
 Change: the mirror's source resistors from 22 um to 16 um of rppd (about 4.4 kohm), the output
 NMOS xm6 from 24 um to 36 um at 1 um, the Miller capacitor from 21 um to 22 um square (0.72 pF).
-This is the design as it stands.
+The resistors and the capacitor stand; the output NMOS is now 18 by 0.5 um
+(doc/attempts/stability_3.rst).
 
 Runs: the amplifier-alone DC sweep of attempt 4, then on a working copy with the amplifier redrawn
 and extracted, ``signoff sim`` of stability and step at tt, ss_cold and ff_cold, amp_offset (30
