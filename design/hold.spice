@@ -24,7 +24,7 @@ xmnn o ph vout vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u p
 xmnp o phb vout vmp sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.48p ps=6.36u pd=3.26u
 
 * PMOS wells on vmp
-* vout rises above vmp only while a full-scale step up overshoots, by up to about 70 mV at
+* vout rises above vmp only while a full-scale step up overshoots, by up to about 55 mV at
 * ff_cold, which leaves the drain junctions far below conduction. vmp must be up no later than
 * vdd, or the junctions at o and vout would conduct into an unpowered well. Against a well on vdd
 * the body effect is smaller (a third more conductance at 0.70 V at ss_cold, where the NMOS is

@@ -117,7 +117,7 @@ xcphb phb vss cap_cmim w=5u l=5u
 * ss_hot, 6 to 7 ns at tt and at the slow process and 1.32 V, and 3 ns at the fast corners
 * (phases bench), and only in a conversion that a write started (busy high). At ss_cold o settles
 * from the 3 pF with a time constant of 8 to 10 ns and the narrow gate cannot follow it in the mid
-* range, so the wide gate conducts until vout has tracked o. Elsewhere o rings for 20 to 25 ns
+* range, so the wide gate conducts until vout has tracked o. Elsewhere o still rings
 * after the wide gate opens, while o may still move from the clock edge, so it opens early and the
 * narrow gate, open 25 to 29 ns longer there, takes vout to the level that a refresh then finds.
 * An RC stage spreads only 1.6 times over the corners. A refresh finds vout already at its code,

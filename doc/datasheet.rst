@@ -45,7 +45,7 @@ vout is held on 2 pF of cap_cmim beside the regulator's 1 pF input, and two gate
 the amplifier's output o in the hold cycle. No device is on at vout while it holds, and the PMOS
 gates sit in a well on vmp, so the held output leaks at most about 0.6 nA at 0.25 V and ff_hot (a
 droop of about 0.2 mV between refreshes). vout rises above vmp only while a full-scale step up
-overshoots, by up to about 70 mV at ff_cold, which leaves the PMOS drain junctions far from
+overshoots, by up to about 55 mV at ff_cold, which leaves the PMOS drain junctions far from
 conduction. vmp must come up no later than vdd: with vdd up and vmp low, the junctions at o and
 vout would conduct into the unpowered well.
 
@@ -66,8 +66,8 @@ vout would conduct into the unpowered well.
      - 970 to 990 ns after the conversion starts
 
 The wide gate conducts until o has settled from the 3 pF at the slow corner and vout has tracked
-it, so the held value does not depend on the code before it. Elsewhere o rings for 20 to 25 ns
-after the wide gate opens, so it opens early, while o may still move from the clock edge, and
+it, so the held value does not depend on the code before it. Elsewhere o still rings after the
+wide gate opens, so it opens early, while o may still move from the clock edge, and
 the narrow gate tracks 25 to 29 ns longer, so a write leaves vout where the refreshes that follow
 hold it. The ramp's bias current is smaller and its threshold higher at the slow corner, and the
 PMOS on VM adds current wherever the wide NMOS is strong, at 1.32 V on the slow process too, so
@@ -173,7 +173,7 @@ the corners that the row runs at. The source column says whether a figure comes 
 circuit with the core and amplifier extracted from their layouts (extracted), from a schematic, or
 from the error model.
 
-Figures from the whole run of ``.ci/run`` on a clean clone of commit 71013aa on 2026-12-25 (the run record of doc/verification.rst). The
+Figures from ``signoff run`` of each configuration on the tree of commit 93bf948 on 2026-12-25 (the run record of doc/verification.rst). The
 table gives them over the five corners.
 
 .. list-table::
@@ -209,135 +209,135 @@ table gives them over the five corners.
      - flow
    * - 16 codes, distance from the endpoint line
      - 
-     - 0.041 LSB
-     - 0.041 LSB
-     - 1.023 LSB
+     - 0.032 LSB
+     - 0.032 LSB
+     - 1.021 LSB
      - 2 LSB
      - extracted
    * - offset of the endpoint line
      - 
-     - -0.91 mV
-     - +0.04 mV
-     - +0.04 mV
+     - +0.30 mV
+     - +0.81 mV
+     - +1.24 mV
      - +-10 mV
      - extracted
    * - offset at code zero, mean -+ 3 sigma
      - tt, 30 mismatch samples
-     - -4.23 mV
+     - -4.15 mV
      - 
-     - +3.67 mV
+     - +5.21 mV
      - +-10 mV
      - extracted
    * - INL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.127 LSB
-     - 0.127 LSB
-     - 0.772 LSB
+     - 0.142 LSB
+     - 0.142 LSB
+     - 0.808 LSB
      - 1 LSB
      - model
    * - DNL, 3-sigma capacitor and offset mismatch
      - all 511 codes
-     - 0.236 LSB
-     - 0.241 LSB
-     - 0.526 LSB
+     - 0.218 LSB
+     - 0.218 LSB
+     - 0.536 LSB
      - 0.5 LSB (missed at ss_cold)
      - model
    * - output noise, rms
      - estimate from .noise plus kT/C
-     - 0.144 mV
-     - 0.191 mV
-     - 0.265 mV
+     - 0.145 mV
+     - 0.187 mV
+     - 0.252 mV
      - 0.4 mV
      - model
    * - model against the whole circuit
      - 16 codes, tt
      - 
-     - 0.033 LSB
+     - 0.034 LSB
      - 
      - 0.5 LSB
      - model, extracted
    * - settling error over the hold interval from 1.0 us
-     - full-scale steps both ways and the step from -255 into +0, each against the value held after its fourth refresh; also at ss, 1.32 V and -40 C (0.125 LSB) and ff, 1.08 V and 125 C (0.238 LSB)
-     - 0.165 LSB
-     - 0.165 LSB
-     - 0.244 LSB
+     - full-scale steps both ways and the step from -255 into +0, each against the value held after its fourth refresh; also at ss, 1.32 V and -40 C (0.127 LSB) and ff, 1.08 V and 125 C (0.244 LSB)
+     - 0.149 LSB
+     - 0.163 LSB
+     - 0.220 LSB
      - 0.5 LSB
      - extracted
    * - a code held after a full-scale step, against the same code held after itself
      - +0, +31, +128, -128 and each end after the other
-     - 0.005 LSB
-     - 0.005 LSB
-     - 0.139 LSB
+     - 0.009 LSB
+     - 0.010 LSB
+     - 0.157 LSB
      - 0.25 LSB (own row)
      - extracted
    * - settling error at a 20 MHz clock
      - tt and ss_cold
      - 
-     - 2.72 LSB
-     - 13.8 LSB
+     - 2.62 LSB
+     - 14.5 LSB
      - 0.5 LSB (stretch, missed)
      - extracted
    * - full-scale drift
      - 1.08 to 1.32 V, -40 to 125 C, on the tt, ss and ff processes
-     - 0.61 LSB
-     - 0.94 LSB
-     - 1.56 LSB
-     - 1.5 LSB (missed on the ff process)
+     - 0.91 LSB
+     - 1.10 LSB
+     - 1.38 LSB
+     - 1.5 LSB
      - extracted
    * - zero drift
      - the same points
-     - 0.47 LSB
-     - 0.47 LSB
-     - 0.77 LSB
+     - 0.48 LSB
+     - 0.84 LSB
+     - 0.88 LSB
      - 1.5 LSB
      - extracted
    * - amplifier phase margin
-     - worst of reset, phase 1, phase 2 and hold, loop gain read with a voltage source alone at the amplifier's input, which leaves out the input's loading
-     - 63.8 deg
-     - 72.5 deg
-     - 81.7 deg
-     - 60 deg (missed at ff_hot and ff_cold)
+     - loop gain by double injection at the amplifier's input; worst of reset and of phase 1, phase 2 and hold with o at 0.25, 0.55 and 0.85 V; also 65.1 deg at ff, 1.08 V and 125 C
+     - 64.1 deg
+     - 77.4 deg
+     - 83.3 deg
+     - 60 deg
      - extracted
    * - bias start-up time
      - from a 10 us supply ramp or the zero-current state
-     - 0.093 us
-     - 0.158 us
-     - 0.246 us
+     - 0.100 us
+     - 0.159 us
+     - 0.247 us
      - 2 us
      - schematic (bias), extracted (amplifier)
    * - hold pedestal after a write
      - held vout against o before the refresh's narrow gate opens, steady output near 0.25, 0.55 and 0.85 V
-     - -0.65 mV
-     - -0.04 to +0.21 mV
-     - +0.33 mV
+     - -0.66 mV
+     - -0.02 to +0.21 mV
+     - +0.34 mV
      - +-0.29 mV (own row, missed at ss_cold and ff_hot)
      - extracted
    * - hold pedestal in a refresh
      - the same reading
-     - -0.64 mV
+     - -0.65 mV
      - -0.04 to +0.17 mV
-     - +0.21 mV
+     - +0.20 mV
      - +-0.29 mV (own row, missed at ss_cold)
      - extracted
    * - held output over four refreshes
      - after +255, -255 and +0, ss_hot and ff_hot
      - 
      - 
-     - 0.33 LSB
+     - 0.26 LSB
      - 0.5 LSB (own row)
      - extracted
    * - overshoot of vout while the gates track a step
      - steps of 0.1 V or more between written codes
      - 
-     - 5.9 %
-     - 11.8 %
-     - 10 % (own row, missed at ff_cold and ff_hot)
+     - 4.1 %
+     - 9.0 %
+     - 10 % (own row)
      - extracted
    * - first conversion after power-up, against the same code converted next
      - worst of +0, -255 and +255, ss_cold
      - 
      - 
-     - 0.20 LSB
+     - 0.17 LSB
      - 0.5 LSB (own row)
      - extracted
    * - sequencer setup and hold slack
@@ -355,36 +355,36 @@ table gives them over the five corners.
      - 0
      - flow
 
-The DNL misses its limit at ss_cold (0.526 LSB), with the Cx units drawn 0.16 % longer than
+The DNL misses its limit at ss_cold (0.536 LSB), with the Cx units drawn 0.16 % longer than
 Cy's: the halving factor read from a conversion of +1 is 0.50053 there, and it moves by 3e-4 to
 6e-4 with changes to the phase generator, the amplifier and the hold's timing
 (doc/attempts/dnl_1.rst to _4.rst). Equal units and a halving factor within 3e-4 of 0.5 at every
-corner are the next piece of work. The full-scale drift misses on the ff process (1.56 LSB): +255
-is held 1.83 mV lower at 125 C and 1.08 V than at -40 C and 1.32 V, 1.5 mV of it the amplifier's
-output at the end of the conversion and 0.2 mV the droop of vout before the reading. The supply
+corner are the next piece of work. The injection per bit cycle at code zero, which the error model
+reads from its conversion of +0, misses at ss_hot (+0.55 mV against +-0.5 mV); the output holds
+twice it at code zero, inside the offset limit. The supply
 current from ngspice leaves out the sequencer, which runs inside d_cosim; the flow's power
 estimate (33.7 uW, about 26 uA at 1.32 V) stands for it and is an estimate from the flow's default
 switching activity, not a simulation of the sequencer's own pattern.
 
 A held code does not depend on the code before it: a code held after a full-scale step lies
-within 0.14 LSB of the same code held after itself at every corner, the mid range at the slow
+within 0.16 LSB of the same code held after itself at every corner, the mid range at the slow
 corners included, and from 1.0 us after a write vout stays within 0.25 LSB of the value that the
 following refreshes hold, at every corner and at the crossings of ss with 1.32 V and -40 C and of
 ff with 1.08 V and 125 C. The pedestal, the held output against the amplifier's output just
 before the refresh's narrow gate opens, when o has recovered from the clock edge, stays within
-+-0.29 mV except in the mid range at ss_cold (-0.65 mV after a write, -0.64 mV in a refresh),
++-0.29 mV except in the mid range at ss_cold (-0.66 mV after a write, -0.65 mV in a refresh),
 where the narrow gate is near threshold and cannot return the wide gate's charge, and at 0.85 V
-at ff_hot after a write (+0.33 mV). The pedestal is deterministic in the code, so it shows in the
+at ff_hot after a write (+0.34 mV). The pedestal is deterministic in the code, so it shows in the
 transfer curve and the model carries it.
 
 The first conversion after power-up takes vout up from 0 V, the largest step it ever tracks. Of
 +0, -255 and +255 written straight after power-up at ss_cold, where the amplifier slews slowest,
-the worst is held 0.20 LSB from the same code converted next (+0); the next refresh or write
-removes the difference. A full-scale step up overshoots by up to 11.8 % of the step (70 mV at
+the worst is held 0.17 LSB from the same code converted next (+0); the next refresh or write
+removes the difference. A full-scale step up overshoots by up to 9.0 % of the step (54 mV at
 ff_cold) for about 15 ns while the gates track, inside the write's hold cycle with busy high.
-The regulator sees it. Its area is about 1 mV us, so a first-order reference filter of 1 MHz
-turns it into a bump of about 7 mV and one of 100 kHz into about 0.7 mV. The row is open in
-signoff/pending with three recorded attempts. vmp must come up no later than vdd (see the pins).
+The regulator sees it. Its area is under 1 mV us, so a first-order reference filter of 1 MHz
+turns it into a bump of under 7 mV and one of 100 kHz into under 0.7 mV. vmp must come up no
+later than vdd (see the pins).
 
 Curves
 ------
@@ -415,7 +415,7 @@ of the run named above.
 Layout
 ------
 
-wincyc_core (216.6 x 106.4 um) and wincyc_amp (105.4 x 77.9 um) are drawn by layout/draw.py
+wincyc_core (216.6 x 106.4 um) and wincyc_amp (83.3 x 57.9 um) are drawn by layout/draw.py
 from the kit's PCells. Both pass the kit's DRC and LVS and the project's own latch-up and
 wide-metal spacing script with no violation. wincyc_bias, wincyc_hold and wincyc_phases are not
 drawn yet, and the sequencer's routed block from the flow is not placed beside them.

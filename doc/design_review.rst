@@ -285,15 +285,20 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 55
      - The documents gave the wide NMOS as 12 um and said vout never exceeds vmp, and nothing said vmp must be up no later than vdd.
      - minor
-     - Row 33 and the datasheet give 8 um; the hold's comment and the datasheet say vout passes vmp only during an overshoot, by up to about 70 mV, and the datasheet requires vmp no later than vdd. No run with vmp late was made.
+     - Row 33 and the datasheet give 8 um; the hold's comment and the datasheet say vout passes vmp only during an overshoot, by up to about 55 mV, and the datasheet requires vmp no later than vdd. No run with vmp late was made.
      - reading of design/hold.spice against doc/datasheet.rst and this table
    * - 56
      - CI's spec runs took 11,961 CPU s, about 110 minutes on a 2-core machine.
      - serious
-     - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 61 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
-     - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores; 17,003 CPU s in the run of 71013aa, whose settle bench reads four refreshes after each judged step, over the aim again and open
+     - The amplifier is drawn with fingers of 8 to 9.6 um, so its extracted netlist has 59 MOS instead of 124; the injection per cycle comes from the model's conversion of +0 instead of a bench of its own; settle_fast takes its references at 10 MHz and the settle bench its references from codes converted after themselves.
+     - CPU table of the run record: 10,598 CPU s in the clean-clone run of ca977ed, about 30 minutes on 8 cores; 17,003 CPU s in the run of 71013aa, whose settle bench reads four refreshes after each judged step; 12,443 CPU s (spec in 31 minutes on 8 cores) in the run of 93bf948's tree on a less loaded host; over the aim and open
    * - 57
      - After a write, the first refresh moved vout up to 0.71 LSB at ff_cold and two crossings, unseen by the settle bench.
      - serious
      - Judged steps read through four refreshes; wide gate stops earlier, narrow later.
      - settle bench, all corners, both crossings
+   * - 58
+     - Stability read the loop gain by a voltage source alone, omitting the input's gate loading: 55.3 deg at ff_hot, 58.0 at ff_cold.
+     - minor
+     - Double injection, o at three levels; output NMOS 18 by 0.5 um.
+     - stability bench, every corner

@@ -307,32 +307,30 @@ gives the runs behind this choice.
 Run record
 ----------
 
-The whole of ``.ci/run`` ran on a clean clone of this repository at commit 71013aa on 2026-12-25,
-on 8 cores with an empty HOME and a copy of the shared folder beside it: ``signoff run`` took
-2909 s on signoff/wincyc.toml (the spec check 2548 s of it), 10 s on signoff/wincyc_amp.toml and
-13 s on signoff/wincyc_core.toml (both SIGNOFF PASS); the set-up, build and tests (283 passed) took
-the rest, about 50 minutes in all. signoff/wincyc.toml ended SIGNOFF FAIL, and the run with exit
-status 1, on two items that were not on the pending list: full_scale_drift, 1.556 LSB on the ff
-process, which the list now holds (doc/failures.rst), and reset_converts_zero, whose 0.29 mV
-signoff took for a figure not printed in mV; the bench now names that figure as printed in
-signoff/wincyc.toml. Every other failing item was on the list. The figures of the README's table
-of results and of the datasheet are this run's. In its last ten minutes or so, other ngspice runs
-of this work (drift points of commit f207e58 and waveform runs) shared the machine.
+``signoff run`` ran on signoff/wincyc.toml and signoff/wincyc_amp.toml on the tree of commit
+93bf948 on 2026-12-25, on 8 cores with nothing else on the machine, before its pending list was
+brought up to date: the spec check took 1837 s and the three planted faults were caught in 254 s.
+Every failing item of wincyc.toml was dnl, injection_per_cycle, hold_pedestal or
+hold_pedestal_refresh, which the pending list of 93bf948 holds; the run's verdict was SIGNOFF FAIL
+only because that list still held rows under which nothing failed any more (the stability rows,
+hold_overshoot and full_scale_drift), and 93bf948 removes them. wincyc_amp ended SIGNOFF PASS.
+wincyc_core was not run again there, since neither the core nor its bench changed. The figures of
+the README's table of results and of the datasheet are this run's.
 
-The commit that put full_scale_drift on the pending list and named the reset row's figure as
-printed, e6ad358, ran the same way with nothing beside it and ended with exit status 0 after 54
-minutes: signoff/wincyc.toml SIGNOFF OPEN in 3119 s (the spec check 2664 s, its three planted
-faults caught in 454 s) with its six failing items, dnl, injection_per_cycle, hold_pedestal,
-hold_pedestal_refresh, hold_overshoot and full_scale_drift, all on the pending list, and
-wincyc_amp and wincyc_core SIGNOFF PASS. Its figures equal the first run's to the last digit, with
-reset_converts_zero added (0.2856 mV). Its CPU table came to 17,507 CPU s (settle 6,306, codes
-2,669 at 30.0 CPU s per us at tt), so the rates of the table below were the machine's that day.
+The clean-clone runs of ``.ci/run`` before the amplifier changed (commits 71013aa, e6ad358 and
+27eeeeb, 2026-12-25) gave figures equal to one another to the last digit; e6ad358 and 27eeeeb
+ended with exit status 0, signoff/wincyc.toml SIGNOFF OPEN and wincyc_amp and wincyc_core SIGNOFF
+PASS, after 54 minutes and about an hour. Their spec runs took 17,003, 17,507 and 20,700 CPU s; the
+same benches ran 30 to 90 % more CPU s per simulated microsecond than in the run below (the
+supply bench at tt 47.1 against 34.1 in the run of 27eeeeb), and eight ``signoff sim`` runs of
+the supply bench side by side took 120 to 125 s each against 109 s for one alone, so most of
+that spread was the load of the host on those days rather than the packing of eight runs.
 
-The table gives the CPU time of each run of that signoff/wincyc.toml run, from ngspice's own
-analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per simulated
-microsecond at each corner. Runs whose log gives no analysis time (the block benches with a
-``.control`` section that prints none) are timed from the start to the end of their log and
-marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
+The table gives the CPU time of each run of the signoff/wincyc.toml run of 93bf948's tree, from
+ngspice's own analysis time, as read by ``python3 -m wincyc.cpu``, with the CPU seconds per
+simulated microsecond at each corner. Runs whose log gives no analysis time (the block benches
+with a ``.control`` section that prints none) are timed from the start to the end of their log
+and marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
 
 .. list-table::
    :header-rows: 1
@@ -346,13 +344,13 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - Runs
      - CPU s
    * - agreement
-     - 33.1*
+     - 21.6*
      -
      -
      -
      -
      - 5
-     - 780*
+     - 511*
    * - amp_offset
      - n/a
      -
@@ -360,87 +358,87 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      -
      -
      - 30
-     - 24*
+     - 14*
    * - codes
-     - 31.7
-     - 28.0
-     - 32.1
-     - 33.4
-     - 30.9
+     - 22.2
+     - 19.9
+     - 21.2
+     - 23.2
+     - 22.5
      - 5
-     - 2716
+     - 1895
    * - drift
-     - 30.7
-     - 31.3
+     - 22.5
+     - 22.0
      -
-     - 30.1
+     - 22.6
      -
      - 15
-     - 2481
+     - 1805
    * - first_conversion
      -
      -
-     - 30.1
+     - 21.1
      -
      -
      - 3
-     - 307
+     - 215
    * - model
-     - 26.8*
-     - 26.4*
-     - 31.0*
-     - 35.2*
-     - 29.8*
+     - 26.7*
+     - 25.4*
+     - 20.7*
+     - 22.4*
+     - 20.6*
      - 20
-     - 924*
+     - 721*
    * - offset
-     - 31.0
+     - 24.6
      -
      -
      -
      -
      - 30
-     - 1319
+     - 1047
    * - pedestal
-     - 29.3*
-     - 30.8*
-     - 30.7*
-     - 37.4*
-     - 34.2*
+     - 23.0*
+     - 19.6*
+     - 21.1*
+     - 26.7*
+     - 22.3*
      - 15
-     - 521*
+     - 362*
    * - phases
-     - 25.1*
-     - 20.7*
-     - 18.8*
-     - 22.2*
-     - 22.2*
+     - 15.4*
+     - 14.1*
+     - 17.6*
+     - 17.0*
+     - 16.5*
      - 10
-     - 680*
+     - 503*
    * - reset_hold
-     - 29.8
+     - 22.8
      -
      -
      -
      -
      - 1
-     - 183
+     - 140
    * - settle
-     - 30.9
-     - 28.4
-     - 30.6
-     - 33.2
-     - 28.4
+     - 24.0
+     - 19.8
+     - 22.7
+     - 23.4
+     - 21.5
      - 7
-     - 6107
+     - 4512
    * - settle_fast
-     - 43.1
+     - 29.5
      -
-     - 42.4
+     - 28.8
      -
      -
      - 2
-     - 694
+     - 474
    * - stability
      - n/a
      - n/a
@@ -448,53 +446,42 @@ marked ``*``; "n/a" marks AC and DC runs, which simulate no time.
      - n/a
      - n/a
      - 6
-     - 11*
+     - 25*
    * - startup
      - 0.2*
      - 0.2*
-     - 0.2*
      - 0.3*
+     - 0.2*
      - 0.2*
      - 5
      - 22*
    * - step
      -
-     - 25.8*
-     - 32.3*
+     - 36.4*
+     - 24.5*
      -
      -
      - 2
-     - 41*
+     - 43*
    * - supply
-     - 42.6
+     - 34.1
      -
      -
      -
      -
      - 1
-     - 192
+     - 154
    * - total
-     - 28.5*
-     - 23.6*
-     - 26.0*
-     - 26.3*
-     - 23.3*
+     - 21.3*
+     - 17.0*
+     - 18.7*
+     - 18.8*
+     - 17.3*
      - 157
-     - 17003
+     - 12443
 
-The spec check took 2548 s of wall time; the runs above took 17003 CPU s.
-* includes runs whose log gives no analysis time, timed from start to end of the log.
-Not timed, no ngspice deck in their runs: sequencer, sequencer_flow, sequencer_reset.
-
-The spec runs took 17,003 CPU s, against 9,724 to 10,709 in the three clean-clone runs of the
-commits before, and more than the 10,700 at which CI aims. The settle bench's seven runs took
-6,107 CPU s, where the settle and refresh benches took 2,842 before. The benches whose stimulus this
-change left alone also ran 30 to 60 % more CPU s per simulated microsecond than in the run of
-ca977ed (codes 31.7 against 23.8 at tt, offset 31.0 against 19.2), so part of the rise is the
-machine's on that day; two ``signoff sim`` runs of the reset_hold bench at tt, side by
-side on the same machine, took 199 s on commit f207e58 and 201 s on this design. At the rates of
-these two runs the spec runs would take about 140 to 146 minutes on a 2-core machine, beyond CI's
-120, and the whole of CI took 54 minutes on 8 cores against the 30 it aims at; at the rates of
-the run of ca977ed, about 12,300 CPU s and 100 minutes. Of the 17,003, about 2,200 CPU s are the
-settle bench's refreshes and crossings at this run's rates. No bench was cut to pay for them yet,
-and the budget stands open.
+The spec check took 1837 s of wall time; the runs above took 12,443 CPU s, more than the 10,700
+at which CI aims: on a 2-core machine the spec runs alone would take about 104 minutes of CI's
+120. The settle bench's seven runs took 4,512 CPU s, 36 % of the whole; its twelve refresh slots at
+each corner and its two judged-only crossings are 95 of its 202.5 simulated microseconds. No bench
+was cut to pay for them, and the budget stands open.

@@ -25,41 +25,41 @@ wincyc is a 9-bit two-direction cyclic switched-capacitor DAC in IHP SG13G2 that
 
 ## Results
 
-Figures from the whole run of `.ci/run` on a clean clone of commit 71013aa on 2026-12-25 (`signoff run` of each configuration in signoff/; the run record of doc/verification.rst). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. INL, DNL, noise and the injection per cycle come from the error model's block and conversion runs (wincyc/model.py) at the same corner. doc/datasheet.rst is the reference manual with the full electrical characteristics and curves; doc/verification.rst describes the benches and gives the CPU time of each.
+Figures from `signoff run` of each configuration in signoff/ on the tree of commit 93bf948 on 2026-12-25 (the run record of doc/verification.rst names this run and the clean-clone run of `.ci/run` after it). wincyc_core and wincyc_amp are simulated from their extracted layouts (capacitance), wincyc_bias, wincyc_hold and wincyc_phases from their schematics, so every figure of a bench that holds the core or the amplifier is an extracted-layout figure; the sequencer runs through d_cosim. INL, DNL, noise and the injection per cycle come from the error model's block and conversion runs (wincyc/model.py) at the same corner. doc/datasheet.rst is the reference manual with the full electrical characteristics and curves; doc/verification.rst describes the benches and gives the CPU time of each.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| 16 codes, distance from the endpoint line | 2 LSB | 0.041 | 0.397 | 1.023 | 0.065 | 0.263 | met |
-| offset of that line (own row) | +-10 mV | +0.04 | +0.03 | -0.34 | -0.04 | -0.91 | met |
-| settling error from 1.0 us, against the value that the following refreshes hold | 0.5 LSB | 0.165 | 0.231 | 0.184 | 0.199 | 0.244 | met; 0.125 at ss, 1.32 V and -40 C and 0.238 at ff, 1.08 V and 125 C (own rows) |
-| a code held after a full-scale step against the same code held after itself (own row) | 0.25 LSB | 0.005 | 0.139 | 0.127 | 0.009 | 0.008 | met |
-| hold tracking of the -255 to +255 step and the steps into VM (own row) | 0.25 LSB | | 0.139 | 0.102 | | | met |
-| overshoot of vout while the gates track a step (own row) | 10 % | 5.9 | 4.6 | 3.3 | 11.8 | 10.2 | missed at ff_cold and ff_hot, pending |
-| offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.23 to +3.67 | | | | | met |
+| 16 codes, distance from the endpoint line | 2 LSB | 0.032 | 0.459 | 1.021 | 0.080 | 0.353 | met |
+| offset of that line (own row) | +-10 mV | +0.81 | +1.24 | +0.30 | +0.67 | +0.91 | met |
+| settling error from 1.0 us, against the value that the following refreshes hold | 0.5 LSB | 0.163 | 0.211 | 0.149 | 0.203 | 0.220 | met; 0.127 at ss, 1.32 V and -40 C and 0.244 at ff, 1.08 V and 125 C (own rows) |
+| a code held after a full-scale step against the same code held after itself (own row) | 0.25 LSB | 0.010 | 0.147 | 0.157 | 0.009 | 0.009 | met |
+| hold tracking of the -255 to +255 step and the steps into VM (own row) | 0.25 LSB | | 0.147 | 0.146 | | | met |
+| overshoot of vout while the gates track a step (own row) | 10 % | 4.1 | 3.3 | 2.6 | 9.0 | 7.8 | met |
+| offset at code zero, mean -+ 3 sigma of 30 samples | +-10 mV | -4.15 to +5.21 | | | | | met |
 | supply current while converting | 400 uA | 314 | | | | | met |
-| phase margin, worst of four configurations | 60 deg | 72.5 | 76.6 | 81.7 | 65.6 | 63.8 | missed at ff_hot and ff_cold: these figures come from a voltage source alone at the amplifier's input, which leaves out the input's loading |
-| bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.12 | 0.09 | 0.22 | met |
-| full-scale drift over supply and temperature | 1.5 LSB | 0.94 | 0.61 | | 1.56 | | missed on the ff process, pending |
-| zero drift over supply and temperature | 1.5 LSB | 0.47 | 0.52 | | 0.77 | | met |
+| phase margin by double injection, worst of reset and of phase 1, phase 2 and hold with o at 0.25, 0.55 and 0.85 V | 60 deg | 77.4 | 77.6 | 83.3 | 72.2 | 64.1 | met; 65.1 at ff, 1.08 V and 125 C (own row) |
+| bias start-up, longer of ramp and zero-current start | 2 us | 0.16 | 0.25 | 0.13 | 0.10 | 0.22 | met |
+| full-scale drift over supply and temperature | 1.5 LSB | 1.10 | 0.91 | | 1.38 | | met |
+| zero drift over supply and temperature | 1.5 LSB | 0.84 | 0.88 | | 0.48 | | met |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
-| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.72 | | 13.8 | | | missed, gates nothing; the fast mode is not built yet |
-| amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.62 | | | | | met |
-| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 1.8e-4 | 3.4e-4 | | | met |
-| injection per bit cycle at code zero (own row, model's +0 conversion) | +-0.5 mV | -0.17 | -0.06 | -0.02 | -0.25 | -0.69 | missed at ff_hot, pending |
+| settling at a 20 MHz bit clock (stretch) | 0.5 LSB | 2.62 | | 14.5 | | | missed, gates nothing; the fast mode is not built yet |
+| amplifier input offset, sigma of 30 samples (own row) | 0.9 mV | 0.73 | | | | | met |
+| unsettled fraction of a phase-2 step (own row) | 8e-4 | | 3.7e-4 | 4.4e-4 | | | met |
+| injection per bit cycle at code zero (own row, model's +0 conversion) | +-0.5 mV | +0.22 | +0.55 | +0.31 | +0.11 | +0.21 | missed at ss_hot, pending |
 | phase-order faults of the generator, sequencer delay 0 and 5 ns (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | narrow hold gate opening after the load edge (own rows) | 970 to 990 ns | 984.1 | 987.5 | 988.7 | 981.3 | 981.5 | met |
-| hold pedestal after a write, held vout against o before the refresh's narrow gate opens, at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.04 to +0.21 | -0.06 to +0.29 | -0.65 to +0.24 | -0.08 to +0.22 | -0.03 to +0.33 | missed at ss_cold and ff_hot, pending |
-| hold pedestal in a refresh, read the same way (own row) | +-0.29 mV | -0.04 to +0.17 | -0.02 to +0.17 | -0.64 to +0.15 | -0.09 to +0.21 | -0.08 to +0.21 | missed at ss_cold, pending |
-| held output over the four refreshes after +255, -255 and +0 (own row) | 0.5 LSB | | 0.21 | | | 0.33 | met |
-| first conversion after power-up against the next, worst of +0, -255 and +255 (own row) | 0.5 LSB | | | 0.20 | | | met |
-| rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.03, 0.29 | | | | | met |
+| hold pedestal after a write, held vout against o before the refresh's narrow gate opens, at 0.25, 0.55 and 0.85 V (own row) | +-0.29 mV | -0.02 to +0.21 | -0.09 to +0.28 | -0.66 to +0.24 | -0.07 to +0.22 | +0.01 to +0.34 | missed at ss_cold and ff_hot, pending |
+| hold pedestal in a refresh, read the same way (own row) | +-0.29 mV | -0.04 to +0.17 | -0.05 to +0.16 | -0.65 to +0.15 | -0.09 to +0.20 | -0.08 to +0.20 | missed at ss_cold, pending |
+| held output over the four refreshes after +255, -255 and +0 (own row) | 0.5 LSB | | 0.21 | | | 0.26 | met |
+| first conversion after power-up against the next, worst of +0, -255 and +255 (own row) | 0.5 LSB | | | 0.17 | | | met |
+| rst_n inside a tracking window: hold completes, then +0 (own rows) | 0.5 LSB, 10 mV | 0.03, 0.49 | | | | | met |
 | Cx/Cy ratio error of the extracted core, with the deliberate 0.16 % Cx trim (wincyc_core) | 0.2 % | up to 0.185 over tt, ss_hot, ff_cold | | | | | met |
-| phase margin of the extracted amplifier with an ideal bias (wincyc_amp) | 60 deg | 65.6 and more over tt, ss_hot, ff_cold | | | | | met |
+| phase margin of the extracted amplifier with an ideal bias, by double injection (wincyc_amp) | 60 deg | 72.2 and more over tt, ss_hot, ff_cold | | | | | met |
 | DRC, LVS and own layout rules of wincyc_core and wincyc_amp | 0 | 0 | | | | | met |
-| INL, 3-sigma mismatch (model) | 1 LSB | 0.127 | 0.301 | 0.772 | 0.190 | 0.339 | met |
-| DNL, 3-sigma mismatch (model) | 0.5 LSB | 0.241 | 0.264 | 0.526 | 0.270 | 0.236 | missed at ss_cold, pending |
-| output noise, estimate (model) | 0.4 mV | 0.191 | 0.205 | 0.144 | 0.190 | 0.265 | met |
-| model against the whole circuit, 16 codes | 0.5 LSB | 0.033 | | | | | met |
+| INL, 3-sigma mismatch (model) | 1 LSB | 0.142 | 0.323 | 0.808 | 0.196 | 0.474 | met |
+| DNL, 3-sigma mismatch (model) | 0.5 LSB | 0.218 | 0.271 | 0.536 | 0.260 | 0.378 | missed at ss_cold, pending |
+| output noise, estimate (model) | 0.4 mV | 0.187 | 0.202 | 0.145 | 0.185 | 0.252 | met |
+| model against the whole circuit, 16 codes | 0.5 LSB | 0.034 | | | | | met |
 | sequencer setup and hold slack, routing violations (OpenROAD flow) | 0 | 4.54 ns, 0.124 ns, 0 | | | | | met; power estimate 33.7 uW |
 
 signoff/pending lists every row above that is not met, with its reason; doc/attempts/ keeps the attempts at each missed row.
