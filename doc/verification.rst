@@ -317,6 +317,15 @@ hold_overshoot and full_scale_drift), and 93bf948 removes them. wincyc_amp ended
 wincyc_core was not run again there, since neither the core nor its bench changed. The figures of
 the README's table of results and of the datasheet are this run's.
 
+The whole of ``.ci/run`` then ran on a clean clone of this repository at commit 38ea8c2 (93bf948
+with these documents) on 2026-12-25, on 8 cores with an empty HOME, a copy of the shared folder
+beside it and nothing else on the machine, and ended with exit status 0 after 45 minutes: 293
+tests passed; signoff/wincyc.toml SIGNOFF OPEN in 2245 s (the spec check 1921 s, the three planted
+faults caught in 324 s), its four failing items, dnl, injection_per_cycle, hold_pedestal and
+hold_pedestal_refresh, all on the pending list; wincyc_amp (9 s) and wincyc_core (11 s) SIGNOFF
+PASS. Every figure of its values.csv equals the run of 93bf948's tree; its spec runs took 12,828
+CPU s.
+
 The clean-clone runs of ``.ci/run`` before the amplifier changed (commits 71013aa, e6ad358 and
 27eeeeb, 2026-12-25) gave figures equal to one another to the last digit; e6ad358 and 27eeeeb
 ended with exit status 0, signoff/wincyc.toml SIGNOFF OPEN and wincyc_amp and wincyc_core SIGNOFF
